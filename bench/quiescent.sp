@@ -1,0 +1,29 @@
+* quiescent: supply current at 10 uA load
+* ============================================================================
+* quiescent.sp  Supply current at 10 uA load
+* ============================================================================
+.include ../circuit/boglet_core.sp
+.include ../circuit/boglet.sp
+
+* supply and reference
+vsupply vbuck 0 pwl(0 0 10u {vdd})
+rbuck   vbuck vmeter 0.5
+vmeter  vmeter vin 0
+vrefsrc vrefsrc 0 0.9
+rref    vrefsrc vref 10k
+
+* load sink
+vload vout nload 0
+iload nload 0 pwl(0 0 10u 0 11u 10u)
+
+xdut vin 0 vref vout boglet
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=gear
+tran 20n 150u 0 50n
+wrdata quiescent.dat v(vout) i(vmeter) i(vload)
+.endc
+.end

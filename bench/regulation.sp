@@ -1,0 +1,29 @@
+* regulation: output error over load, and reference gain
+* ============================================================================
+* regulation.sp  Output error over load, and reference gain
+* ============================================================================
+.include ../circuit/boglet_core.sp
+.include ../circuit/boglet.sp
+
+* supply and reference
+vsupply vbuck 0 pwl(0 0 10u {vdd})
+rbuck   vbuck vmeter 0.5
+vmeter  vmeter vin 0
+vrefsrc vrefsrc 0 pwl(0 0.9 180u 0.9 181u 0.91)
+rref    vrefsrc vref 10k
+
+* load sink, 1 us edges
+vload vout nload 0
+iload nload 0 pwl(0 0 10u 0 11u 10u 80u 10u 81u 1m 130u 1m 131u 10m 230u 10m)
+
+xdut vin 0 vref vout boglet
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=gear
+tran 20n 230u 0 50n
+wrdata regulation.dat v(vout) v(vrefsrc) i(vload)
+.endc
+.end

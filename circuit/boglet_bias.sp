@@ -1,0 +1,34 @@
+* ============================================================================
+* boglet_bias.sp  Beta-multiplier reference and cascoded gate-voltage sensor
+* ============================================================================
+* The replica sees the pass gate and vin, as one pass finger does, and its
+* drain is held near vout by a cascode so that its current tracks the pass
+* current over the whole load range. That current, plus a floor from the
+* reference, is the amplifier's tail.
+
+.subckt boglet_bias vin vss gate vout tail nbias pbias
+
+* constant-gm reference, 0.5 uA a branch
+* K = 4 in weak inversion: I = n UT ln(4) / R, about 0.5 uA with 100 kOhm
+xn1 nbias nbias vss   vss sky130_fd_pr__nfet_01v8_lvt w=8  l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xn2 pbias nbias src   vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 ad=5.8  as=5.8  pd=41.4 ps=41.4
+xr1 src   vss   vss       sky130_fd_pr__res_high_po w=0.69 l=210
+xp1 nbias pbias vin   vin sky130_fd_pr__pfet_01v8_lvt w=4  l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2 pbias pbias vin   vin sky130_fd_pr__pfet_01v8_lvt w=4  l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail floor, 0.15 uA; the boost detectors idle at another 0.2 uA
+xn3 tail  nbias vss   vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+
+* cascode bias, vcas one Vsg below vout
+* 0.2 uA drawn from vout
+xn4 vcas  nbias vss   vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xp3 vcas  vcas  vout  vin sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* gate-voltage sensor
+* replica of 1/594 of the pass array, same L, one instance
+xp4 rdrain gate vin   vin sky130_fd_pr__pfet_01v8 w=4.2 l=0.18 nf=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
+* cascode holds rdrain near vout; wide so its Vsg moves little with load
+xp5 sense vcas rdrain vin sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.9 ps=30.9
+xn5 sense sense vss   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn6 tail  sense vss   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends boglet_bias

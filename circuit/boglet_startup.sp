@@ -1,0 +1,19 @@
+* ============================================================================
+* boglet_startup.sp  Current-injection start-up for the reference
+* ============================================================================
+* The injector is on while the reference carries no current, and the
+* reference's own mirror turns it off. The hold node has no static
+* pull-down, so nothing but leakage flows after start.
+
+.subckt boglet_startup vin vss pbias nbias
+
+* sense the reference current
+* long and narrow: 0.1 uA pulls hold to vin once pbias is down
+xp1 hold  pbias vin  vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Leakage only, at Vgs = 0. It is wider and shorter than xp1 so that hold
+* stays low through a slow input ramp while the reference is off.
+xn1 hold  vss   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* injector into the reference diode
+xp2 nbias hold  vin  vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends boglet_startup

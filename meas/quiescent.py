@@ -1,0 +1,43 @@
+# ============================================================================
+# quiescent.py  Quiescent supply current at light load
+# ============================================================================
+
+import os
+
+from meas import settle, wrdata
+from meas.errors import StimulusError
+from meas.waveform import mean_over, plateaus, require_level
+
+LOAD = 10e-6          # A
+LOAD_TOLERANCE = 0.1  # relative
+AVERAGE = 1e-6        # s, averaging window at the end of the record
+
+
+def measure(time, vout, supply, load):
+    end = float(time[-1])
+    start = end - AVERAGE
+    found = plateaus(time, (load,))
+    if not found or found[-1].last != len(time) - 1:
+        raise StimulusError("load current is not constant at the end of the record")
+    last = found[-1]
+    if time[last.first] > start:
+        raise StimulusError(f"final load plateau starts at "
+                            f"{time[last.first] * 1e6:.6g} us, less than "
+                            f"{AVERAGE * 1e6:g} us before the end")
+    require_level(last.levels[0], LOAD, LOAD_TOLERANCE, "load current")
+
+    value = settle.reading(time, vout, end)
+    supply_mean = mean_over(time, supply, start, end, "i(vin)")
+    load_mean = mean_over(time, load, start, end, "i(load)")
+    if not supply_mean > load_mean:
+        raise StimulusError(f"supply current {supply_mean:.6g} A is not above "
+                            f"the load current {load_mean:.6g} A; i(vin) must "
+                            f"be the current drawn from vin, positive")
+    return {"iq_ua": (supply_mean - load_mean) * 1e6, "vout_v": value}
+
+
+def main(run_dir):
+    record = wrdata.read(os.path.join(run_dir, "quiescent.dat"), scale="time")
+    return measure(record["time"], record.real_column("v(vout)"),
+                   record.real_column(wrdata.SUPPLY),
+                   record.real_column(wrdata.LOAD))

@@ -1,0 +1,51 @@
+# ============================================================================
+# startup.py  Start-up settling time and peak output
+# ============================================================================
+
+import os
+
+import numpy as np
+
+from meas import settle, wrdata
+from meas.errors import DataError, NotFound, NotSettled, StimulusError
+from meas.waveform import last_outside
+
+NOMINAL = 1.5        # V
+BAND = 0.02          # relative to NOMINAL
+QUIET = 1e-3         # V, vin at or below this has not started
+RISEN = 0.01         # fraction of the final vin that marks the rise
+AFTER = 5e-6         # s of record needed after the settle instant
+
+
+def measure(time, vin, vout):
+    final = float(vin[-1])
+    if not final > QUIET:
+        raise StimulusError(f"vin ends at {final:.6g} V, it does not ramp up")
+    rising = int(np.flatnonzero(vin > RISEN * final)[0])
+    quiet = np.flatnonzero(vin[:rising] <= QUIET)
+    if quiet.size == 0:
+        raise StimulusError(f"vin does not start at or below "
+                            f"{QUIET * 1e3:g} mV before it rises")
+    start = int(quiet[-1])
+    t_start = float(time[start])
+
+    band = BAND * NOMINAL
+    if abs(vout[-1] - NOMINAL) > band:
+        raise NotSettled(f"vout ends at {vout[-1]:.6g} V, outside "
+                         f"{NOMINAL:g} V +- {BAND * 100:g} %")
+    exit_time = last_outside(time, vout, NOMINAL, band, start, len(time) - 1)
+    if exit_time is None:
+        raise NotFound(f"vout is already within {NOMINAL:g} V +- "
+                       f"{BAND * 100:g} % when vin starts")
+    if time[-1] - exit_time < AFTER:
+        raise DataError(f"record ends {(time[-1] - exit_time) * 1e6:.3g} us "
+                        f"after the settle instant, {AFTER * 1e6:g} us needed")
+    settle.reading(time, vout, float(time[-1]))
+    return {"settle_us": (exit_time - t_start) * 1e6,
+            "peak_v": float(np.max(vout))}
+
+
+def main(run_dir):
+    record = wrdata.read(os.path.join(run_dir, "startup.dat"), scale="time")
+    return measure(record["time"], record.real_column("v(vin)"),
+                   record.real_column("v(vout)"))

@@ -1,0 +1,129 @@
+# ============================================================================
+# test_load_step.py  Tests of undershoot, overshoot and settling
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+from scipy.special import lambertw
+
+from meas import load_step
+from meas.errors import NotSettled, StimulusError
+
+STEP = 4e-9
+TIME = np.arange(10001) * STEP         # 0 to 40 us
+RISE = 10e-6                           # ramp corners
+FALL = 25e-6
+VOUT = 1.5
+
+
+def bump(time, corner, peak, width):
+    # peak x (x e^(1-x))^2, x = (t - corner) / width: zero slope at the
+    # corner, extreme peak at x = 1
+    x = np.clip((time - corner) / width, 0, None)
+    return peak * (x * np.exp(1 - x)) ** 2
+
+
+def bump_settle(peak, width):
+    # Last x where |bump| > 1 % of VOUT: x e^(1-x) = sqrt(0.01 VOUT / peak)
+    level = math.sqrt(0.01 * VOUT / abs(peak))
+    return -lambertw(-level / math.e, -1).real * width
+
+
+def build(dip=0.1, rise_width=0.5e-6, jump=0.06, fall_width=0.3e-6):
+    load = np.interp(TIME, [0, RISE, RISE + 1e-6, FALL, FALL + 1e-6, TIME[-1]],
+                     [10e-6, 10e-6, 10e-3, 10e-3, 10e-6, 10e-6])
+    vout = (VOUT - bump(TIME, RISE, dip, rise_width)
+            + bump(TIME, FALL, jump, fall_width))
+    return load, vout
+
+
+# Edge start: first sample past 1 % of the 1 us ramp, 10 ns after the corner
+DELAY = 12e-9
+
+
+def before(corner, peak, width):
+    # The bump at the edge start, already in the reading before the edge
+    return float(bump(np.array([corner + DELAY]), corner, peak, width)[0])
+
+
+def measure(load, vout):
+    return load_step.measure(TIME, vout, load)
+
+
+def test_undershoot_overshoot_and_rise_slower():
+    figures = measure(*build())
+    assert list(figures) == ["undershoot_mv", "overshoot_mv", "settle_us",
+                             "settle_rise_us", "settle_fall_us"]
+    assert figures["undershoot_mv"] == pytest.approx(
+        (0.1 - before(RISE, 0.1, 0.5e-6)) * 1e3, abs=1e-3)
+    assert figures["overshoot_mv"] == pytest.approx(
+        (0.06 - before(FALL, 0.06, 0.3e-6)) * 1e3, abs=1e-3)
+    rise = (bump_settle(0.1, 0.5e-6) - DELAY) * 1e6
+    fall = (bump_settle(0.06, 0.3e-6) - DELAY) * 1e6
+    assert rise == pytest.approx(1.5232, abs=1e-4)
+    assert figures["settle_rise_us"] == pytest.approx(rise, abs=1e-3)
+    assert figures["settle_fall_us"] == pytest.approx(fall, abs=1e-3)
+    assert figures["settle_us"] == figures["settle_rise_us"]
+
+
+def test_fall_slower():
+    figures = measure(*build(dip=0.04, rise_width=0.3e-6, jump=0.12,
+                             fall_width=0.6e-6))
+    assert figures["undershoot_mv"] == pytest.approx(
+        (0.04 - before(RISE, 0.04, 0.3e-6)) * 1e3, abs=1e-3)
+    assert figures["overshoot_mv"] == pytest.approx(
+        (0.12 - before(FALL, 0.12, 0.6e-6)) * 1e3, abs=1e-3)
+    fall = (bump_settle(0.12, 0.6e-6) - DELAY) * 1e6
+    assert figures["settle_us"] == figures["settle_fall_us"]
+    assert figures["settle_fall_us"] == pytest.approx(fall, abs=1e-3)
+    assert figures["settle_rise_us"] < figures["settle_fall_us"] / 2
+
+
+def test_within_band_settles_at_once():
+    figures = measure(*build(dip=0.01, jump=0.01))
+    assert figures["settle_us"] == 0.0
+    assert figures["undershoot_mv"] == pytest.approx(10.0, abs=0.1)
+
+
+def test_unsettled_before_rising_edge():
+    load, vout = build()
+    vout = vout + np.where(TIME < RISE, 2e3 * (TIME - RISE), 0.0)
+    with pytest.raises(NotSettled, match="t = 10.012 us"):
+        measure(load, vout)
+
+
+def test_unsettled_at_end_of_high_plateau():
+    with pytest.raises(NotSettled, match="t = 25"):
+        measure(*build(rise_width=4e-6))
+
+
+def test_wrong_stimulus():
+    load, vout = build()
+    with pytest.raises(StimulusError, match="three load plateaus"):
+        measure(np.where(TIME < FALL, load, 10e-3), vout)
+    with pytest.raises(StimulusError, match="after the rising edge is 0.001"):
+        measure(np.minimum(load, 1e-3), vout)
+    with pytest.raises(StimulusError, match="before the rising edge"):
+        measure(load / 10, vout)
+    with pytest.raises(StimulusError):
+        measure(-load, vout)
+
+
+def test_deck_stimulus_with_start_up_at_no_load():
+    # As the bench deck: no load while vin rises in 10 us, 10 uA from 11 us,
+    # edges at 60 us and 71 us, 20 ns steps
+    time = np.arange(5001) * 20e-9
+    load = np.interp(time, np.array([0, 10, 11, 60, 61, 71, 72, 100]) * 1e-6,
+                     [0, 0, 10e-6, 10e-6, 10e-3, 10e-3, 10e-6, 10e-6])
+    vout = (np.interp(time, [0, 10e-6], [0, VOUT]) - bump(time, 60e-6, 0.1, 0.5e-6)
+            + bump(time, 71e-6, 0.06, 0.3e-6))
+    figures = load_step.measure(time, vout, load)
+    assert figures["settle_rise_us"] == pytest.approx(
+        (bump_settle(0.1, 0.5e-6) - 20e-9) * 1e6, abs=2e-3)
+    assert figures["settle_fall_us"] == pytest.approx(
+        (bump_settle(0.06, 0.3e-6) - 20e-9) * 1e6, abs=2e-3)
+    dip_at_edge = bump(np.array([60.02e-6]), 60e-6, 0.1, 0.5e-6)[0]
+    assert figures["undershoot_mv"] == pytest.approx((0.1 - dip_at_edge) * 1e3,
+                                                     abs=1e-3)

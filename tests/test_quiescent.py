@@ -1,0 +1,51 @@
+# ============================================================================
+# test_quiescent.py  Tests of the quiescent current reading
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from meas import quiescent
+from meas.errors import NotSettled, StimulusError
+
+TIME = np.linspace(0, 20e-6, 2001)
+
+
+def build(iq=12e-6, load=10e-6, early=50e-6):
+    # Supply current settles from `early` to load + iq by 18 us
+    supply = np.where(TIME < 18e-6, early, load + iq)
+    return {"time": TIME,
+            "v(vout)": 1.5 - 0.2 * np.exp(-TIME / 1e-6),
+            "i(vin)": supply + 1e-7 * np.sin(2 * np.pi * TIME / 0.1e-6),
+            "i(load)": np.full_like(TIME, load)}
+
+
+def measure(columns):
+    return quiescent.measure(columns["time"], columns["v(vout)"],
+                             columns["i(vin)"], columns["i(load)"])
+
+
+def test_known_quiescent_current_last_microsecond_only():
+    figures = measure(build(iq=12e-6))
+    assert list(figures) == ["iq_ua", "vout_v"]
+    assert figures["iq_ua"] == pytest.approx(12.0, abs=1e-3)
+    assert figures["vout_v"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_supply_current_sign_checked():
+    columns = build()
+    columns["i(vin)"] = -columns["i(vin)"]
+    with pytest.raises(StimulusError, match="positive"):
+        measure(columns)
+
+
+def test_load_must_be_10ua():
+    with pytest.raises(StimulusError, match="load current"):
+        measure(build(load=1e-3))
+
+
+def test_unsettled_output():
+    columns = build()
+    columns["v(vout)"] = 1.5 - 0.2 * np.exp(-TIME / 8e-6)   # 2 mV/us at the end
+    with pytest.raises(NotSettled):
+        measure(columns)
