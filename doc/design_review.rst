@@ -111,4 +111,8 @@ The findings and their cover are listed in the following table.
        state (all nodes at 0 V) and requires the reference voltage and
        vout to reach their normal values.
      - the project rows ``startup_slow_ref`` and ``startup_slow_error`` at
-       ss_cold and ff_hot
+       ss_cold and ff_hot. A copy with the injector's drain moved to vin
+       (run outside CI) started at the same input voltage at both corners,
+       because in these models leakage alone takes the reference out of
+       its zero-current state. No bench yet shows that the injector is
+       needed, and that item stays on the pending list.

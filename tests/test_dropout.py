@@ -56,3 +56,14 @@ def test_vout_never_drops():
 def test_reference_needs_settling_window():
     with pytest.raises(DataError, match="not covered"):
         dropout.measure(TIME, *build(hold=0.0))
+
+
+def test_ramp_from_above_195_reads_at_195():
+    # vout follows vin - 0.2 V below 1.7 V, so the knee stays at 200 mV
+    # whether the ramp starts at 1.95 V or 10 mV higher
+    time = np.linspace(0, 240e-6, 24001)
+    vin = np.interp(time, [0, 40e-6, 240e-6], [1.96, 1.96, 1.46])
+    vout = np.minimum(1.5, vin - 0.2)
+    figures = dropout.measure(time, vin, vout)
+    assert figures["vout_195_v"] == pytest.approx(1.5, abs=1e-9)
+    assert figures["dropout_mv"] == pytest.approx(200.0, abs=0.5)

@@ -1,0 +1,106 @@
+# Boglet
+
+Boglet is a capacitor-less low-dropout regulator, hard IP for SKY130. It
+turns a rippling 1.75 to 1.95 V buck rail into a quiet 1.5 V supply for the
+ADC and clock of a wearable biosignal chip, at loads from 10 uA to 10 mA.
+The error amplifier's bias is set from a sensed copy of the pass device's
+current, taken by a cascoded replica that sees the pass gate, so the loop
+keeps its phase margin from idle to full load with only 198 pF on chip.
+
+Sign-off uses `signoff`, the tool that this project needs and that is
+installed on its machines (`signoff help`). Only a run whose last line is
+SIGNOFF PASS is signed off. This revision ends in SIGNOFF OPEN: every row
+not yet met is listed with its reason in `signoff/pending`.
+
+## 1. Block diagram
+
+```
+ vin ──┬────────────┬───────────────────┬─────────────────────┐
+       │            │                   │                     │
+ ┌─────┴─────┐ ┌────┴────────┐ tail ┌───┴─────────┐  gate ┌───┴────────┐
+ │ startup   ├─┤ bias        ├─────►│ error_amp   ├──────►│ pass       │
+ │ injector  │ │ beta-mult.  │◄─────┤ inp = fb    │       │ 2.5 mm     │
+ └───────────┘ │ gate sensor │ gate │ inn = vref  │◄─┐ Cc │ pfet_01v8  │
+               └─────────────┘      └──┬──────┬───┘  │    └───┬────────┘
+               ┌─────────────┐  tail   │      │ fb   └─ vout ─┼──────────► vout
+               │ boost       ├────────►│      │               │
+               │ droop, rise,│◄── vout ┼──────┼───────────────┤
+               │ comparator  │         │  ┌───┴──────┐   ┌────┴─────┐
+               └─────────────┘         │  │ divider  │   │ cap      │
+ vref (0.9 V behind 10 kOhm) ──────────┘  │ 3/5 tap  │   │ 198 pF   │
+                                          └───┬──────┘   └────┬─────┘
+ vss ─────────────────────────────────────────┴───────────────┘
+```
+
+The pass device inverts, so fb drives the diode side of the amplifier's
+mirror and vref the output side. The core (`boglet_core`) holds the
+amplifier with Cc, the bias and sensor, the boost and the start-up circuit.
+
+## 2. Results
+
+The table gives every row of the specification's limits and the project's
+own rows, from `make check` on this revision. All figures come from the
+schematic (every block as transistors, with estimated wire loads). No
+layout is drawn yet, so the rows set on the extracted core are judged on the
+schematic.
+
+| Row | Limit | Worst | Where | Status |
+|-----|-------|-------|-------|--------|
+| function_typical | ≤ 2 % | 0.45 % | tt, 1.75 V | met |
+| function | ≤ 2 % | 0.45 % | tt, 1.75 V | met |
+| error_mismatch | ≤ 2 % | 0.98 % | ss_cold, 1.75 V, sample 23 of 30 | met |
+| dropout | ≤ 200 mV | 81 mV | ss_cold | met (schematic, extracted core pending) |
+| phase_margin | ≥ 45° | 60.9° | ff_hot, 1.95 V, 10 uA | met (schematic, extracted core pending) |
+| psr_50k | ≥ 26 dB | 29.0 dB | ss_hot, 1.75 V | met |
+| psr_50k_stretch | ≥ 36 dB | 29.0 dB | ss_hot, 1.75 V | stretch, missed |
+| undershoot | ≤ 200 mV | 412 mV | ss_hot | pending |
+| settling | ≤ 3 us | 15.7 us | ss_cold | pending |
+| startup_settle | ≤ 50 us | 9.8 us | ss_hot, 1.75 V | met |
+| startup_peak | ≤ 1.65 V | 1.587 V | ss_hot, 1.75 V | met |
+| quiescent | ≤ 30 uA | 6.9 uA | tt | met |
+| quiescent_stretch | ≤ 15 uA | 6.9 uA | tt | stretch, met |
+| model_psr | ≤ 3 dB | none | | pending, no model yet |
+| startup_slow_ref | ≥ 20 mV | 46.8 mV | ss_cold | met (project row) |
+| startup_slow_error | ≤ 2 % | 0.26 % | ss_cold | met (project row) |
+
+The regulation bench also steps vref by 10 mV and prints `ref_gain`, which
+reads +1.64 to +1.66 at tt against the ideal +1.667, so the loop's sign is
+right.
+
+## 3. Ports
+
+| Port | Direction | Range | Function |
+|------|-----------|-------|----------|
+| vin  | supply | 1.75 to 1.95 V | buck rail, ripple included |
+| vss  | ground | 0 V | ground and substrate |
+| vref | input  | 0.9 V | reference, behind 10 kOhm in every bench |
+| vout | output | 1.5 V | regulated output, 10 uA to 10 mA |
+
+## 4. Setting up and running
+
+The machine must have ngspice 45, the SKY130 PDK under `$PDK_ROOT`,
+Python 3 and `signoff`. The Python packages are numpy, scipy and pytest
+(`python3 -m pip install numpy scipy pytest`).
+
+Run the main benches at the typical corner:
+
+    make typical
+
+Run the measurement tests and the whole sign-off (the test command that CI
+runs, through `.ci/run`):
+
+    make check
+
+`make check` takes under a minute on 8 cores. Its last line is the verdict.
+Each bench's decks, logs and data stay in `build/signoff/boglet/spec/`.
+
+## 5. Contents
+
+| Path | Contents |
+|------|----------|
+| `circuit/` | one block a file, hand-written SPICE; `boglet_cap.sp` is written by `gen_cap.py` |
+| `bench/` | ngspice testbenches, one a figure family |
+| `meas/` | measurement package: each bench's post script, `python3 -m meas BENCH` |
+| `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/` |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `doc/` | design review table and design notes |
