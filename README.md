@@ -67,7 +67,25 @@ The regulation bench also steps vref by 10 mV and prints `ref_gain`, which
 reads +1.64 to +1.66 at tt against the ideal +1.667, so the loop's sign is
 right.
 
-## 3. Ports
+## 3. Blocks
+
+Each block is one file in `circuit/`, named in its banner by topology. The
+following table lists them with their ports.
+
+| Cell | Topology | Ports |
+|------|----------|-------|
+| boglet_error_amp | five-transistor OTA, lvt nfet pair and lvt pfet mirror, Miller Cc of 4.5 pF | vin vss inp inn out vout tail |
+| boglet_bias | beta-multiplier reference (0.5 uA a branch) and cascoded gate-voltage sensor, 1/594 replica | vin vss gate vout tail nbias pbias |
+| boglet_boost | capacitive droop detector with a dead zone pulling the pass gate down, capacitive rise detector into the tail, offset comparator driving a vout sink and a release clamp of the gate | vin vss vout fb vref gate tail nbias pbias |
+| boglet_startup | current injection into the reference diode, cut off by the reference's own mirror | vin vss pbias nbias |
+| boglet_pass | common-source pfet_01v8 array, 2.5 mm at L = 0.18 um, as eight multi-finger devices | vin gate vout |
+| boglet_divider | five equal res_high_po units of 60 kOhm, tap at 3/5 | vout fb vss |
+| boglet_cap | 110 cap_mim_m3_1 units of 30 x 30 um, 198 pF | vout vss |
+| boglet_core | the amplifier, bias, boost and start-up, wired; the cell to be drawn | vin vss vref fb gate vout |
+| boglet_loop | the whole regulator with the divider tap and amplifier input brought out apart, for the stability bench | vin vss vref vout fbdiv fbamp |
+| boglet | top level with estimated wire loads | vin vss vref vout |
+
+## 4. Ports
 
 | Port | Direction | Range | Function |
 |------|-----------|-------|----------|
@@ -76,7 +94,7 @@ right.
 | vref | input  | 0.9 V | reference, behind 10 kOhm in every bench |
 | vout | output | 1.5 V | regulated output, 10 uA to 10 mA |
 
-## 4. Setting up and running
+## 5. Setting up and running
 
 The machine must have ngspice 45, the SKY130 PDK under `$PDK_ROOT`,
 Python 3 and `signoff`. The Python packages are numpy, scipy and pytest
@@ -94,7 +112,7 @@ runs, through `.ci/run`):
 `make check` takes under a minute on 8 cores. Its last line is the verdict.
 Each bench's decks, logs and data stay in `build/signoff/boglet/spec/`.
 
-## 5. Contents
+## 6. Contents
 
 | Path | Contents |
 |------|----------|
