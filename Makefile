@@ -6,7 +6,7 @@ CONFIG  := signoff/boglet.toml
 BENCHES := regulation quiescent dropout stability psr load_step startup startup_slow
 PYTHON  ?= python3
 
-.PHONY: typical test signoff check cap clean
+.PHONY: typical test signoff check cap plots clean
 
 # main benches at the typical corner
 typical:
@@ -26,6 +26,10 @@ check: test signoff
 # generated output capacitor netlist
 cap:
 	$(PYTHON) circuit/gen_cap.py
+
+# README curves from the last sign-off run (needs matplotlib)
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

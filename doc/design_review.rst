@@ -48,18 +48,20 @@ The findings and their cover are listed in the following table.
        far too slowly, so only the Miller coupling acts in the first few
        hundred ns and the undershoot passes 200 mV.
      - serious
-     - boglet_boost: a capacitively coupled common-gate detector adds
-       Cb dv/dt of a droop to the tail, idle at a few nA.
-     - undershoot at every corner; still unmet and pending
+     - boglet_boost: a capacitively coupled common-gate detector takes
+       Cb dv/dt of a droop, and the part above a dead zone is mirrored with
+       a gain of 32 onto the pass gate. Nothing flows at idle.
+     - undershoot at every corner, met (184 mV at ss_hot)
    * - 4
      - On the release edge the pass cannot sink, the tail has collapsed,
        and load plus divider discharge the output cap too slowly to settle
        in 3 us. A static bleeder large enough breaks the quiescent row.
      - serious
      - A rise detector adds to the tail, and an offset comparator on fb
-       turns on a vout sink and a tail boost while fb is high.
+       turns on a vout sink and clamps the gate to a pass replica while
+       fb is high.
      - settling at every corner, with ``overshoot_mv`` printed; still
-       unmet and pending
+       unmet (7.4 us at ss_cold) and pending
    * - 5
      - A standard-threshold pfet mirror needs 1.15 to 1.3 V at ss_cold,
        leaving the input pair no headroom near dropout, so the loop closes

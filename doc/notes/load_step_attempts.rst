@@ -64,3 +64,28 @@ light-load amplifier, with about 0.2 uA of tail, corrects the remaining
 gate clamp held until the output is back meets the row at three corners.
 Its comparator-output inverter must be driven from a node that swings to
 vss, so that it stays off at idle at ff_hot.
+
+3. Attempts not taken into the design
+-------------------------------------
+
+A further series started from attempt 8 and aimed at the release edge.
+The comparator was turned into a rail-to-rail stage with two inverters, a
+timer held the gate clamp on after the sink released, and a second timer
+added 1.25 uA to the amplifier tail for about 1 us. The best of these
+settled in 1.62, 3.69, 2.01 and 3.00 us at tt, ss_cold, ss_hot and ff_hot,
+so the row still missed at ss_cold.
+
+It was not adopted, for three reasons. Its undershoot at ss_hot rose to
+197.5 mV against 200 mV, because a stronger reset of the pull-down mirror
+was needed to stop an idle oscillation at ff_hot. The output at ff_hot and
+10 uA idled at 1.486 V (0.92 %). An intermediate version had a second
+stable operating point at ff_hot, 10 uA and 1.95 V, with vout at 1.569 V,
+the comparator half on and the clamp held. That point was moved away by
+sizing, but the clamp timer follows the level of the comparator output
+and not its edge, so the hazard remains in that structure.
+
+The clamp replica is one pass device of 312 um as a diode. Its source-drain
+voltage equals its source-gate voltage, while the pass device sees
+vin minus vout, and the resulting gate error of 15 to 18 mV changes sign
+across the corners. A replica with a matched drain voltage, and a one-shot
+clamp timer, are the next steps.

@@ -47,25 +47,34 @@ schematic.
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
 | function_typical | ≤ 2 % | 0.45 % | tt, 1.75 V | met |
-| function | ≤ 2 % | 0.45 % | tt, 1.75 V | met |
-| error_mismatch | ≤ 2 % | 0.98 % | ss_cold, 1.75 V, sample 23 of 30 | met |
+| function | ≤ 2 % | 0.46 % | ff_hot, 1.75 V | met |
+| error_mismatch | ≤ 2 % | 1.03 % | ss_cold, 1.75 V, sample 23 of 30 | met |
 | dropout | ≤ 200 mV | 81 mV | ss_cold | met (schematic, extracted core pending) |
-| phase_margin | ≥ 45° | 60.9° | ff_hot, 1.95 V, 10 uA | met (schematic, extracted core pending) |
-| psr_50k | ≥ 26 dB | 29.0 dB | ss_hot, 1.75 V | met |
-| psr_50k_stretch | ≥ 36 dB | 29.0 dB | ss_hot, 1.75 V | stretch, missed |
-| undershoot | ≤ 200 mV | 412 mV | ss_hot | pending |
-| settling | ≤ 3 us | 15.7 us | ss_cold | pending |
-| startup_settle | ≤ 50 us | 9.8 us | ss_hot, 1.75 V | met |
-| startup_peak | ≤ 1.65 V | 1.587 V | ss_hot, 1.75 V | met |
-| quiescent | ≤ 30 uA | 6.9 uA | tt | met |
-| quiescent_stretch | ≤ 15 uA | 6.9 uA | tt | stretch, met |
+| phase_margin | ≥ 45° | 62.6° | ss_cold, 1.95 V, 10 mA | met (schematic, extracted core pending) |
+| psr_50k | ≥ 26 dB | 28.95 dB | ss_hot, 1.75 V | met |
+| psr_50k_stretch | ≥ 36 dB | 28.95 dB | ss_hot, 1.75 V | stretch, missed |
+| undershoot | ≤ 200 mV | 184 mV | ss_hot | met |
+| settling | ≤ 3 us | 7.4 us | ss_cold | pending |
+| startup_settle | ≤ 50 us | 9.8 us | ss_cold, 1.75 V | met |
+| startup_peak | ≤ 1.65 V | 1.576 V | ss_hot, 1.75 V | met |
+| quiescent | ≤ 30 uA | 7.3 uA | tt | met |
+| quiescent_stretch | ≤ 15 uA | 7.3 uA | tt | stretch, met |
 | model_psr | ≤ 3 dB | none | | pending, no model yet |
 | startup_slow_ref | ≥ 20 mV | 46.8 mV | ss_cold | met (project row) |
-| startup_slow_error | ≤ 2 % | 0.26 % | ss_cold | met (project row) |
+| startup_slow_error | ≤ 2 % | 0.27 % | ss_cold | met (project row) |
 
 The regulation bench also steps vref by 10 mV and prints `ref_gain`, which
 reads +1.64 to +1.66 at tt against the ideal +1.667, so the loop's sign is
 right.
+
+The curves below come from the same run, redrawn from its run folders by
+`make plots` (`doc/plots.py`, which needs matplotlib). The load step and
+start-up are shown at all four corners, and the loop gain at ff_hot, the
+corner of the lowest light-load margin.
+
+![Load step](doc/plots/load_step.png)
+![Loop gain](doc/plots/loop_gain.png)
+![Start-up](doc/plots/startup.png)
 
 ## 3. Blocks
 
