@@ -16,7 +16,7 @@ xr1 src   vss   vss       sky130_fd_pr__res_high_po w=0.69 l=210
 xp1 nbias pbias vin   vin sky130_fd_pr__pfet_01v8_lvt w=4  l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp2 pbias pbias vin   vin sky130_fd_pr__pfet_01v8_lvt w=4  l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tail floor, 0.15 uA; the boost detectors idle at another 0.2 uA
+* tail floor, 0.15 uA
 xn3 tail  nbias vss   vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * cascode bias, vcas one Vsg below vout
