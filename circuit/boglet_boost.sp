@@ -25,8 +25,8 @@ xc3 vout coupled sky130_fd_pr__cap_mim_m3_1 w=27 l=28
 xc4 vout coupled sky130_fd_pr__cap_mim_m3_1 w=27 l=28
 
 * dead zone
-* The threshold source is four times the idle. At twice the idle, DIBL at
-* ff_hot let the excess reach the gate and the light-load error rose to 1.7 %.
+* The threshold source is four times the idle. At twice the idle the
+* light-load error at ff_hot and 1.95 V rose to 1.7 %.
 xp10 droop pbias vin    vin sky130_fd_pr__pfet_01v8_lvt w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gate pull-down
@@ -60,7 +60,8 @@ xn14 tail  rpump vss    vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 a
 * high-side comparator, 0.3 uA tail
 xn3 ctail nbias vss   vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=2 nf=1 ad=1.39 as=1.39 pd=10.2 ps=10.2
 * W ratio 8/4 sets the trip point nUT ln(2), about 25 mV of fb; long
-* devices, because DIBL in the output pair device alone moved it by 10 mV
+* devices, because at L = 1 um the pair's unequal drain voltages moved it
+* by about 5 mV
 xn4 cdiode fb   ctail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn5 high   vref ctail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xp1 cdiode cdiode vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -51,7 +51,7 @@ The findings and their cover are listed in the following table.
      - boglet_boost: a capacitively coupled common-gate detector takes
        Cb dv/dt of a droop, and the part above a dead zone is mirrored with
        a gain of 32 onto the pass gate. Nothing flows at idle.
-     - undershoot at every corner, met (184 mV at ss_hot)
+     - undershoot at every corner, met (184 mV at ss_hot, schematic)
    * - 4
      - On the release edge the pass cannot sink, the tail has collapsed,
        and load plus divider discharge the output cap too slowly to settle
@@ -61,7 +61,7 @@ The findings and their cover are listed in the following table.
        turns on a vout sink and clamps the gate to a pass replica while
        fb is high.
      - settling at every corner, with ``overshoot_mv`` printed; still
-       unmet (7.4 us at ss_cold) and pending
+       unmet (7.4 us at ss_cold, schematic) and pending
    * - 5
      - A standard-threshold pfet mirror needs 1.15 to 1.3 V at ss_cold,
        leaving the input pair no headroom near dropout, so the loop closes
