@@ -20,8 +20,10 @@ xp2 pbias pbias vin   vin sky130_fd_pr__pfet_01v8_lvt w=4  l=3 nf=1 ad=1.16 as=1
 xn3 tail  nbias vss   vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * cascode bias, vcas one Vsg below vout
-* 0.2 uA drawn from vout
+* 0.2 uA from the reference plus half the sensed current, so xp3 runs at
+* the density of the cascode xp5 at every load and rdrain stays at vout
 xn4 vcas  nbias vss   vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xn7 vcas  sense vss   vss sky130_fd_pr__nfet_01v8_lvt w=2   l=1 nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58
 xp3 vcas  vcas  vout  vin sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * gate-voltage sensor
