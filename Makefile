@@ -3,10 +3,10 @@
 # ============================================================================
 
 CONFIG  := signoff/boglet.toml
-BENCHES := regulation quiescent dropout stability psr load_step startup startup_slow
+BENCHES := regulation quiescent dropout stability psr load_step load_mid startup startup_slow
 PYTHON  ?= python3
 
-.PHONY: typical test signoff check cap plots clean
+.PHONY: typical test signoff check cap plots crossings clean
 
 # main benches at the typical corner
 typical:
@@ -30,6 +30,19 @@ cap:
 # README curves from the last sign-off run (needs matplotlib)
 plots:
 	$(PYTHON) doc/plots.py
+
+# block benches at the crossings of the ranges, run by hand and never by CI
+crossings:
+	@mkdir -p build; : > build/crossings.log; failed=0; \
+	for bench in amplifier bias boost startup startup_off; do \
+	  for corner in slow_cold fast_hot_low ss_passives_low ff_passives_high; do \
+	    echo "== $$bench $$corner" | tee -a build/crossings.log; \
+	    signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 \
+	      >> build/crossings.log 2>&1 || failed=$$((failed + 1)); \
+	  done; \
+	done; \
+	echo "crossings: $$failed of 20 runs failed" | tee -a build/crossings.log; \
+	test $$failed -eq 0
 
 clean:
 	rm -rf build

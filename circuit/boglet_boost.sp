@@ -1,85 +1,87 @@
 * ============================================================================
-* boglet_boost.sp  Droop gate pull-down, release clamp, offset comparator
+* boglet_boost.sp  Droop gate pull-down and decaying release bleeder
 * ============================================================================
-* A common-gate detector takes Cb dv/dt of a droop; the part above a dead
-* zone is mirrored with a gain of 32 onto the pass gate. A rise detector
-* adds Cb dv/dt of a rise to the tail. While fb stands more than about
-* 25 mV above vref a comparator sinks vout and ties the gate to a replica.
+* Droop: a common-gate detector takes Cb dv/dt of a fall of vout; the part
+* above a dead zone is mirrored onto the pass gate (and a little into the
+* tail), so the gate is pulled down once per edge.
+* Release: a rise of vout charges a hold node that drives a bleeder at vout.
+* The bleeder starts at a few hundred uA and decays over a few us as the
+* hold node discharges. While it runs the pass carries its current, the gate
+* sensor raises the tail, and the loop itself places the gate for the load
+* that remains; nothing here ties the gate to a fixed level.
 
-.subckt boglet_boost vin vss vout fb vref gate tail nbias pbias
+.subckt boglet_boost vin vss vout gate tail nbias pbias
 
-* droop detector bias
-* 125 nA, a quarter of a reference branch
+* ---------------------------------------------------------------- droop side
+* detector bias: 125 nA, a quarter of a reference branch
 xp3 gbias pbias vin     vin sky130_fd_pr__pfet_01v8_lvt w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate of the common-gate detector, stacked diodes matched to xn1 and xn2
 xn8 gbias gbias rbias   vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xn9 rbias rbias vss     vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* droop detector
-* matched to the replica, idle 125 nA; the diode sheds a rise at once
+* common-gate detector, idle 125 nA; the diode xn2 sheds a rise at once
 xn1 droop gbias coupled vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xn2 coupled coupled vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 6 pF
+* Cb = 6 pF: 6 pF x 100 V/us gives 600 uA of detector current on a 1 us edge
 xc1 vout coupled sky130_fd_pr__cap_mim_m3_1 w=27 l=28
 xc2 vout coupled sky130_fd_pr__cap_mim_m3_1 w=27 l=28
 xc3 vout coupled sky130_fd_pr__cap_mim_m3_1 w=27 l=28
 xc4 vout coupled sky130_fd_pr__cap_mim_m3_1 w=27 l=28
 
-* dead zone
-* The threshold source is four times the idle. At twice the idle the
-* light-load error at ff_hot and 1.95 V rose to 1.7 %.
-xp10 droop pbias vin    vin sky130_fd_pr__pfet_01v8_lvt w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dead zone: xn60 copies xn2 at 3x, so the pull-down sees nothing until the
+* detector current is four times its idle
+xn60 dzd   coupled vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp60 dzd   dzd   vin    vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp10 droop dzd   vin    vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* inhibit: while the bleeder runs, hold pulls dzd down and the dead zone
+* opens wide, so the fall of vout that the bleeder itself makes never fires
+* the droop side (a 10 mA to 1 mA release fired it without this)
+xn61 dzd   hold  vss    vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* gate pull-down
-* gain 4, then 8 onto the gate and 1 into the tail
-xp11 droop droop vin    vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp12 pull  droop vin    vin sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gate pull-down: gain 4 in the lvt mirror, 12 onto the gate, 1 into the tail
+* lvt at l=1: at ff_hot a shorter pfet here leaked into pull at idle
+xp11 droop droop vin    vin sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp12 pull  droop vin    vin sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xn15 pull  pull  vss    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn16 gate  pull  vss    vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xn16 gate  pull  vss    vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 xn17 tail  pull  vss    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* A bare diode left pull near 0.3 V for microseconds after a droop and held
-* vout 20 mV high; 50 nA pulls it down.
-xn24 pull  nbias vss    vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-* off while the sink runs
-xn18 pull  high  vss    vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reset, 100 nA: a bare diode left pull near 0.3 V for microseconds after a
+* droop and held vout high
+xn24 pull  nbias vss    vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
-* rise detector
-* mirror image of the droop detector: a pfet diode from vin sheds droops
-xn12 hbias nbias vss    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp6 hbias hbias sbias   vin sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xp7 sbias sbias vin     vin sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp8 rpump hbias raised  vin sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xp9 raised raised vin   vin sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc5 vout raised sky130_fd_pr__cap_mim_m3_1 w=27 l=28
-xc6 vout raised sky130_fd_pr__cap_mim_m3_1 w=27 l=28
-xc7 vout raised sky130_fd_pr__cap_mim_m3_1 w=27 l=28
-xc8 vout raised sky130_fd_pr__cap_mim_m3_1 w=27 l=28
-* 1:1 into the tail
-xn13 rpump rpump vss    vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn14 tail  rpump vss    vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* -------------------------------------------------------------- release side
+* rise detector: Cr = 6 pF into a diode biased at about 8 nA by a follower
+* from a replica stack, so its idle is small and mismatch-insensitive
+xc5 vout rise sky130_fd_pr__cap_mim_m3_1 w=27 l=28
+xc6 vout rise sky130_fd_pr__cap_mim_m3_1 w=27 l=28
+xc7 vout rise sky130_fd_pr__cap_mim_m3_1 w=27 l=28
+xc8 vout rise sky130_fd_pr__cap_mim_m3_1 w=27 l=28
+* replica bias: 0.42/20 keeps it near 8 nA from pbias
+xp50 rgate pbias vin  vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn52 rgate rgate rrep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn53 rrep  rrep  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* follower matched to xn52, diode matched to xn53
+xn51 vin   rgate rise vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn50 rise  rise  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* high-side comparator, 0.3 uA tail
-xn3 ctail nbias vss   vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=2 nf=1 ad=1.39 as=1.39 pd=10.2 ps=10.2
-* W ratio 8/4 sets the trip point nUT ln(2), about 25 mV of fb; long
-* devices, because at L = 1 um the pair's unequal drain voltages moved it
-* by about 5 mV
-xn4 cdiode fb   ctail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn5 high   vref ctail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xp1 cdiode cdiode vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 high   cdiode vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* trigger: rise current x8 less a fixed dead zone of about 0.3 uA
+xn40 trig  rise  vss  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xp40 trig  trig  vin  vin sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp41 trig  pbias vin  vin sky130_fd_pr__pfet_01v8_lvt w=2.4 l=3 nf=1 ad=0.7 as=0.7 pd=5.38 ps=5.38
+* charge ceiling: the charge into hold is limited to what xp43 passes from
+* pbias, so a large rise (start-up) cannot hold the bleeder on for long and
+* the tail share cannot latch the loop
+xp43 ceil  pbias vin  vin sky130_fd_pr__pfet_01v8_lvt w=48 l=3 nf=4 ad=6.96 as=6.96 pd=49.2 ps=49.2
+xp42 hold  trig  ceil vin sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vout sink
-* about 150 uA with high near vin
-xn6 vout high vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* release clamp
-* While high, the gate is tied to a 1/60 replica at 70 nA, about 4 uA of
-* pass current, instead of being driven to vin by a tail boost; the slow
-* light-load amplifier then has little left to bring back.
-xp20 vclamp vclamp vin  vin sky130_fd_pr__pfet_01v8 w=42 l=0.18 nf=10 ad=6.3 as=6.3 pd=50.4 ps=50.4
-xn20 vclamp nbias  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.1 l=2 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
-* inverter, 52 nA pull-up; high idles near 0.45 V
-xn21 open   high   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp21 open   pbias  vin  vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* switch
-xp22 gate   open   vclamp vin sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hold node: diode xn41 and the 13 nA sink xn44 set the 1/t decay
+xn41 hold  hold  vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xn44 hold  nbias vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* vout couples into hold, so the rise itself starts the bleeder at once
+xc9  vout hold sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* Ch about 1.5 pF: larger Ch slows the decay, which the gate must track
+xc10 hold vss  sky130_fd_pr__cap_mim_m3_1 w=27 l=28
+* bleeder 1200x the diode; tail share 24x, about 1/50 of the bleeder
+xn42 vout  hold  vss  vss sky130_fd_pr__nfet_01v8_lvt w=600 l=1 nf=12 ad=87 as=87 pd=604 ps=604
+xn43 tail  hold  vss  vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 .ends boglet_boost

@@ -5,6 +5,6 @@
 .subckt boglet_core vin vss vref fb gate vout
 xamp   vin vss fb vref gate vout tail boglet_error_amp
 xbias  vin vss gate vout tail nbias pbias boglet_bias
-xboost vin vss vout fb vref gate tail nbias pbias boglet_boost
+xboost vin vss vout gate tail nbias pbias boglet_boost
 xstart vin vss pbias nbias boglet_startup
 .ends boglet_core

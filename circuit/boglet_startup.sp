@@ -15,5 +15,7 @@ xp1 hold  pbias vin  vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.122 as
 xn1 hold  vss   vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * injector into the reference diode
-xp2 nbias hold  vin  vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Regular threshold and 1 um long: the lvt 1/0.5 leaked 59 to 70 nA into
+* the reference at the fast hot crossings once off.
+xp2 nbias hold  vin  vin sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends boglet_startup

@@ -12,7 +12,8 @@ import numpy as np
 from meas.errors import MeasureError
 
 BENCHES = ("regulation", "quiescent", "dropout", "stability", "psr",
-           "load_step", "startup", "startup_slow")
+           "load_step", "load_mid", "startup", "startup_slow", "block_amplifier",
+           "block_bias", "block_boost", "block_startup", "block_startup_off")
 
 
 def run(bench):

@@ -6,6 +6,7 @@ import os
 
 from meas import settle, wrdata
 from meas.errors import StimulusError
+from meas.regulation import NOMINAL
 from meas.waveform import mean_over, plateaus, require_level
 
 LOAD = 10e-6          # A
@@ -33,7 +34,8 @@ def measure(time, vout, supply, load):
         raise StimulusError(f"supply current {supply_mean:.6g} A is not above "
                             f"the load current {load_mean:.6g} A; i(vin) must "
                             f"be the current drawn from vin, positive")
-    return {"iq_ua": (supply_mean - load_mean) * 1e6, "vout_v": value}
+    return {"iq_ua": (supply_mean - load_mean) * 1e6, "vout_v": value,
+            "error_pct": abs(value - NOMINAL) / NOMINAL * 100}
 
 
 def main(run_dir):

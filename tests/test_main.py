@@ -94,7 +94,7 @@ def write_bench(bench, run_dir):
 EXPECTED = {
     "regulation": {"error_pct": 0.3, "error_10u_pct": 0.3, "error_1m_pct": 0.1,
                    "error_10m_pct": 0.2, "ref_gain": 5 / 3},
-    "quiescent": {"iq_ua": 12.0, "vout_v": 1.5},
+    "quiescent": {"iq_ua": 12.0, "vout_v": 1.5, "error_pct": 0.0},
     "dropout": {"dropout_mv": 285.0, "vout_195_v": 1.5},
     "stability": {"op_vout_v": 1.501, "dc_gain_db": 60.0, "ft_hz": 78615.1,
                   "pm_deg": 51.90},

@@ -11,11 +11,11 @@ from meas.errors import NotSettled, StimulusError
 TIME = np.linspace(0, 20e-6, 2001)
 
 
-def build(iq=12e-6, load=10e-6, early=50e-6):
+def build(iq=12e-6, load=10e-6, early=50e-6, vout=1.5):
     # Supply current settles from `early` to load + iq by 18 us
     supply = np.where(TIME < 18e-6, early, load + iq)
     return {"time": TIME,
-            "v(vout)": 1.5 - 0.2 * np.exp(-TIME / 1e-6),
+            "v(vout)": vout - 0.2 * np.exp(-TIME / 1e-6),
             "i(vin)": supply + 1e-7 * np.sin(2 * np.pi * TIME / 0.1e-6),
             "i(load)": np.full_like(TIME, load)}
 
@@ -27,9 +27,20 @@ def measure(columns):
 
 def test_known_quiescent_current_last_microsecond_only():
     figures = measure(build(iq=12e-6))
-    assert list(figures) == ["iq_ua", "vout_v"]
+    assert list(figures) == ["iq_ua", "vout_v", "error_pct"]
     assert figures["iq_ua"] == pytest.approx(12.0, abs=1e-3)
     assert figures["vout_v"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["error_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("vout", [1.485, 1.515])
+def test_error_from_the_settled_reading_either_side(vout):
+    # 15 mV from 1.5 V is 1 %, low or high
+    figures = measure(build(vout=vout))
+    assert figures["vout_v"] == pytest.approx(vout, abs=1e-6)
+    assert figures["error_pct"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["error_pct"] == pytest.approx(
+        abs(figures["vout_v"] - 1.5) / 1.5 * 100, rel=1e-9)
 
 
 def test_supply_current_sign_checked():
