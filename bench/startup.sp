@@ -22,6 +22,6 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 tran 5n 100u 0 20n
-wrdata startup.dat v(vin) v(vout)
+wrdata startup.dat v(vin) v(vout) v(xdut.xloop.xcore.xbias.src)
 .endc
 .end

@@ -1,5 +1,5 @@
 # ============================================================================
-# startup.py  Start-up settling time and peak output
+# startup.py  Start-up settling time, peak output and reference
 # ============================================================================
 
 import os
@@ -8,16 +8,18 @@ import numpy as np
 
 from meas import settle, wrdata
 from meas.errors import DataError, NotFound, NotSettled, StimulusError
-from meas.waveform import last_outside
+from meas.waveform import last_outside, mean_over
 
 NOMINAL = 1.5        # V
 BAND = 0.02          # relative to NOMINAL
 QUIET = 1e-3         # V, vin at or below this has not started
 RISEN = 0.01         # fraction of the final vin that marks the rise
 AFTER = 5e-6         # s of record needed after the settle instant
+WINDOW = 10e-6       # s at the end over which the reference is read
+REFERENCE = "v(xdut.xloop.xcore.xbias.src)"
 
 
-def measure(time, vin, vout):
+def measure(time, vin, vout, reference):
     final = float(vin[-1])
     if not final > QUIET:
         raise StimulusError(f"vin ends at {final:.6g} V, it does not ramp up")
@@ -40,12 +42,17 @@ def measure(time, vin, vout):
     if time[-1] - exit_time < AFTER:
         raise DataError(f"record ends {(time[-1] - exit_time) * 1e6:.3g} us "
                         f"after the settle instant, {AFTER * 1e6:g} us needed")
-    settle.reading(time, vout, float(time[-1]))
+    end = float(time[-1])
+    settle.reading(time, vout, end)
+    # The reference's PTAT drop: about 45 mV running, near 0 in its
+    # zero-current state, which the loop alone does not reveal at 10 mA.
+    drop = mean_over(time, reference, end - WINDOW, end, REFERENCE)
     return {"settle_us": (exit_time - t_start) * 1e6,
-            "peak_v": float(np.max(vout))}
+            "peak_v": float(np.max(vout)),
+            "ref_mv": drop * 1e3}
 
 
 def main(run_dir):
     record = wrdata.read(os.path.join(run_dir, "startup.dat"), scale="time")
     return measure(record["time"], record.real_column("v(vin)"),
-                   record.real_column("v(vout)"))
+                   record.real_column("v(vout)"), record.real_column(REFERENCE))

@@ -19,7 +19,7 @@ import test_quiescent                                        # noqa: E402
 import test_regulation                                       # noqa: E402
 import test_stability                                        # noqa: E402
 import test_startup                                          # noqa: E402
-from meas import wrdata                                      # noqa: E402
+from meas import startup, wrdata                             # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -84,8 +84,9 @@ def write_bench(bench, run_dir):
         load, vout = test_load_step.build()
         columns = {"time": test_load_step.TIME, "v(vout)": vout, "i(load)": load}
     else:
-        time, vin, vout = test_startup.build()
-        columns = {"time": time, "v(vin)": vin, "v(vout)": vout}
+        time, vin, vout, reference = test_startup.build()
+        columns = {"time": time, "v(vin)": vin, "v(vout)": vout,
+                   startup.REFERENCE: reference}
     path = run_dir / f"{bench}.dat"
     wrdata.write(path, columns)
     return path
@@ -108,7 +109,7 @@ EXPECTED = {
         "settle_rise_us": 1.5232,
         "settle_fall_us": (test_load_step.bump_settle(0.06, 0.3e-6)
                            - test_load_step.DELAY) * 1e6},
-    "startup": {"settle_us": 14.736, "peak_v": 1.5},
+    "startup": {"settle_us": 14.736, "peak_v": 1.5, "ref_mv": 45.0},
 }
 
 

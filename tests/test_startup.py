@@ -22,13 +22,15 @@ def build(end=None, bump=0.0, floor=0.0):
     rising = np.clip(time - DELAY, 0, None)
     vout = 1.5 * (1 - np.exp(-rising / TAU))
     vout = vout + bump * np.exp(-((time - 60e-6) / 1e-6) ** 2)
-    return time, vin, vout
+    reference = np.interp(time, [0, 20e-6, 30e-6, 1], [0, 0, 0.045, 0.045])
+    return time, vin, vout, reference
 
 
 def test_exponential_settle():
     # 1.5 exp(-(t - 8 us) / 3 us) = 0.03 V: 3 us ln 50 after 8 us
     figures = startup.measure(*build())
-    assert list(figures) == ["settle_us", "peak_v"]
+    assert list(figures) == ["settle_us", "peak_v", "ref_mv"]
+    assert figures["ref_mv"] == pytest.approx(45, abs=1e-9)
     assert figures["settle_us"] == pytest.approx(
         (DELAY - START + TAU * math.log(50)) * 1e6, abs=1e-3)
     assert figures["peak_v"] == pytest.approx(1.5, abs=1e-9)
