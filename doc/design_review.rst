@@ -2,16 +2,19 @@ Design review
 =============
 
 The plan was reviewed before the first circuit by reviewers who saw only
-the requirements and the plan, and once more after it was written. Each
-finding below was a concrete failing case worked through by hand. The table
-gives the case, its severity, what was done, and the bench or run that now
-covers it. Rows 1 to 10 come from the first review and row 11 from the
-second.
+the requirements and the plan, and once more after it was written. The
+first landing was then read as a designer would, with the load-step bench
+rerun and its inner nodes saved, and the boost that replaced its release
+path was reviewed before it was built. Each finding is a concrete failing
+case. The tables give the case, its severity, what was done, and the bench
+or run that now covers it. Figures name their run. ``signoff sim`` stands
+for ``signoff sim signoff/boglet.toml`` on the schematic.
 
-1. Findings
------------
+1. Review of the plan
+---------------------
 
-The findings and their cover are listed in the following table.
+Rows 1 to 10 come from the first review of the plan and row 11 from the
+second. Their cover is listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -41,8 +44,13 @@ The findings and their cover are listed in the following table.
      - serious
      - A pfet cascode under the replica holds its drain near vout, biased
        one Vsg below vout.
-     - phase_margin at ff_hot, 10 uA and 100 uA; the planted fault that
-       removes the cascode is not built yet and is listed as pending
+     - phase_margin at ff_hot, 10 uA and 100 uA, and the planted fault
+       ``no_cascode``. With the cascode left out the light-load margin at
+       ff_hot stays at 65.4 to 65.6 degrees, so the estimate's mechanism does not
+       show in these models, but from 1 mA up the loop gain at 10 Hz has
+       its phase near -180 degrees and phase_margin gives no value, which
+       fails the row (``signoff sim stability --corner ff_hot`` on a
+       patched copy)
    * - 3
      - A 10 uA to 10 mA step in 1 us: the light-load tail slews the gate
        far too slowly, so only the Miller coupling acts in the first few
@@ -50,18 +58,21 @@ The findings and their cover are listed in the following table.
      - serious
      - boglet_boost: a capacitively coupled common-gate detector takes
        Cb dv/dt of a droop, and the part above a dead zone is mirrored with
-       a gain of 32 onto the pass gate. Nothing flows at idle.
-     - undershoot at every corner, met (184 mV at ss_hot, schematic)
+       a gain of 48 onto the pass gate. Nothing flows at idle.
+     - undershoot at every corner and load_step_mismatch_undershoot at
+       ff_hot and ss_hot, met (172 mV at ss_hot, 187 mV in the worst of
+       30 samples at ss_hot)
    * - 4
      - On the release edge the pass cannot sink, the tail has collapsed,
        and load plus divider discharge the output cap too slowly to settle
        in 3 us. A static bleeder large enough breaks the quiescent row.
      - serious
-     - A rise detector adds to the tail, and an offset comparator on fb
-       turns on a vout sink and clamps the gate to a pass replica while
-       fb is high.
-     - settling at every corner, with ``overshoot_mv`` printed; still
-       unmet (7.4 us at ss_cold, schematic) and pending
+     - A rise of vout fires a bleeder at vout that starts at a few hundred
+       uA and decays over a few us, and the loop places the gate while it
+       decays (section 3).
+     - settling at every corner, with ``overshoot_mv`` printed, met
+       (1.46 to 1.75 us); load_step_mismatch_settling, met (1.92 us in the
+       worst of 30 samples at ss_hot)
    * - 5
      - A standard-threshold pfet mirror needs 1.15 to 1.3 V at ss_cold,
        leaving the input pair no headroom near dropout, so the loop closes
@@ -69,7 +80,9 @@ The findings and their cover are listed in the following table.
      - serious
      - Every mirror and the reference use pfet_01v8_lvt with L of at least
        0.35 um.
-     - error_mismatch at ss_cold; startup at ss_cold; dropout at ss_cold
+     - error_mismatch at ss_cold; startup at ss_cold; dropout at ss_cold;
+       the amplifier bench at the slow and cold crossing, 1.75 V (the
+       bench cannot run at vin = 1.5 V, where vin equals its drain)
    * - 6
      - Supply rejection at 50 kHz neglected that Cc ties the gate to vout.
        A Cc of 8 pF gives 23 to 25 dB at ss_hot.
@@ -82,7 +95,9 @@ The findings and their cover are listed in the following table.
      - minor
      - Mirror area 81 um2 on lvt, pair 20 um2.
      - error_mismatch, 30 samples at ss_cold; the loop gain at DC is
-       printed by the stability bench as ``dc_gain_db``
+       printed by the stability bench as ``dc_gain_db``. The amplifier
+       bench gives 36 to 38 dB of open-loop gain at the light-load tail,
+       short of the 46 dB aim, while the error rows are met (section 4)
    * - 8
      - Dropout binds at ss_cold, where the pass threshold is highest.
      - minor
@@ -113,8 +128,166 @@ The findings and their cover are listed in the following table.
        state (all nodes at 0 V) and requires the reference voltage and
        vout to reach their normal values.
      - the project rows ``startup_slow_ref`` and ``startup_slow_error`` at
-       ss_cold and ff_hot. A copy with the injector's drain moved to vin
-       (run outside CI) started at the same input voltage at both corners,
-       because in these models leakage alone takes the reference out of
-       its zero-current state. No bench yet shows that the injector is
-       needed, and that item stays on the pending list.
+       ss_cold and ff_hot, and the planted fault ``no_injector``. With the
+       injector left out the reference stays off at ss_cold (0.001 mV
+       against 46.8 mV) and leakage starts it at ff_hot (63.8 mV)
+       (``signoff sim startup_slow`` on a patched copy), so the injector,
+       not leakage, starts it at ss_cold.
+
+2. Review of the first landing
+------------------------------
+
+The first landing's load-step bench was rerun with the gate, tail and boost
+nodes saved and a probe in series with the pass array. Its findings and
+their cover are listed in the following table. The first landing's figures
+come from its own CI run, the new ones from the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The release clamp's 70 nA replica cannot hold the gate. At tt the
+       sink lets go at vout 1.511 V while the pass still carries 35 uA
+       against 15 uA, vout climbs back to 1.540 V, and settling takes 4.2
+       to 7.4 us over the corners.
+     - serious
+     - The clamp and the comparator are gone. A decaying bleeder at vout
+       carries the excess while the loop itself moves the gate (section 3).
+     - settling at every corner, met at 1.46 to 1.75 us
+       (``signoff sim load_step`` at each corner)
+   * - L2
+     - The comparator trips at 39 to 42 mV of vout, 2.7 times the 1 %
+       band, and leaves the rest to a light-load loop with a time constant
+       near 2.4 us.
+     - serious
+     - No comparator. The rise itself charges the hold node through Cr
+       and a direct 0.8 pF coupling, so the bleeder follows the first
+       millivolts of the rise.
+     - settling at every corner; ``mid_settling`` for the 1 mA to 10 uA
+       release, met at 1.79 to 2.14 us (``signoff sim load_mid`` at each
+       corner)
+   * - L3
+     - The clamp's inverter idles 36 mV from its trip at ff_hot on a
+       0.42 um2 device, and no mismatch run covers the boost.
+     - serious
+     - The inverter is gone. Every comparison left in the boost is a
+       current ratio with a dead zone of at least four times its idle.
+     - ``idle_quiescent`` and ``idle_error``, 30 samples at ff_hot and
+       1.95 V: 9.11 to 9.76 uA and 0.02 to 0.67 %;
+       ``load_step_mismatch_settling``, 30 samples at ff_hot: 1.41 to
+       1.65 us (``signoff sim quiescent`` and ``load_step`` with
+       ``--samples 30``)
+   * - L4
+     - A release from 10 mA to 1 mA at ff, 85 C and 1.75 V starts a 2 us
+       limit cycle between the sink and clamp and the droop pull-down, with
+       six dips of about 100 mV.
+     - serious
+     - The bleeder's own fall of vout opens the droop side's dead zone
+       through the inhibit device xn61, so the droop side cannot answer
+       it.
+     - ``mid_dip``: no dip below the level before the 10 mA to 1 mA
+       release at any corner, and 5.0 to 6.9 mV after the 1 mA to 10 uA
+       release, against 15 mV (``signoff sim load_mid`` at each corner,
+       and at ff_hot with 1.75 V)
+   * - L5
+     - On the rising edge at ff_hot the droop pull-down fires twice, and
+       vout falls to 1.31 V at 60.09 us and again at 60.28 us.
+     - serious
+     - The vout sink that pulled the overshoot back down is gone. The
+       bleeder that now takes the overshoot disables the droop side
+       through xn61 while it runs, so the droop side answers the edge
+       once.
+     - undershoot and ``load_step_mismatch_undershoot``. At ff_hot vout
+       now leaves 1.45 V once, from 60.05 to 60.10 us, with its minimum
+       of 1.346 V (``signoff sim load_step --corner ff_hot``); the boost
+       bench counts one pulse for each step of vout at every crossing
+       (section 4)
+   * - L6
+     - The sensor's cascode is biased from 0.2 uA and carries up to 17 uA,
+       so at ss_hot, 10 mA and vin 1.745 V the replica's drain sits at
+       1.646 V against vout 1.495 V and the full-load tail reads low.
+     - moderate
+     - The cascode's bias diode carries 0.2 uA plus half the sensed
+       current, so it runs at the cascode's density at every load. The
+       replica's drain is now 1.491 V against vout 1.497 V at the same
+       point.
+     - the bias bench's tail against pass current at each crossing
+       (section 4); psr_50k at ss_hot, 33.75 dB against 28.95 dB before
+
+3. Review of the decaying release bleeder
+-----------------------------------------
+
+The boost was redesigned so that a rise of vout fires a bleeder at vout
+that starts at a few hundred uA and decays over a few us. While it runs,
+the pass carries its current, the gate sensor raises the tail, and the loop
+places the gate for the load that remains. A reviewer who had no part in
+the change worked it through on a first netlist before it was completed.
+The cases that failed and their cover are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Start-up at ss_hot: the rise of vout during power-up charges the
+       hold node fully, the bleeder's share of the tail stays high, and
+       vout peaks at 1.66 V against 1.65 V.
+     - serious
+     - A charge ceiling (xp43, 12 reference branches) limits what can flow
+       into the hold node.
+     - startup_peak at every corner: 1.602 V at ss_hot
+       (``signoff sim startup --corner ss_hot``)
+   * - R2
+     - A release from 1 mA to 10 uA at ss_hot: the fall of vout that the
+       bleeder itself makes fires the droop side, which pulls the gate
+       down again, and settling misses 3 us.
+     - serious
+     - The hold node disables the droop side through xn61 while the
+       bleeder runs, and 0.8 pF from vout to the hold node fires the
+       bleeder on the first millivolts of the rise.
+     - ``mid_settling``: 2.14 us at ss_hot (``signoff sim load_mid
+       --corner ss_hot``)
+   * - R3
+     - After a release from 10 mA to 10 uA the output dips 22 to 27 mV
+       below its final value while the bleeder decays faster than the
+       gate can follow.
+     - moderate
+     - A 1.5 pF hold capacitor slows the decay to what the loop can
+       track.
+     - settling at every corner on the 1 % band; ``mid_dip``, 5.0 to
+       6.9 mV
+   * - R4
+     - Load step at ff_hot with mismatch: 6 of 30 samples settle later
+       than 3 us, because the bleeder's tail share and the trigger's dead
+       zone vary most there.
+     - serious
+     - The changes for R1 to R3 together. No change was aimed at this case
+       alone.
+     - ``load_step_mismatch_settling`` at ff_hot: 1.41 to 1.65 us over 30
+       samples
+   * - R5
+     - Load step at ss_hot with mismatch: undershoot up to 207 mV.
+     - moderate
+     - Pull-down gain raised from 32 to 48, with the droop mirror on lvt
+       devices 1 um long for lower offset.
+     - ``load_step_mismatch_undershoot`` at ss_hot: 157.6 to 186.6 mV over
+       30 samples, a margin of 6.7 %, short of the 10 % aim
+
+The reviewer also ran cases that did not fail: 50 kHz ripple on vin at
+10 uA, where no helper fired; the tail share of the bleeder at about 1/60,
+with the phase margin at least 52.6 degrees for a bleeder current up to
+0.88 mA; idle at ff_hot with mismatch; the release from 10 mA to 1 mA; and
+the slow start-up. Of these, the idle and intermediate-load cases and the
+slow start-up are held by rows. The ripple case and the margin under a
+running bleeder were run by the review only, and no row holds them.
