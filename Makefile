@@ -31,17 +31,23 @@ cap:
 plots:
 	$(PYTHON) doc/plots.py
 
-# block benches at the crossings of the ranges, run by hand and never by CI
+# block benches at the crossings of the ranges, run by hand and never by CI;
+# BLOCKS narrows the run, and each run keeps its own folder under
+# build/crossings/BENCH/CORNER
+BLOCKS    ?= amplifier bias boost startup startup_off
+CROSSINGS := slow_cold fast_hot_low ss_passives_low ff_passives_high
 crossings:
-	@mkdir -p build; : > build/crossings.log; failed=0; \
-	for bench in amplifier bias boost startup startup_off; do \
-	  for corner in slow_cold fast_hot_low ss_passives_low ff_passives_high; do \
+	@mkdir -p build; : > build/crossings.log; failed=0; runs=0; \
+	for bench in $(BLOCKS); do \
+	  for corner in $(CROSSINGS); do \
+	    runs=$$((runs + 1)); \
 	    echo "== $$bench $$corner" | tee -a build/crossings.log; \
 	    signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 \
+	      --out build/crossings/$$bench/$$corner \
 	      >> build/crossings.log 2>&1 || failed=$$((failed + 1)); \
 	  done; \
 	done; \
-	echo "crossings: $$failed of 20 runs failed" | tee -a build/crossings.log; \
+	echo "crossings: $$failed of $$runs runs failed" | tee -a build/crossings.log; \
 	test $$failed -eq 0
 
 clean:

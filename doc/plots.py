@@ -15,7 +15,9 @@ from meas import stability, wrdata  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "signoff" / "boglet" / "spec"
 OUT = ROOT / "doc" / "plots"
+CROSSINGS = ROOT / "build" / "crossings" / "bias"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+CROSSING_NAMES = ("slow_cold", "fast_hot_low", "ss_passives_low", "ff_passives_high")
 
 
 def record(bench, run, name):
@@ -78,7 +80,24 @@ def startup(axis):
     axis.set_title("Start-up, vin 0 to 1.75 V in 10 us, 150 Ohm", fontsize=9)
 
 
+# sensor tail against pass current, the technique's curve
+def sensor(axis):
+    for crossing in CROSSING_NAMES:
+        path = CROSSINGS / crossing / "spec" / "bias" / crossing / "bias_sensor.dat"
+        if not path.exists():
+            sys.exit(f"plots: {path} is missing; run make crossings BLOCKS=bias first")
+        data = wrdata.read(str(path), scale="v-sweep")
+        passing = data.real_column("i(vpassmeter)")
+        tail = data.real_column("i(vtailmeter)")
+        keep = (passing > 3e-6) & (passing < 20e-3)
+        axis.loglog(passing[keep] * 1e3, tail[keep] * 1e6, label=crossing)
+    axis.set_xlabel("pass current (mA)")
+    axis.set_ylabel("amplifier tail (uA)")
+    axis.set_title("Gate sensor: tail against pass current", fontsize=9)
+
+
 OUT.mkdir(exist_ok=True)
 figure("load_step.png", load_step)
 figure("loop_gain.png", loop_gain)
 figure("startup.png", startup)
+figure("sensor.png", sensor)

@@ -6,12 +6,23 @@ state) was run on a copy of the design whose start-up injector had its
 drain moved to vin, so that it could inject nothing. The reference still
 reached half its final PTAT drop at vin = 0.43 V at ff_hot, the same as the
 intact design, and the output regulated at both ss_cold and ff_hot
-(``signoff sim signoff/boglet.toml startup_slow``, schematic, outside CI).
+(``signoff sim signoff/boglet.toml startup_slow``, schematic, outside CI,
+with the lvt injector of the first landing).
 
 **Cause.** In the kit's models the leakage of the reference's devices is
-enough to lift it out of the zero-current state, so that state is not a
-stable operating point in simulation.
+enough to lift it out of the zero-current state at ff_hot, so that state is
+not a stable operating point there in simulation.
 
-**Fix.** None yet. The start-up circuit stays, since silicon leakage is not
-to be relied on, but the benches do not show that it works. This is listed
-in the pending list.
+**Fix.** Resolved at ss_cold. Once the injector was a regular-threshold
+device and the start-up bench read the reference's PTAT drop (row
+``startup_ref``), the same cut was made again as the planted fault
+``no_injector``, which removes the injector from the netlist. On that copy
+the reference stays in its zero state at ss_cold: 0.00099 mV of PTAT drop
+after the slow ramp and 0.00044 mV after the 1 ms ramp, against 20 mV for
+the row, where the intact design gives 46.7 mV at ss_cold (``signoff sim
+startup_slow`` and ``startup`` at ss_cold on a patched copy, schematic). At
+ff_hot the cut copy still starts by leakage (63.8 mV), so that corner
+cannot show the injector's work; ss_cold does, and the fault is judged
+there. The ``startup_off`` block bench at the crossings, which leaves the
+injector out, gives the same picture for the block alone (see the
+crossings record).

@@ -24,8 +24,8 @@ not yet met is listed with its reason in `signoff/pending`.
                └─────────────┘      └──┬──────┬───┘  │    └───┬────────┘
                ┌─────────────┐  tail   │      │ fb   └─ vout ─┼──────────► vout
                │ boost       ├────────►│      │               │
-               │ droop, rise,│◄── vout ┼──────┼───────────────┤
-               │ comparator  │         │  ┌───┴──────┐   ┌────┴─────┐
+               │ droop pull, │◄── vout ┼──────┼───────────────┤
+               │ bleeder     │         │  ┌───┴──────┐   ┌────┴─────┐
                └─────────────┘         │  │ divider  │   │ cap      │
  vref (0.9 V behind 10 kOhm) ──────────┘  │ 3/5 tap  │   │ 198 pF   │
                                           └───┬──────┘   └────┬─────┘
@@ -85,7 +85,7 @@ following table lists them with their ports.
 |------|----------|-------|
 | boglet_error_amp | five-transistor OTA, lvt nfet pair and lvt pfet mirror, Miller Cc of 4.5 pF | vin vss inp inn out vout tail |
 | boglet_bias | beta-multiplier reference (0.5 uA a branch) and cascoded gate-voltage sensor, 1/594 replica | vin vss gate vout tail nbias pbias |
-| boglet_boost | capacitive droop detector with a dead zone pulling the pass gate down, capacitive rise detector into the tail, offset comparator driving a vout sink and a release clamp of the gate | vin vss vout fb vref gate tail nbias pbias |
+| boglet_boost | droop side: capacitive common-gate detector whose current above a dead zone pulls the pass gate down, once per edge; release side: capacitive rise detector charging a hold node that drives a bleeder at vout that starts at 0.3 to 2 mA and decays over 3 to 4 us and a 1/50 share into the tail, so the loop places the gate for the remaining load | vin vss vout gate tail nbias pbias |
 | boglet_startup | current injection into the reference diode, cut off by the reference's own mirror | vin vss pbias nbias |
 | boglet_pass | common-source pfet_01v8 array, 2.5 mm at L = 0.18 um, as eight multi-finger devices | vin gate vout |
 | boglet_divider | five equal res_high_po units of 60 kOhm, tap at 3/5 | vout fb vss |
