@@ -81,8 +81,12 @@ second. Their cover is listed in the following table.
      - Every mirror and the reference use pfet_01v8_lvt with L of at least
        0.35 um.
      - error_mismatch at ss_cold; startup at ss_cold; dropout at ss_cold;
-       the amplifier bench at the slow and cold crossing, 1.75 V (the
-       bench cannot run at vin = 1.5 V, where vin equals its drain)
+       the amplifier bench at the slow and cold crossing, at 1.75 V and
+       at 1.685 V, the input at the dropout limit: 35.8 dB of gain and
+       -1.90 mV of offset at the light-load tail, against 36.0 dB and
+       -1.80 mV at 1.75 V (``signoff sim bench/crossings.toml amplifier
+       --corner slow_cold --at vdd=1.685``; the bench cannot run at
+       vin = 1.5 V, where vin equals its drain)
    * - 6
      - Supply rejection at 50 kHz neglected that Cc ties the gate to vout.
        A Cc of 8 pF gives 23 to 25 dB at ss_hot.
@@ -193,8 +197,11 @@ come from its own CI run, the new ones from the runs named.
        it.
      - ``mid_dip``: no dip below the level before the 10 mA to 1 mA
        release at any corner, and 5.0 to 6.9 mV after the 1 mA to 10 uA
-       release, against 15 mV (``signoff sim load_mid`` at each corner,
-       and at ff_hot with 1.75 V)
+       release, against 15 mV (``signoff sim load_mid`` at each corner).
+       At ff_hot with 1.75 V, the finding's own case, the dip is 0 mV
+       after the 10 mA to 1 mA release and 5.06 mV after the 1 mA to
+       10 uA release, and the last release settles in 2.21 us
+       (``signoff sim load_mid --corner ff_hot --at vdd=1.75``)
    * - L5
      - On the rising edge at ff_hot the droop pull-down fires twice, and
        vout falls to 1.31 V at 60.09 us and again at 60.28 us.
@@ -291,3 +298,48 @@ with the phase margin at least 52.6 degrees for a bleeder current up to
 the slow start-up. Of these, the idle and intermediate-load cases and the
 slow start-up are held by rows. The ripple case and the margin under a
 running bleeder were run by the review only, and no row holds them.
+
+4. Crossings
+------------
+
+Each block's testbench was run at the four crossings of the ranges (slow
+and cold, fast and hot at 1.75 V, and slow or fast transistors against
+low or high passives). The figures, the crossings' definitions and the
+command are given in Block benches at the crossings. Every block worked at
+every crossing. The cases that the runs raised are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Case
+     - Severity
+     - Action
+     - Covered by
+   * - C1
+     - The amplifier's open-loop gain is 35.8 to 38.1 dB over the crossings
+       and at 1.685 V, short of the 46 dB that the architecture aims for at
+       the light-load tail.
+     - minor
+     - Left as it is. The systematic offset that it leaves is at most
+       3.16 mV at fb, and the output error rows are met.
+     - error_mismatch at ss_cold; function at every corner
+   * - C2
+     - At the fast crossings leakage starts the reference as early as the
+       injector does, and at the slow crossings leakage starts it 110 us
+       after vin settles.
+     - minor
+     - None needed. At the slow crossings the injector starts the
+       reference during the ramp, at 1.35 V.
+     - the planted fault ``no_injector``, caught by startup_slow_ref at
+       ss_cold
+   * - C3
+     - The bleeder's peak spreads from 306 uA (fast and hot at 1.75 V) to
+       2040 uA (slow and cold), a factor of seven.
+     - minor
+     - None needed. The loop places the gate while the bleeder decays at
+       either end of the spread.
+     - settling and mid_dip at every corner, and
+       load_step_mismatch_settling at ff_hot and ss_hot

@@ -17,12 +17,20 @@ not a stable operating point there in simulation.
 device and the start-up bench read the reference's PTAT drop (row
 ``startup_ref``), the same cut was made again as the planted fault
 ``no_injector``, which removes the injector from the netlist. On that copy
-the reference stays in its zero state at ss_cold: 0.00099 mV of PTAT drop
-after the slow ramp and 0.00044 mV after the 1 ms ramp, against 20 mV for
-the row, where the intact design gives 46.7 mV at ss_cold (``signoff sim
+the reference is still in its zero state at the end of both start-up
+benches at ss_cold. Its PTAT drop is 0.00099 mV 200 us after the 10 ms
+ramp and 0.00044 mV 90 us after the 10 us ramp, against 20 mV for the rows,
+where the intact design gives 46.7 mV at ss_cold (``signoff sim
 startup_slow`` and ``startup`` at ss_cold on a patched copy, schematic). At
 ff_hot the cut copy still starts by leakage (63.8 mV), so that corner
-cannot show the injector's work; ss_cold does, and the fault is judged
-there. The ``startup_off`` block bench at the crossings, which leaves the
-injector out, gives the same picture for the block alone (see the
-crossings record).
+cannot show the injector's work. ss_cold does, and the fault is judged
+there.
+
+The ``startup_off`` block bench, which leaves the injector out, shows how
+long the zero state lasts at the slow crossings (Block benches at the
+crossings, section 5). With the injector the reference starts at 1.35 V
+during a 1 ms ramp. Without it the reference stays off through the ramp,
+and leakage starts it 110 us after vin has settled. The injector is
+therefore what starts the reference at the slow corners, and the leakage
+that would start it there comes only after the output should already
+regulate.

@@ -1,0 +1,356 @@
+Block benches at the crossings
+==============================
+
+Each block of the core has a short testbench in ``bench/blocks/``, run
+once at the crossings of the specification's ranges, where a block's
+devices and its passives or its supply pull against each other. The runs
+are made by hand and never by CI:
+
+.. code-block:: sh
+
+   make crossings
+
+The configuration is ``bench/crossings.toml``, kept outside ``signoff/``
+so that CI does not run it. It holds no rows. Each run leaves its folder in
+``build/crossings/BENCH/CORNER`` and its figures in ``build/crossings.log``.
+Every figure below comes from one ``make crossings`` on revision a40ce6e
+(25 December 2026, schematic, no mismatch), which ended with
+``crossings: 0 of 20 runs failed``. Every block worked at every crossing,
+so no new row was needed.
+
+1. Crossings
+------------
+
+The four crossings are listed in the following table. Each passives
+crossing differs from its transistor corner in the resistors and
+capacitors alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Temperature
+     - vin
+     - Resistors and capacitors
+   * - slow_cold
+     - ss
+     - -20 C
+     - 1.75 V
+     - high
+   * - fast_hot_low
+     - ff
+     - 85 C
+     - 1.75 V
+     - low
+   * - ss_passives_low
+     - ss
+     - -20 C
+     - 1.75 V
+     - low
+   * - ff_passives_high
+     - ff
+     - 85 C
+     - 1.95 V
+     - high
+
+Slow transistors with low resistors give the largest reference current
+through the least headroom. Fast transistors with high resistors give the
+smallest reference and floor against the largest leakage, so that crossing
+is hot and at the top of the supply.
+
+2. Error amplifier
+------------------
+
+The amplifier bench drives the pass array's gate with fb behind the
+divider's 72 kOhm and vref behind 10 kOhm, with vout held at 1.5 V. The tail
+is a fixed sink that stands for the bias cell's tail pin, set once for
+15 uA of pass current (light) and once for 10 mA (full). Gain is the slope
+of the gate against fb where the pass carries its target current, the
+offset is fb minus vref at that point, and gm is read with the gate held.
+The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain, light (dB)
+     - Offset, light (mV)
+     - gm, light (uS)
+     - Tail, light (uA)
+     - Gain, full (dB)
+     - Offset, full (mV)
+     - gm, full (uS)
+     - Tail, full (uA)
+   * - slow_cold
+     - 36.04
+     - -1.80
+     - 4.97
+     - 0.303
+     - 36.54
+     - -2.95
+     - 189.1
+     - 17.00
+   * - fast_hot_low
+     - 35.75
+     - -1.57
+     - 3.91
+     - 0.319
+     - 37.51
+     - -2.72
+     - 157.6
+     - 17.27
+   * - ss_passives_low
+     - 36.04
+     - -1.80
+     - 4.97
+     - 0.303
+     - 36.54
+     - -2.95
+     - 189.1
+     - 17.00
+   * - ff_passives_high
+     - 36.05
+     - -1.23
+     - 3.91
+     - 0.320
+     - 38.10
+     - -2.33
+     - 157.2
+     - 17.28
+
+The passives do not reach this bench, because its tail is a fixed sink, so
+the two slow crossings read the same. The open-loop gain of 36 to 38 dB is
+short of the 46 dB that the architecture's block table aims for at the
+light-load tail. The systematic offset that the lower gain leaves is what
+the table gives, at most 2.95 mV at fb or about 0.33 % of vout, and the
+output error rows are met with it (error_mismatch, 1.03 % in the worst of
+30 samples at ss_cold against 2 %).
+
+The same bench was run once more at the slow and cold crossing with vin at
+1.685 V, the dropout point of the architecture's headroom budget, with
+``signoff sim bench/crossings.toml amplifier --corner slow_cold --samples 0
+--at vdd=1.685``. It gave 35.78 dB, -1.90 mV, 4.96 uS and 0.303 uA at the
+light-load tail, and 35.89 dB, -3.16 mV, 189.3 uS and 17.0 uA at full load,
+so the amplifier keeps its gain down to that supply.
+
+3. Bias and gate sensor
+-----------------------
+
+The bias bench holds vout at 1.5 V and reads the beta-multiplier's branch
+current over temperature, then sweeps the pass gate and reads the sensor's
+tail against the current of a pass array on the same gate. The reference
+is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - -20 C (uA)
+     - 27 C (uA)
+     - 85 C (uA)
+     - Spread (%)
+   * - slow_cold
+     - 0.436
+     - 0.478
+     - 0.532
+     - 20.0
+   * - fast_hot_low
+     - 0.590
+     - 0.643
+     - 0.712
+     - 18.9
+   * - ss_passives_low
+     - 0.590
+     - 0.645
+     - 0.714
+     - 19.3
+   * - ff_passives_high
+     - 0.456
+     - 0.496
+     - 0.548
+     - 18.6
+
+The reference is PTAT and set by a poly resistor, so the resistor corner
+moves it by about a third and the transistor corner hardly at all. The
+sensor's tail against pass current, the curve that keeps the loop's margin
+from idle to full load, is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass current
+     - slow_cold (uA)
+     - fast_hot_low (uA)
+     - ss_passives_low (uA)
+     - ff_passives_high (uA)
+   * - 0 (floor)
+     - 0.102
+     - 0.203
+     - 0.137
+     - 0.158
+   * - 10 uA
+     - 0.124
+     - 0.232
+     - 0.160
+     - 0.184
+   * - 30 uA
+     - 0.166
+     - 0.278
+     - 0.202
+     - 0.228
+   * - 100 uA
+     - 0.306
+     - 0.430
+     - 0.343
+     - 0.370
+   * - 300 uA
+     - 0.697
+     - 0.842
+     - 0.734
+     - 0.758
+   * - 1 mA
+     - 2.02
+     - 2.23
+     - 2.06
+     - 2.06
+   * - 3 mA
+     - 5.63
+     - 5.96
+     - 5.67
+     - 5.62
+   * - 10 mA
+     - 17.41
+     - 18.12
+     - 17.45
+     - 17.38
+
+Above the floor the tail follows the pass current at a ratio of 495 to
+525 at 1 mA and 558 to 581 at 10 mA, against the replica's 1/594. The curve
+is drawn in ``doc/plots/sensor.png``. The floor is read with the gate at
+vin, where the pass array itself still leaks up to 31 nA
+(ff_passives_high).
+
+4. Boost
+--------
+
+The boost bench drives vout through 0.5 Ohm with a step of 150 mV down and
+back, then 150 mV up and back, each with a 1 us edge. The pass gate is
+loaded by the array's light-load gate capacitance and 10 kOhm to vin, and
+the reference comes from the real bias cell. The results are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Pull-down peak (uA)
+     - Pull-down pulses, droop
+     - Pull-down pulses, return
+     - Bleeder peak (uA)
+     - Bleeder decay to 1/e (us)
+     - Idle from vin (uA)
+     - Idle at vout (nA)
+   * - slow_cold
+     - 51.4
+     - 1
+     - 1
+     - 2040
+     - 4.30
+     - 1.04
+     - 0.006
+   * - fast_hot_low
+     - 23.3
+     - 1
+     - 1
+     - 306
+     - 2.83
+     - 1.57
+     - 12.1
+   * - ss_passives_low
+     - 34.6
+     - 1
+     - 1
+     - 1983
+     - 3.03
+     - 1.36
+     - 0.006
+   * - ff_passives_high
+     - 37.2
+     - 1
+     - 1
+     - 571
+     - 3.90
+     - 1.30
+     - 12.1
+
+The droop side fires exactly once on each falling edge of vout at every
+crossing, and the bleeder fires on the rise and decays over 2.8 to 4.3 us.
+The pull-down peak is limited by the bench's 10 kOhm gate load, which holds
+the gate within about 0.5 V of vin, so it is smaller than in the whole
+regulator. The bleeder's peak spreads by a factor of seven between the slow
+and fast crossings. That spread is covered in the whole regulator by the
+settling and mid_dip rows at every corner. At idle the boost draws 1.0 to
+1.6 uA from vin and at most 12 nA from vout.
+
+5. Start-up
+-----------
+
+The start-up bench ramps vin from 0 to the crossing's supply in 1 ms with
+every node at 0 V, on the reference and its injector alone, and runs on to
+3 ms. A second bench, ``startup_off``, leaves the injector out. The moment
+of start is where the reference's current first reaches 90 % of its final
+value. Both are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Reference (uA)
+     - Start with injector, vin (V)
+     - Start with injector (us)
+     - Injector after start (nA)
+     - Start without injector, vin (V)
+     - Start without injector (us)
+   * - slow_cold
+     - 0.436
+     - 1.347
+     - 770
+     - 0.003
+     - 1.750
+     - 1110
+   * - fast_hot_low
+     - 0.712
+     - 1.154
+     - 659
+     - 3.40
+     - 1.154
+     - 659
+   * - ss_passives_low
+     - 0.590
+     - 1.339
+     - 765
+     - 0.003
+     - 1.750
+     - 1110
+   * - ff_passives_high
+     - 0.548
+     - 1.324
+     - 679
+     - 5.03
+     - 1.324
+     - 679
+
+At both slow crossings the injector starts the reference during the ramp,
+at 1.34 to 1.35 V. Without it the reference stays off through the whole
+ramp. Its current then grows from about 0.2 nA at the end of the ramp,
+slowly at first and then faster, and the reference starts 110 us after vin
+has settled at 1.75 V. It is leakage that starts it there. At the
+fast crossings leakage starts the reference at the same moment with or
+without the injector, so these crossings cannot show the injector's work.
+After start the injector passes at most 5 nA, against 0.44 to 0.71 uA a
+branch in the reference.
+
+In the whole regulator the planted fault ``no_injector`` shows the same at
+ss_cold. The reference is still off at the end of the slow start-up bench,
+200 us after its 10 ms ramp, and the row ``startup_slow_ref`` fails.
