@@ -124,8 +124,9 @@ the two slow crossings read the same. The open-loop gain of 36 to 38 dB is
 short of the 46 dB that the architecture's block table aims for at the
 light-load tail. The systematic offset that the lower gain leaves is what
 the table gives, at most 2.95 mV at fb or about 0.33 % of vout, and the
-output error rows are met with it (error_mismatch, 1.03 % in the worst of
-30 samples at ss_cold against 2 %).
+output error rows are met with it (error_mismatch, 0.90 % in the worst of
+30 samples at ss_cold against 2 %, in the sign-off run that closed the
+issue on load transients and corners).
 
 The same bench was run once more at the slow and cold crossing with vin at
 1.685 V, the dropout point of the architecture's headroom budget, with
@@ -227,7 +228,9 @@ from idle to full load, is listed in the following table.
 
 Above the floor the tail follows the pass current at a ratio of 495 to
 525 at 1 mA and 558 to 581 at 10 mA, against the replica's 1/594. The curve
-is drawn in ``doc/plots/sensor.png``. The floor is read with the gate at
+is drawn in ``doc/plots/sensor.png``, from ``make crossings BLOCKS=bias``
+run again on revision 644e769, whose circuits and benches are those of
+a40ce6e. The floor is read with the gate at
 vin, where the pass array itself still leaks up to 31 nA
 (ff_passives_high).
 

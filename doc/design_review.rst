@@ -45,12 +45,20 @@ second. Their cover is listed in the following table.
      - A pfet cascode under the replica holds its drain near vout, biased
        one Vsg below vout.
      - phase_margin at ff_hot, 10 uA and 100 uA, and the planted fault
-       ``no_cascode``. With the cascode left out the light-load margin at
-       ff_hot stays at 65.4 to 65.6 degrees, so the estimate's mechanism does not
-       show in these models, but from 1 mA up the loop gain at 10 Hz has
-       its phase near -180 degrees and phase_margin gives no value, which
-       fails the row (``signoff sim stability --corner ff_hot`` on a
-       patched copy)
+       ``no_cascode``, which is not caught. With the cascode left out the
+       light-load margin at ff_hot is 65.6 degrees against 68.8 intact, so
+       the estimate's mechanism does not show in these models. From 1 mA
+       up the opened loop's phase at 10 Hz is near -180 degrees: the
+       saturated replica closes an inner positive loop (a larger tail
+       raises the mirror's Vsg, which pulls the gate down and the replica
+       current up) with gain above 1, so the opened loop has a
+       right-half-plane pole near 300 Hz at tt, 1 mA. The closed loop
+       stays stable and every transient row passes. phase_margin gives no
+       value there and its row is not met, but the fault check counts
+       only a pass turned to a fail, so the fault stays listed in
+       ``signoff/pending`` (``signoff run signoff/boglet.toml --only spec``
+       on commit 644e769 and on a copy of it with the patch applied, and
+       ``signoff sim stability --corner tt`` on that copy)
    * - 3
      - A 10 uA to 10 mA step in 1 us: the light-load tail slews the gate
        far too slowly, so only the Miller coupling acts in the first few
