@@ -203,8 +203,8 @@ come from its own CI run, the new ones from the runs named.
      - The bleeder's own fall of vout opens the droop side's dead zone
        through the inhibit device xn61, so the droop side cannot answer
        it.
-     - ``mid_dip``: no dip below the level before the 10 mA to 1 mA
-       release at any corner, and 5.0 to 6.9 mV after the 1 mA to 10 uA
+     - ``mid_dip``: no dip below the settled value after the 10 mA to
+       1 mA release at any corner, and 5.0 to 6.9 mV after the 1 mA to 10 uA
        release, against 15 mV (``signoff sim load_mid`` at each corner).
        At ff_hot with 1.75 V, the finding's own case, the dip is 0 mV
        after the 10 mA to 1 mA release and 5.06 mV after the 1 mA to
@@ -351,3 +351,47 @@ table.
        either end of the spread.
      - settling and mid_dip at every corner, and
        load_step_mismatch_settling at ff_hot and ss_hot
+
+5. Review of the change's code
+------------------------------
+
+Before the issue closed, its netlists, benches and measurements were read
+once more against the first landing: the boost, bias, start-up and core
+netlists device by device (sizes, bulk ties and the node each terminal
+sees), the source impedances and edges of the new benches, and the sign
+and edges of each new measurement. The cases found are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Case
+     - Severity
+     - Action
+     - Covered by
+   * - K1
+     - The intermediate-load measurement judged three of the bench's four
+       edges and skipped the first, 10 uA to 1 mA, although its row is
+       stated for every edge through 1 mA. That edge gives the largest
+       undershoot of the four: 83.9 to 103.3 mV, against 45.5 to 63.9 mV
+       on the 1 mA to 10 mA rise, read from the load_mid run folders of
+       ``signoff run signoff/boglet.toml --only spec`` on revision beb3e8c.
+     - moderate
+     - Every edge is now judged to the end of the plateau that it
+       reaches, with undershoot on both rises and a dip on both releases.
+       ``mid_undershoot`` rises to 103.3 mV at ss_hot and stays met;
+       ``mid_settling`` is unchanged, as the first edge settles in 0.99
+       to 1.11 us.
+     - ``mid_undershoot`` and ``mid_settling`` at every corner; the
+       measurement's tests give a known answer for the first edge and
+       both orders of the deeper trough
+   * - K2
+     - The bias block's measurement wrote its own range-checked
+       interpolation twice, beside the one that the measurement package
+       already has.
+     - minor
+     - Both use the package's interpolation.
+     - the bias block's tests, with the out-of-range cases
+

@@ -8,6 +8,7 @@ import numpy as np
 
 from meas import wrdata
 from meas.errors import BadOperatingPoint, DataError, OutOfRange, StimulusError
+from meas.waveform import interpolate
 
 # pass current points, A, and their names
 PASS_POINTS = ((10e-6, "10u"), (30e-6, "30u"), (100e-6, "100u"),
@@ -43,12 +44,9 @@ def measure_sensor(passing, tail_meter):
     figures = {"floor_ua": floor * 1e6, "pass_off_ua": float(passing[0]) * 1e6}
     readings = {}
     for current, name in PASS_POINTS:
-        if not rising[0] <= current <= rising[-1]:
-            raise OutOfRange(f"pass current {current:.3g} A lies outside the "
-                             f"sweep ({float(rising[0]):.3g} to "
-                             f"{float(rising[-1]):.3g} A)")
-        readings[name] = (current, float(np.interp(current, rising, following)))
-        figures[f"tail_{name}_ua"] = readings[name][1] * 1e6
+        value = interpolate(rising, following, current, "pass current (A)")
+        readings[name] = (current, value)
+        figures[f"tail_{name}_ua"] = value * 1e6
     for name in RATIO_POINTS:
         current, value = readings[name]
         sensed = value - floor
@@ -70,13 +68,9 @@ def measure_reference(temperature, supply):
                                 f"it is in its zero-current state")
     figures = {}
     for value, name in TEMPERATURES:
-        if not temperature[0] <= value <= temperature[-1]:
-            raise OutOfRange(f"{value:g} C lies outside the temperature sweep "
-                             f"({float(temperature[0]):g} to "
-                             f"{float(temperature[-1]):g} C)")
-        reading = float(np.interp(value, temperature, reference))
+        reading = interpolate(temperature, reference, value, "temperature (C)")
         figures[f"iref_{name}_ua"] = reading * 1e6
-    room = float(np.interp(27.0, temperature, reference))
+    room = interpolate(temperature, reference, 27.0, "temperature (C)")
     figures["iref_spread_pct"] = float(np.ptp(reference)) / room * 100
     return figures
 

@@ -16,11 +16,9 @@ SEQUENCE = (("10 uA", 10e-6),   # A
             ("10 mA", 10e-3),
             ("1 mA",  1e-3),
             ("10 uA", 10e-6))
-
-
-def dip(vout, final, edge, end):
-    # How far vout goes below final between the edge start and sample end
-    return max(0.0, final - float(np.min(vout[edge:end + 1])))
+# the edges between them: name and whether the load rises
+EDGES = (("rise_1m", True), ("rise_10m", True),
+         ("release_1m", False), ("release_10u", False))
 
 
 def measure(time, vout, load):
@@ -36,37 +34,31 @@ def measure(time, vout, load):
         require_level(plateau.levels[0], current, LOAD_TOLERANCE,
                       f"load on plateau {number} ({label})")
 
-    # Edge starts
-    edges = []
-    for before, after in zip(found, found[1:]):
+    # Each edge is judged from its start to the end of the plateau that it
+    # reaches: undershoot against the reading before a rise, a dip below the
+    # final value after a release, and settling into final +- 1 % for both.
+    figures = {}
+    undershoots, settles, dips = [], [], []
+    for (name, rising), before, after in zip(EDGES, found, found[1:]):
         step = abs(after.levels[0] - before.levels[0])
-        edges.append(edge_start(load, before.levels[0], step, before.last))
-    _, rise, release_1m, release_10u = edges
-    end_10m, end_1m, end_10u = (plateau.last for plateau in found[2:])
-
-    # Settled readings
-    before_rise = settle.reading(time, vout, float(time[rise]))
-    final_10m = settle.reading(time, vout, float(time[end_10m]))
-    final_1m = settle.reading(time, vout, float(time[end_1m]))
-    final_10u = settle.reading(time, vout, float(time[end_10u]))
-
-    # Figures
-    settle_rise = settle_time(time, vout, final_10m, rise, end_10m)
-    settle_1m = settle_time(time, vout, final_1m, release_1m, end_1m)
-    settle_10u = settle_time(time, vout, final_10u, release_10u, end_10u)
-    dip_1m = dip(vout, final_1m, release_1m, end_1m)
-    dip_10u = dip(vout, final_10u, release_10u, end_10u)
-    undershoot = before_rise - float(np.min(vout[rise:release_1m + 1]))
-    return {
-        "undershoot_mv":         undershoot * 1e3,
-        "settle_rise_us":        settle_rise * 1e6,
-        "settle_release_1m_us":  settle_1m * 1e6,
-        "settle_release_10u_us": settle_10u * 1e6,
-        "settle_us":             max(settle_rise, settle_1m, settle_10u) * 1e6,
-        "dip_1m_mv":             dip_1m * 1e3,
-        "dip_10u_mv":            dip_10u * 1e3,
-        "dip_mv":                max(dip_1m, dip_10u) * 1e3,
-    }
+        start = edge_start(load, before.levels[0], step, before.last)
+        end = after.last
+        initial = settle.reading(time, vout, float(time[start]))
+        final = settle.reading(time, vout, float(time[end]))
+        lowest = float(np.min(vout[start:end + 1]))
+        settling = settle_time(time, vout, final, start, end)
+        if rising:
+            undershoots.append(initial - lowest)
+            figures[f"undershoot_{name}_mv"] = undershoots[-1] * 1e3
+        else:
+            dips.append(max(0.0, final - lowest))
+            figures[f"dip_{name}_mv"] = dips[-1] * 1e3
+        settles.append(settling)
+        figures[f"settle_{name}_us"] = settling * 1e6
+    figures["undershoot_mv"] = max(undershoots) * 1e3
+    figures["settle_us"] = max(settles) * 1e6
+    figures["dip_mv"] = max(dips) * 1e3
+    return figures
 
 
 def main(run_dir):

@@ -48,7 +48,7 @@ def test_reference_off_fails():
 
 def test_temperature_range_short_fails():
     inside = TEMPERATURE <= 60
-    with pytest.raises(OutOfRange, match="85 C"):
+    with pytest.raises(OutOfRange, match="temperature .C.: 85 lies outside"):
         block_bias.measure_reference(TEMPERATURE[inside], reference()[inside])
 
 
@@ -83,7 +83,7 @@ def test_reversed_tail_meter_fails():
 
 def test_sweep_short_of_10ma_fails():
     inside = PASSING < 5e-3
-    with pytest.raises(OutOfRange, match="0.01 A"):
+    with pytest.raises(OutOfRange, match="pass current .A.: 0.01 lies outside"):
         block_bias.measure_sensor(PASSING[inside], tail()[inside])
 
 

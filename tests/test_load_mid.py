@@ -39,16 +39,18 @@ def ramps(time, loads, corners):
 
 
 def build(undershoot=0.12, rise_recovery=2e-6, dip_1m=0.03, recovery_1m=2e-6,
-          dip_10u=0.02, recovery_10u=1e-6, levels=LEVELS, time=TIME,
-          corners=CORNERS):
-    # Piecewise-linear vout: a trough after the rise, and after each release
-    # a peak, then a trough below the new level and a linear recovery
+          dip_10u=0.02, recovery_10u=1e-6, undershoot_1m=0.0,
+          rise_1m_recovery=1e-6, levels=LEVELS, time=TIME, corners=CORNERS):
+    # Piecewise-linear vout: a trough after each rise, and after each
+    # release a peak, then a trough below the new level and a linear
+    # recovery
     level_10u, level_1m, level_10m = levels
     first, rise, release_1m, release_10u = corners
     knots = [
         (0.0, level_10u),
         (first + 0.2e-6, level_10u),
-        (first + 1.2e-6, level_1m),
+        (first + 1.2e-6, level_1m - undershoot_1m),
+        (first + 1.2e-6 + rise_1m_recovery, level_1m),
         (rise + 0.2e-6, level_1m),
         (rise + 1.2e-6, level_1m - undershoot),
         (rise + 1.2e-6 + rise_recovery, level_10m),
@@ -88,16 +90,24 @@ def write(path, load, vout, load_name="i(vload)"):
 
 def test_known_figures():
     figures = measure(*build())
-    assert list(figures) == ["undershoot_mv", "settle_rise_us",
-                             "settle_release_1m_us", "settle_release_10u_us",
-                             "settle_us", "dip_1m_mv", "dip_10u_mv", "dip_mv"]
+    assert list(figures) == ["undershoot_rise_1m_mv", "settle_rise_1m_us",
+                             "undershoot_rise_10m_mv", "settle_rise_10m_us",
+                             "dip_release_1m_mv", "settle_release_1m_us",
+                             "dip_release_10u_mv", "settle_release_10u_us",
+                             "undershoot_mv", "settle_us", "dip_mv"]
 
-    # 1.5 V before the rise, trough 1.38 V
-    assert figures["undershoot_mv"] == pytest.approx(120.0, abs=1e-3)
+    # To 1 mA: 1.502 V before, no trough below the new 1.5 V level, which
+    # is inside its own band from the start
+    assert figures["undershoot_rise_1m_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["settle_rise_1m_us"] == 0.0
+
+    # To 10 mA: 1.5 V before the rise, trough 1.38 V
+    assert figures["undershoot_rise_10m_mv"] == pytest.approx(120.0, abs=1e-3)
+    assert figures["undershoot_mv"] == figures["undershoot_rise_10m_mv"]
 
     # Rise: 1.38 V at 1.2 us back to 1.49 V over 2 us, band edge 1.4751 V,
     # 1.2 + 2 x 0.0951 / 0.11 - 0.012 us
-    assert figures["settle_rise_us"] == pytest.approx(2.917091, abs=1e-3)
+    assert figures["settle_rise_10m_us"] == pytest.approx(2.917091, abs=1e-3)
 
     # To 1 mA: 1.47 V at 1.7 us back to 1.5 V over 2 us, band edge 1.485 V
     assert figures["settle_release_1m_us"] == pytest.approx(2.688, abs=1e-3)
@@ -105,28 +115,54 @@ def test_known_figures():
     # To 10 uA: 1.482 V at 1.4 us back to 1.502 V over 1 us, band edge
     # 1.48698 V, 1.4 + 0.249 - 0.012 us
     assert figures["settle_release_10u_us"] == pytest.approx(1.637, abs=1e-3)
-    assert figures["settle_us"] == figures["settle_rise_us"]
+    assert figures["settle_us"] == figures["settle_rise_10m_us"]
 
-    assert figures["dip_1m_mv"] == pytest.approx(30.0, abs=1e-3)
-    assert figures["dip_10u_mv"] == pytest.approx(20.0, abs=1e-3)
-    assert figures["dip_mv"] == figures["dip_1m_mv"]
+    assert figures["dip_release_1m_mv"] == pytest.approx(30.0, abs=1e-3)
+    assert figures["dip_release_10u_mv"] == pytest.approx(20.0, abs=1e-3)
+    assert figures["dip_mv"] == figures["dip_release_1m_mv"]
+
+
+def test_first_rise_known_figures():
+    # To 1 mA: 1.502 V before, trough 1.45 V at 1.2 us back to 1.5 V over
+    # 1 us, band edge 1.485 V, 1.2 + 0.7 - 0.012 us
+    figures = measure(*build(undershoot_1m=0.05))
+    assert figures["undershoot_rise_1m_mv"] == pytest.approx(52.0, abs=1e-3)
+    assert figures["settle_rise_1m_us"] == pytest.approx(1.888, abs=1e-3)
+
+
+@pytest.mark.parametrize("undershoot_1m, undershoot, worst", [
+    (0.05, 0.12, "undershoot_rise_10m_mv"),
+    (0.15, 0.05, "undershoot_rise_1m_mv"),
+])
+def test_undershoot_mv_is_the_deeper_trough(undershoot_1m, undershoot, worst):
+    figures = measure(*build(undershoot_1m=undershoot_1m,
+                             undershoot=undershoot))
+    assert figures["undershoot_rise_1m_mv"] == pytest.approx(
+        (undershoot_1m + 0.002) * 1e3, abs=1e-3)
+    assert figures["undershoot_rise_10m_mv"] == pytest.approx(
+        undershoot * 1e3, abs=1e-3)
+    assert figures["undershoot_mv"] == figures[worst]
 
 
 @pytest.mark.parametrize("settings, worst", [
-    ({}, "settle_rise_us"),
+    ({}, "settle_rise_10m_us"),
     ({"rise_recovery": 1e-6, "recovery_1m": 3e-6}, "settle_release_1m_us"),
     ({"rise_recovery": 1e-6, "recovery_1m": 1e-6, "recovery_10u": 4e-6},
      "settle_release_10u_us"),
+    ({"rise_recovery": 1e-6, "recovery_1m": 1e-6, "rise_1m_recovery": 5e-6},
+     "settle_rise_1m_us"),
 ])
 def test_settle_us_is_the_slowest_edge(settings, worst):
     parameters = {"rise_recovery": 2e-6, "recovery_1m": 2e-6,
-                  "recovery_10u": 1e-6}
+                  "recovery_10u": 1e-6, "rise_1m_recovery": 1e-6}
     parameters.update(settings)
-    figures = measure(*build(**settings))
+    figures = measure(*build(undershoot_1m=0.05, **settings))
     level_10u, level_1m, level_10m = LEVELS
     expected = {
-        "settle_rise_us": settle_after(1.2e-6, level_1m - 0.12, level_10m,
-                                       parameters["rise_recovery"]),
+        "settle_rise_1m_us": settle_after(1.2e-6, level_1m - 0.05, level_1m,
+                                          parameters["rise_1m_recovery"]),
+        "settle_rise_10m_us": settle_after(1.2e-6, level_1m - 0.12, level_10m,
+                                           parameters["rise_recovery"]),
         "settle_release_1m_us": settle_after(1.7e-6, level_1m - 0.03, level_1m,
                                              parameters["recovery_1m"]),
         "settle_release_10u_us": settle_after(1.4e-6, level_10u - 0.02,
@@ -141,13 +177,14 @@ def test_settle_us_is_the_slowest_edge(settings, worst):
 
 
 @pytest.mark.parametrize("dip_1m, dip_10u, worst", [
-    (0.03, 0.02, "dip_1m_mv"),
-    (0.02, 0.05, "dip_10u_mv"),
+    (0.03, 0.02, "dip_release_1m_mv"),
+    (0.02, 0.05, "dip_release_10u_mv"),
 ])
 def test_dip_mv_is_the_deeper_dip(dip_1m, dip_10u, worst):
     figures = measure(*build(dip_1m=dip_1m, dip_10u=dip_10u))
-    assert figures["dip_1m_mv"] == pytest.approx(dip_1m * 1e3, abs=1e-3)
-    assert figures["dip_10u_mv"] == pytest.approx(dip_10u * 1e3, abs=1e-3)
+    assert figures["dip_release_1m_mv"] == pytest.approx(dip_1m * 1e3, abs=1e-3)
+    assert figures["dip_release_10u_mv"] == pytest.approx(dip_10u * 1e3,
+                                                          abs=1e-3)
     assert figures["dip_mv"] == figures[worst]
 
 
@@ -156,16 +193,16 @@ def test_undershoot_ends_at_the_release():
     # belongs to the release
     figures = measure(*build(undershoot=0.02, dip_1m=0.05))
     assert figures["undershoot_mv"] == pytest.approx(20.0, abs=1e-3)
-    assert figures["settle_rise_us"] == 0.0
-    assert figures["dip_1m_mv"] == pytest.approx(50.0, abs=1e-3)
+    assert figures["settle_rise_10m_us"] == 0.0
+    assert figures["dip_release_1m_mv"] == pytest.approx(50.0, abs=1e-3)
 
 
 def test_no_dip_when_vout_stays_above_final():
     # 10 mA level above the 1 mA one, and no trough after either release
     figures = measure(*build(dip_1m=0.0, dip_10u=0.0,
                              levels=(1.5, 1.5, 1.501)))
-    assert figures["dip_1m_mv"] == 0.0
-    assert figures["dip_10u_mv"] == 0.0
+    assert figures["dip_release_1m_mv"] == 0.0
+    assert figures["dip_release_10u_mv"] == 0.0
     assert figures["dip_mv"] == 0.0
     assert figures["undershoot_mv"] == pytest.approx(120.0, abs=1e-3)
 
@@ -173,7 +210,7 @@ def test_no_dip_when_vout_stays_above_final():
 def test_dip_includes_the_lower_level_before_the_release():
     # No trough, but vout starts 10 mV below the 1 mA level at the edge
     figures = measure(*build(dip_1m=0.0))
-    assert figures["dip_1m_mv"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["dip_release_1m_mv"] == pytest.approx(10.0, abs=1e-3)
 
 
 def test_deck_stimulus_with_start_up_at_no_load():
@@ -187,7 +224,7 @@ def test_deck_stimulus_with_start_up_at_no_load():
     figures = load_mid.measure(time, vout, load)
     level_10u, level_1m, level_10m = LEVELS
     assert figures["undershoot_mv"] == pytest.approx(120.0, abs=1e-3)
-    assert figures["settle_rise_us"] == pytest.approx(
+    assert figures["settle_rise_10m_us"] == pytest.approx(
         settle_after(1.2e-6, level_1m - 0.12, level_10m, 2e-6, 20e-9),
         abs=2e-3)
     assert figures["settle_release_1m_us"] == pytest.approx(
@@ -236,11 +273,23 @@ def test_load_sign_checked():
         measure(-load, vout)
 
 
-def test_unsettled_before_rising_edge():
+def test_unsettled_before_first_edge():
+    load, vout = build()
+    first = CORNERS[0]
+    vout = vout + np.where(TIME < first, 2e3 * (TIME - first), 0.0)
+    with pytest.raises(NotSettled, match="t = 10.012 us"):
+        measure(load, vout)
+
+
+def test_unsettled_before_rising_edge_to_10ma():
+    # Drift of 2 mV/us on the 1 mA plateau only, from 13 us to the edge;
+    # the reading at the end of that plateau, the first edge's final value,
+    # finds it
     load, vout = build()
     rise = CORNERS[1]
-    vout = vout + np.where(TIME < rise, 2e3 * (TIME - rise), 0.0)
-    with pytest.raises(NotSettled, match="t = 20.012 us"):
+    drift = (TIME > 13e-6) & (TIME < rise)
+    vout = vout + np.where(drift, 2e3 * (TIME - rise), 0.0)
+    with pytest.raises(NotSettled, match="t = 20 us"):
         measure(load, vout)
 
 

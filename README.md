@@ -76,7 +76,7 @@ named.
 | startup_ref | ≥ 20 mV | 46.7 mV | ss_cold | met (project row) |
 | load_step_mismatch_undershoot | ≤ 200 mV | 187 mV | ss_hot, sample 21 of 30 | met (project row), 6.7 % margin |
 | load_step_mismatch_settling | ≤ 3 us | 1.92 us | ss_hot, sample 23 of 30 | met (project row) |
-| mid_undershoot | ≤ 200 mV | 64 mV | ss_hot | met (project row) |
+| mid_undershoot | ≤ 200 mV | 103 mV | ss_hot, 10 uA to 1 mA | met (project row) |
 | mid_settling | ≤ 3 us | 2.14 us | ss_hot | met (project row), 29 % margin |
 | mid_dip | ≤ 15 mV | 6.9 mV | ss_hot | met (project row) |
 | idle_quiescent | ≤ 30 uA | 9.8 uA | ff_hot, 1.95 V, sample 29 of 30 | met (project row) |
@@ -88,8 +88,8 @@ release overshoot is not a row of the specification; it reaches about
 280 mV at ff_hot for under 1 us (the load-step plot).
 
 The project's rows cover the load step with mismatch (ss_hot and ff_hot),
-edges through an intermediate load (10 mA to 1 mA, 1 mA to 10 mA and 1 mA
-to 10 uA, 1 us each), idle at ff_hot and 1.95 V with mismatch, taken from a
+edges through an intermediate load (10 uA to 1 mA, 1 mA to 10 mA, 10 mA
+to 1 mA and 1 mA to 10 uA, 1 us each), idle at ff_hot and 1.95 V with mismatch, taken from a
 transient so that a helper that fires at idle would show, and start-up on
 a slow and a fast input ramp. Two planted faults are run in copies of the
 project. Leaving out the start-up injector (`no_injector`) is caught by
