@@ -70,3 +70,61 @@ crossings:
 
 clean:
 	rm -rf build
+
+# ============================================================================
+# Records
+# ============================================================================
+# Supply rejection, regulation and noise on the extracted core at the four
+# corners, run by hand and never by CI. Each run keeps its command, log,
+# exit status and out folder in build/records/RECORD/CORNER/CASE; each
+# record writes RECORD.log, RECORD.txt (summary) and RECORD.rst (table)
+# beside them. RECORD_JOBS bounds the simulations that run at once.
+
+RECORD_CONFIG  := bench/records.toml
+RECORD_CORNERS := tt ss_cold ss_hot ff_hot
+RECORD_JOBS    ?= 3
+RECORDS        := psr regulation noise resistor_noise
+
+RECORD_CASES_psr            := 1v75 supply
+RECORD_CASES_regulation     := sweep
+RECORD_CASES_noise          := 10m 10u
+RECORD_CASES_resistor_noise := lone
+
+RECORD_AT_1v75   := --at vdd=1.75
+RECORD_AT_supply :=
+RECORD_AT_sweep  :=
+RECORD_AT_10m    := --at iload=10m
+RECORD_AT_10u    := --at iload=10u
+RECORD_AT_lone   :=
+
+record_runs = $(foreach corner,$(RECORD_CORNERS),$(foreach case,$(RECORD_CASES_$(1)),build/records/$(1)/$(corner)/$(case)/status))
+record_word = $(word $(1),$(subst /, ,$(2)))
+
+.PHONY: records records-psr records-regulation records-noise \
+        records-resistor-noise records-plot records-always
+
+# A run's status file holds signoff's exit code, so a failed run is kept
+# and judged by the summary instead of stopping make
+build/records/%/status: records-always
+	@rm -rf $(@D) && mkdir -p $(@D)
+	@echo "signoff sim $(RECORD_CONFIG) $(call record_word,1,$*) --corner $(call record_word,2,$*) --samples 0 $(RECORD_AT_$(call record_word,3,$*)) --out $(@D)/run" \
+	  | tr -s ' ' > $(@D)/command
+	@echo "== $*"
+	@sh $(@D)/command > $(@D)/run.log 2>&1; echo $$? > $@
+
+records-psr records-regulation records-noise records-resistor-noise: records-%: layout
+	@$(MAKE) --no-print-directory -j$(RECORD_JOBS) $(call record_runs,$(subst -,_,$*))
+	@$(PYTHON) -m meas.record_summary $(subst -,_,$*) "make $@" $(call record_runs,$(subst -,_,$*))
+
+# PSR curves of the 1.75 V runs (needs matplotlib)
+records-plot:
+	$(PYTHON) doc/plots_records.py
+
+records: layout
+	@failed=0; \
+	for record in $(subst _,-,$(RECORDS)); do \
+	  $(MAKE) --no-print-directory records-$$record || failed=$$((failed + 1)); \
+	done; \
+	$(MAKE) --no-print-directory records-plot || failed=$$((failed + 1)); \
+	echo "records: $$failed of $(words $(RECORDS)) records and the plot failed"; \
+	test $$failed -eq 0

@@ -13,7 +13,9 @@ from meas.errors import MeasureError
 
 BENCHES = ("regulation", "quiescent", "dropout", "stability", "psr",
            "load_step", "load_mid", "startup", "startup_slow", "block_amplifier",
-           "block_bias", "block_boost", "block_startup", "block_startup_off")
+           "block_bias", "block_boost", "block_startup", "block_startup_off",
+           "record_psr", "record_regulation", "record_noise",
+           "record_resistor_noise")
 
 
 def run(bench):

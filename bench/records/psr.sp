@@ -1,0 +1,29 @@
+* psr: supply rejection at 10 mA, 10 Hz to 10 MHz
+* ============================================================================
+* psr.sp  Supply rejection at 10 mA, 10 Hz to 10 MHz
+* ============================================================================
+.include ../../circuit/boglet_core.sp
+.include ../../circuit/boglet.sp
+
+* supply with AC, and reference
+vsupply vbuck 0 dc {vdd} ac 1
+rbuck   vbuck vin 0.5
+vrefsrc vrefsrc 0 0.9
+rref    vrefsrc vref 10k
+
+* load sink
+vload vout nload 0
+iload nload 0 10m
+
+.include ../regulator.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+wrdata op.dat v(vout) v(xdut.xbias.src) i(vload)
+ac dec 20 10 10meg
+wrdata psr.dat v(vout) v(vin)
+.endc
+.end
