@@ -126,5 +126,5 @@ records: layout
 	  $(MAKE) --no-print-directory records-$$record || failed=$$((failed + 1)); \
 	done; \
 	$(MAKE) --no-print-directory records-plot || failed=$$((failed + 1)); \
-	echo "records: $$failed of $(words $(RECORDS)) records and the plot failed"; \
+	echo "records: $$failed failed of $(words $(RECORDS)) records and the plot"; \
 	test $$failed -eq 0
