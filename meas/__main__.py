@@ -15,7 +15,7 @@ BENCHES = ("regulation", "quiescent", "dropout", "stability", "psr",
            "load_step", "load_mid", "startup", "startup_slow", "block_amplifier",
            "block_bias", "block_boost", "block_startup", "block_startup_off",
            "record_psr", "record_regulation", "record_noise",
-           "record_resistor_noise")
+           "record_resistor_noise", "sensor")
 
 
 def run(bench):

@@ -1,0 +1,354 @@
+# ============================================================================
+# bench.py  Model bench: characterise, fit, compile, compare
+# ============================================================================
+
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy as np
+
+from meas import op, psr, sensor, wrdata
+from meas.errors import DataError, MeasureError
+from model import fit
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SOURCE = ROOT / "model" / "boglet.va"
+PSR_DECK = ROOT / "bench" / "psr.sp"
+OPERATING_DECK = ROOT / "bench" / "model" / "operating.sp"
+BLOCKS_DECK = ROOT / "bench" / "model" / "blocks.sp"
+TOP = ROOT / "circuit" / "boglet.sp"
+
+LOADS = ("10u", "100u", "1m", "10m")
+FULL_LOAD = "10m"
+FREQUENCY = 50e3
+OMEGA = 2 * math.pi * FREQUENCY
+GATE_PROBE = "v(xdut.xloop.gate)"
+FB_PROBE = "v(xdut.fb)"
+AC_SOURCES = ("vin", "vout", "vgate", "vfb")
+TIMEOUT = 600
+
+
+class BenchError(MeasureError):
+    pass
+
+
+# ----------------------------------------------------------------- running
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {' '.join(missing)}")
+    run = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    if not run.is_dir():
+        raise BenchError(f"SIGNOFF_DIR {run} is not a folder")
+    return {"dir": run, "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "temp": float(os.environ["SIGNOFF_TEMP"])}
+
+
+def body(path):
+    # The deck without its title line and its includes of project circuits
+    lines = pathlib.Path(path).read_text().splitlines()
+    keep = [line for line in lines[1:]
+            if not re.match(r"\s*\.include\s+\S*circuit/", line, re.I)]
+    return "\n".join(keep) + "\n"
+
+
+def write_deck(env, name, title, parts):
+    path = env["dir"] / name
+    path.write_text(f"* {title}\n" + "".join(parts))
+    return path
+
+
+def circuit_includes(env):
+    return (f".include {env['header']}\n.include {env['netlist']}\n"
+            f".include {TOP}\n")
+
+
+def ngspice(env, deck):
+    log = deck.with_suffix(".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=env["dir"],
+                                stdout=open(log, "w"), stderr=subprocess.STDOUT,
+                                timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck.name} ran past {TIMEOUT} s") from None
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exit {result.returncode}, see {log}")
+    check_log(deck.name, text)
+    return text
+
+
+# A failed operating point becomes a transient one, which leaves the
+# self-biased blocks off, so it voids the run like an error does
+FAILURES = (r"^Error", r"^Fatal", r"aborted", r"Transient op",
+            r"not available or has zero length")
+
+
+def check_log(name, text):
+    for pattern in FAILURES:
+        hit = re.search(pattern, text, re.M | re.I)
+        if hit:
+            start = text.rfind("\n", 0, hit.start()) + 1
+            end = text.find("\n", hit.end())
+            raise BenchError(f"{name}: {text[start:end if end >= 0 else None].strip()}")
+
+
+def read(env, name, **options):
+    return wrdata.read(env["dir"] / name, **options)
+
+
+# ------------------------------------------------------------ transistors
+def transistor_psr(env):
+    deck = write_deck(env, "psr_transistors.sp", "supply rejection, transistors",
+                      [circuit_includes(env), body(PSR_DECK)])
+    ngspice(env, deck)
+    op.read_vout(env["dir"])
+    record = read(env, "psr.dat", scale="frequency")
+    figure = psr.measure(record["frequency"], record.complex_column("v(vout)"),
+                         record.complex_column("v(vin)"))["psr_db"]
+    shutil.move(env["dir"] / "psr.dat", env["dir"] / "psr_transistors.dat")
+    return figure
+
+
+def operating_points(env):
+    deck = write_deck(env, "operating.sp", "closed-loop operating points",
+                      [circuit_includes(env), body(OPERATING_DECK)])
+    ngspice(env, deck)
+    points = {}
+    for load in LOADS:
+        record = read(env, f"op_{load}.dat", single_row=True)
+        point = {"vin": record.real_column("v(vin)")[0],
+                 "vout": op.check(record.real_column("v(vout)")[0]),
+                 "gate": record.real_column(GATE_PROBE)[0],
+                 "fb": record.real_column(FB_PROBE)[0],
+                 "vref": record.real_column("v(vref)")[0]}
+        points[load] = {name: float(value) for name, value in point.items()}
+    return points
+
+
+def blocks_control(points):
+    full = points[FULL_LOAD]
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "op",
+             "wrdata blocks_op.dat i(vpass_in) i(vcore_in) i(vcore_gate) i(vcore_out) "
+             "i(vcore_fb) i(vhigh_gate) i(vlow_gate) i(vdiv_out) v(div_tap)",
+             f"dc vgate {full['vin'] - 1.1:.6f} {full['vin']:.6f} 0.005",
+             "wrdata gate_sweep.dat i(vpass_in) i(vhigh_gate) i(vlow_gate)",
+             f"dc vout {full['vin'] - 0.6:.6f} {full['vin'] - 0.01:.6f} 0.005",
+             "wrdata vout_sweep.dat i(vpass_in)"]
+    currents = "i(vcore_gate) i(vcore_out) i(vcore_fb) i(vpass_gate) i(vpass_out)"
+    for source in AC_SOURCES:
+        lines += [f"alter @{source}[acmag] = 1", "ac lin 3 49k 51k",
+                  f"wrdata ac_{source}.dat {currents}", f"alter @{source}[acmag] = 0"]
+    lines += ["alter @vcap[acmag] = 1", "ac lin 3 49k 51k", "wrdata ac_cap.dat i(vcap)",
+              "alter @vcap[acmag] = 0", "alter @vfb[acmag] = 1"]
+    for load in LOADS:
+        point = points[load]
+        lines += [f"alter vin dc = {point['vin']:.7g}", f"alter vout dc = {point['vout']:.7g}",
+                  f"alter vgate dc = {point['gate']:.7g}", f"alter vfb dc = {point['fb']:.7g}",
+                  "ac lin 3 49k 51k", f"wrdata gm_{load}.dat i(vcore_gate)"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def characterise(env, points):
+    full = points[FULL_LOAD]
+    params = (f".param vin_op={full['vin']:.7g} vout_op={full['vout']:.7g} "
+              f"gate_op={full['gate']:.7g} fb_op={full['fb']:.7g} "
+              f"vref_op={full['vref']:.7g}\n")
+    text = body(BLOCKS_DECK).replace(".end\n", "")
+    deck = write_deck(env, "blocks.sp", "model blocks at the operating point",
+                      [f".include {env['header']}\n.include {env['netlist']}\n",
+                       params, text, blocks_control(points)])
+    ngspice(env, deck)
+
+
+def at_frequency(record, name):
+    frequency = record["frequency"]
+    index = int(np.argmin(np.abs(frequency - FREQUENCY)))
+    if abs(frequency[index] - FREQUENCY) > 1:
+        raise DataError(f"{record.path}: no point at {FREQUENCY:g} Hz")
+    return complex(record.complex_column(name)[index])
+
+
+def wire_loads(path=TOP):
+    # Estimated wire capacitances on the nets that the model owns
+    loads = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        match = re.match(r"\s*c\w+\s+(\w+)\s+vss\s+([\d.]+)([fp])\s*$", line, re.I)
+        if match:
+            scale = 1e-15 if match.group(3).lower() == "f" else 1e-12
+            loads[match.group(1).lower()] = float(match.group(2)) * scale
+    for net in ("gate", "vout", "fbdiv"):
+        if net not in loads:
+            raise DataError(f"{path}: no wire load on {net}")
+    return loads
+
+
+# --------------------------------------------------------------------- fit
+def parameters(env, points):
+    full = points[FULL_LOAD]
+    temp = env["temp"]
+    vsg_op = full["vin"] - full["gate"]
+    vsd_op = full["vin"] - full["vout"]
+
+    sweep_vout = read(env, "vout_sweep.dat")
+    vsd = full["vin"] - sweep_vout["v-sweep"]
+    order = np.argsort(vsd)
+    params = {}
+    ac = {source: read(env, f"ac_{source}.dat", scale="frequency") for source in AC_SOURCES}
+
+    def y(source, current):
+        return at_frequency(ac[source], current)
+
+    params.update(fit.fit_pass_vsd(vsd[order], sweep_vout.real_column("i(vpass_in)")[order],
+                                   vsd_op, y("vout", "i(vpass_out)").real))
+    sweep = read(env, "gate_sweep.dat")
+    vsg = full["vin"] - sweep["v-sweep"]
+    order = np.argsort(vsg)
+    i_pass = sweep.real_column("i(vpass_in)")[order]
+    params.update(fit.fit_pass_vsg(vsg[order], i_pass, params.pop("shape_op")))
+    dc = read(env, "blocks_op.dat", single_row=True)
+
+    def current(name):
+        return float(dc.real_column(name)[0])
+
+    params.update(fit.match_pass(params, vsg_op, vsd_op, current("i(vpass_in)"),
+                                 y("vgate", "i(vpass_out)").real, y("vout", "i(vpass_out)").real))
+
+    i_tail = sensor.tail_from_steered(sweep.real_column("i(vhigh_gate)")[order],
+                                      sweep.real_column("i(vlow_gate)")[order])
+    params.update(sensor.fit(i_pass, i_tail))
+
+    def tail_at(point):
+        return float(np.interp(point["vin"] - point["gate"], vsg[order], i_tail))
+
+    tails = [tail_at(points[load]) for load in LOADS]
+    gms = [-at_frequency(read(env, f"gm_{load}.dat", scale="frequency"), "i(vcore_gate)")
+           for load in LOADS]
+    params.update(fit.fit_transconductance(tails, [gm.real for gm in gms], temp))
+
+    gm_pass, gds_pass = fit.pass_slopes(params, vsg_op, vsd_op)
+    ratio = params["sensor_ratio"]
+    gm_sense, gds_sense = gm_pass / ratio, gds_pass / ratio
+    tail_op = tails[LOADS.index(FULL_LOAD)]
+    # the fb wire's coupling to the gate, seen from both pins
+    params["c_fb_gate"] = -y("vgate", "i(vcore_fb)").imag / OMEGA
+    gm_full = -(y("vfb", "i(vcore_gate)") + 1j * OMEGA * params["c_fb_gate"])
+    params.update(fit.fit_output(params, full, y("vgate", "i(vcore_gate)"),
+                                 y("vout", "i(vcore_gate)"), gm_full, temp, OMEGA))
+    share = params.pop("share")
+    lag = params["mirror_tau"] * share
+    loads = wire_loads()
+
+    # capacitances at 50 kHz
+    cc = -y("vout", "i(vcore_gate)").imag / OMEGA
+    params["cc"] = cc
+    params["c_gate_vin"] = lag * (gm_sense + gds_sense) - y("vin", "i(vcore_gate)").imag / OMEGA
+    params["c_gate"] = (y("vgate", "i(vcore_gate)").imag / OMEGA - cc - params["c_gate_vin"]
+                        - params["c_fb_gate"] + lag * gm_sense + loads["gate"])
+    params["c_fb_vin"] = -y("vin", "i(vcore_fb)").imag / OMEGA
+    params["c_fb"] = (y("vfb", "i(vcore_fb)").imag / OMEGA - params["c_fb_vin"]
+                      - params["c_fb_gate"] + loads["fbdiv"])
+    params["pass_cgs"] = -y("vin", "i(vpass_gate)").imag / OMEGA
+    params["pass_cgd"] = -y("vout", "i(vpass_gate)").imag / OMEGA
+    params["pass_cdb"] = y("vout", "i(vpass_out)").imag / OMEGA - params["pass_cgd"]
+    params["c_detector"] = y("vout", "i(vcore_out)").imag / OMEGA - cc
+    cap = read(env, "ac_cap.dat", scale="frequency")
+    params["c_out"] = -at_frequency(cap, "i(vcap)").imag / OMEGA + loads["vout"]
+
+    # currents at full load
+    i_sense = float(fit.pass_current(params, vsg_op, vsd_op)) / ratio
+    params["cascode_share"] = -y("vgate", "i(vcore_out)").real / gm_sense
+    params["cascode_bias"] = current("i(vcore_out)") - params["cascode_share"] * i_sense
+    params["bias_current"] = current("i(vcore_in)") - i_sense - 2 * share * tail_op
+    divider = current("i(vdiv_out)")
+    params["div_bottom"] = current("v(div_tap)") / divider
+    params["div_top"] = full["vout"] / divider - params["div_bottom"]
+
+    for name in ("cc", "c_gate", "c_fb", "pass_cgs",
+                 "pass_cgd", "pass_cdb", "c_detector", "c_out", "cascode_share",
+                 "cascode_bias", "bias_current", "div_top", "div_bottom"):
+        if not params[name] >= 0:
+            raise fit.FitError(f"{name} fits to {params[name]:g}, below zero")
+    params["gm_pass"], params["gds_pass"] = gm_pass, gds_pass
+    params["gm_amp"] = gms[LOADS.index(FULL_LOAD)].real
+    params["tail_full"] = tail_op
+    return params
+
+
+# ------------------------------------------------------------------- model
+MODEL_PARAMETERS = (
+    "pass_k", "pass_vt", "pass_alpha", "pass_knee", "pass_lambda", "pass_vdsat",
+    "pass_cgs", "pass_cgd", "pass_cdb", "sensor_ratio", "tail_floor",
+    "cascode_bias", "cascode_share", "bias_current", "amp_slope", "amp_ispec",
+    "amp_va", "mirror_vt", "mirror_beta", "mirror_tau", "cc", "c_gate",
+    "c_gate_vin", "c_fb", "c_fb_vin", "c_fb_gate", "div_top", "div_bottom", "c_out", "c_detector")
+
+
+def compile_model(env):
+    target = env["dir"] / "boglet.osdi"
+    try:
+        result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)],
+                                capture_output=True, text=True, timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise BenchError("openvaf is not installed") from None
+    if result.returncode != 0 or not target.is_file():
+        raise BenchError(f"openvaf failed: {result.stdout}{result.stderr}".strip())
+    return target
+
+
+def model_card(params):
+    values = " ".join(f"{name}={params[name]:.6g}" for name in MODEL_PARAMETERS)
+    return f".model boglet_model boglet {values}\n"
+
+
+def model_psr(env, params, osdi, point):
+    wrapper = (f".control\npre_osdi {osdi}\n.endc\n"
+               f".include {env['header']}\n"
+               ".subckt boglet vin vss vref vout\n"
+               "nregulator vin vss vref vout gate fb boglet_model\n"
+               ".ends boglet\n" + model_card(params)
+               # the model's loop starts from the transistors' operating point
+               + f".nodeset v(vout)={point['vout']:.6g} v(xdut.gate)={point['gate']:.6g} "
+               f"v(xdut.fb)={point['fb']:.6g}\n")
+    deck = write_deck(env, "psr_model.sp", "supply rejection, model", [wrapper, body(PSR_DECK)])
+    ngspice(env, deck)
+    op.read_vout(env["dir"])
+    record = read(env, "psr.dat", scale="frequency")
+    figure = psr.measure(record["frequency"], record.complex_column("v(vout)"),
+                         record.complex_column("v(vin)"))["psr_db"]
+    shutil.move(env["dir"] / "psr.dat", env["dir"] / "psr_model.dat")
+    return figure
+
+
+# -------------------------------------------------------------------- main
+REPORTED = ("sensor_ratio", "tail_floor", "sensor_fit_error_pct", "pass_fit_error_pct",
+            "amp_fit_error_pct", "gm_amp", "gm_pass", "gds_pass", "tail_full", "cc",
+            "amp_va", "mirror_tau")
+
+
+def agreement(model_db, transistor_db):
+    return abs(model_db - transistor_db)
+
+
+def run():
+    env = environment()
+    psr_transistors = transistor_psr(env)
+    points = operating_points(env)
+    characterise(env, points)
+    params = parameters(env, points)
+    (env["dir"] / "model.params").write_text(model_card(params))
+    osdi = compile_model(env)
+    psr_model = model_psr(env, params, osdi, points[FULL_LOAD])
+    figures = {"psr_model_db": psr_model, "psr_transistor_db": psr_transistors,
+               "psr_error_db": agreement(psr_model, psr_transistors)}
+    figures.update({name: params[name] for name in REPORTED})
+    return figures

@@ -1,0 +1,217 @@
+# ============================================================================
+# fit.py  Model parameters from block measurements
+# ============================================================================
+
+import math
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from meas.errors import MeasureError
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+
+class FitError(MeasureError):
+    pass
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + 273.15) / CHARGE
+
+
+def logistic(x):
+    return 1 / (1 + math.exp(-x))
+
+
+# ----------------------------------------------------------------- pass array
+def pass_drive(vsg, vt, knee):
+    return knee * np.logaddexp(0, (np.asarray(vsg) - vt) / knee)
+
+
+def pass_current(params, vsg, vsd):
+    drive = pass_drive(vsg, params["pass_vt"], params["pass_knee"])
+    return (params["pass_k"] * drive ** params["pass_alpha"]
+            * (1 + params["pass_lambda"] * vsd) * np.tanh(vsd / params["pass_vdsat"]))
+
+
+def fit_pass_vsd(vsd, current, vsd_op, gds_op):
+    # Shape (1 + lambda vsd) tanh(vsd / vdsat): vdsat from the sweep, then
+    # lambda so that the output conductance at vsd_op is the measured one
+    vsd = np.asarray(vsd, float)
+    current = np.asarray(current, float)
+    keep = (vsd > 0.01) & (current > 0)
+    if keep.sum() < 6:
+        raise FitError("pass vsd sweep has fewer than 6 usable points")
+    vsd, current = vsd[keep], current[keep]
+
+    def residual(x):
+        scale, lam, vdsat = x
+        return np.log(scale * (1 + lam * vsd) * np.tanh(vsd / vdsat)) - np.log(current)
+
+    result = least_squares(residual, [current.max(), 0.3, 0.1],
+                           bounds=([0, 0, 1e-3], [np.inf, 10, 2]))
+    if not result.success:
+        raise FitError(f"pass vsd fit failed: {result.message}")
+    vdsat = result.x[2]
+    i_op = float(np.interp(vsd_op, vsd, current))
+    knee = math.tanh(vsd_op / vdsat)
+    relative = gds_op / i_op - (1 - knee ** 2) / (vdsat * knee)
+    lam = relative / (1 - relative * vsd_op)
+    if not 0 <= lam < 10:
+        raise FitError(f"pass output conductance {gds_op:g} S needs lambda {lam:g} 1/V")
+    return {"pass_lambda": float(lam), "pass_vdsat": float(vdsat),
+            "shape_op": float((1 + lam * vsd_op) * knee)}
+
+
+def fit_pass_vsg(vsg, current, shape_op, low=100e-6, high=15e-3):
+    # Saturation law k drive^alpha, drive a softplus of vsg - vt
+    vsg = np.asarray(vsg, float)
+    current = np.asarray(current, float)
+    keep = (current > low) & (current < high)
+    if keep.sum() < 8:
+        raise FitError("pass vsg sweep has fewer than 8 points between "
+                       f"{low:g} and {high:g} A")
+    vsg, saturated = vsg[keep], current[keep] / shape_op
+
+    def residual(x):
+        k, vt, alpha, knee = x
+        return np.log(k * pass_drive(vsg, vt, knee) ** alpha) - np.log(saturated)
+
+    start = [0.2, 0.5, 1.6, 0.08]
+    result = least_squares(residual, start,
+                           bounds=([0, 0, 0.5, 0.01], [np.inf, 1.2, 3, 0.3]))
+    if not result.success:
+        raise FitError(f"pass vsg fit failed: {result.message}")
+    k, vt, alpha, knee = result.x
+    return {"pass_k": float(k), "pass_vt": float(vt),
+            "pass_alpha": float(alpha), "pass_knee": float(knee),
+            "pass_fit_error_pct": float(100 * np.max(np.abs(np.expm1(result.fun))))}
+
+
+def match_pass(params, vsg_op, vsd_op, i_op, gm_op, gds_op):
+    # k and vt for the measured current and transconductance at the
+    # operating point, then lambda for its output conductance
+    trial = dict(params)
+
+    def residual(x):
+        trial["pass_k"], trial["pass_vt"] = math.exp(x[0]), x[1]
+        gm, _ = pass_slopes(trial, vsg_op, vsd_op)
+        return [float(pass_current(trial, vsg_op, vsd_op)) / i_op - 1, gm / gm_op - 1]
+
+    result = least_squares(residual, [math.log(params["pass_k"]), params["pass_vt"]])
+    if not result.success or max(abs(value) for value in result.fun) > 1e-4:
+        raise FitError("pass law cannot meet the current and transconductance "
+                       "at the operating point")
+    vdsat = trial["pass_vdsat"]
+    knee = math.tanh(vsd_op / vdsat)
+    relative = gds_op / i_op - (1 - knee ** 2) / (vdsat * knee)
+    lam = relative / (1 - relative * vsd_op)
+    if not 0 <= lam < 10:
+        raise FitError(f"pass output conductance {gds_op:g} S needs lambda {lam:g} 1/V")
+    # lambda moves the current by (1 + lambda vsd): take it back out of k
+    trial["pass_k"] *= (1 + trial["pass_lambda"] * vsd_op) / (1 + lam * vsd_op)
+    trial["pass_lambda"] = lam
+    return {name: float(trial[name]) for name in ("pass_k", "pass_vt", "pass_lambda")}
+
+
+def pass_slopes(params, vsg, vsd, step=1e-4):
+    gm = (pass_current(params, vsg + step, vsd) - pass_current(params, vsg - step, vsd)) / (2 * step)
+    gds = (pass_current(params, vsg, vsd + step) - pass_current(params, vsg, vsd - step)) / (2 * step)
+    return float(gm), float(gds)
+
+
+# --------------------------------------------------------- error amplifier
+def fit_transconductance(i_tail, gm, temp_c):
+    # v_eff = i_tail / (2 gm) = n UT (1 + sqrt(1 + i_tail / ispec)) / 2, with
+    # n from the lightest load and ispec exact at the heaviest
+    i_tail = np.asarray(i_tail, float)
+    gm = np.asarray(gm, float)
+    if len(i_tail) < 2 or np.any(gm <= 0) or np.any(i_tail <= 0):
+        raise FitError("transconductance fit needs two or more positive points")
+    if np.any(np.diff(i_tail) <= 0):
+        raise FitError("tail currents must rise with load")
+    v_eff = i_tail / (2 * gm)
+    thermal = thermal_voltage(temp_c)
+
+    def model(slope, ispec):
+        return slope * thermal * (1 + np.sqrt(1 + i_tail / ispec)) / 2
+
+    slope = v_eff[0] / thermal
+    for _ in range(50):
+        ratio = 2 * v_eff[-1] / (slope * thermal) - 1
+        if ratio <= 1:
+            raise FitError("full-load transconductance is above the weak-inversion limit")
+        ispec = i_tail[-1] / (ratio ** 2 - 1)
+        slope = 2 * v_eff[0] / (thermal * (1 + math.sqrt(1 + i_tail[0] / ispec)))
+    error = model(slope, ispec) / v_eff - 1
+    if abs(error[0]) > 1e-6 or abs(error[-1]) > 1e-6:
+        raise FitError("transconductance fit did not converge")
+    return {"amp_slope": float(slope), "amp_ispec": float(ispec),
+            "amp_fit_error_pct": float(100 * np.max(np.abs(error)))}
+
+
+def effective_voltage(params, i_tail, temp_c):
+    return (params["amp_slope"] * thermal_voltage(temp_c)
+            * (1 + math.sqrt(1 + i_tail / params["amp_ispec"])) / 2)
+
+
+def amplifier_current(params, vsg, vsd, vd, temp_c):
+    # Current from the amplifier into the gate at DC, as the model has it
+    i_tail = params["tail_floor"] + float(pass_current(params, vsg, vsd)) / params["sensor_ratio"]
+    share = logistic(vd / effective_voltage(params, i_tail, temp_c))
+    i_mirror = i_tail * share
+    vsg_mirror = params["mirror_vt"] + math.sqrt(2 * i_mirror / params["mirror_beta"])
+    skew = (vsg - vsg_mirror) / params["amp_va"]
+    return i_mirror * (1 + skew) - i_tail * (1 - share) * (1 - skew)
+
+
+def fit_output(params, point, y_gate, y_vout, gm, temp_c, omega, step=1e-5):
+    # amp_va, mirror_beta and amp_ispec so that the amplifier balances at the
+    # operating point with the measured transconductance and the gate pin's
+    # measured conductances to the gate and to vout (Re y, current into the
+    # core per volt at 50 kHz); mirror_vt sets the balance
+    vsg = point["vin"] - point["gate"]
+    vsd = point["vin"] - point["vout"]
+    vd = point["fb"] - point["vref"]
+    trial = dict(params)
+
+    def slopes(x):
+        trial["amp_va"], trial["mirror_beta"], trial["amp_ispec"] = np.exp(x)
+        i_tail = trial["tail_floor"] + float(pass_current(trial, vsg, vsd)) / trial["sensor_ratio"]
+        share = logistic(vd / effective_voltage(trial, i_tail, temp_c))
+        vsg_mirror = vsg - trial["amp_va"] * (1 - 2 * share)
+        trial["mirror_vt"] = vsg_mirror - math.sqrt(2 * i_tail * share / trial["mirror_beta"])
+
+        def current(**change):
+            value = dict(vsg=vsg, vsd=vsd, vd=vd)
+            for name, delta in change.items():
+                value[name] += delta
+            return amplifier_current(trial, value["vsg"], value["vsd"], value["vd"], temp_c)
+
+        to_gate = (current(vsg=-step) - current(vsg=step)) / (2 * step)
+        to_vout = (current(vsd=-step) - current(vsd=step)) / (2 * step)
+        to_fb = (current(vd=step) - current(vd=-step)) / (2 * step)
+        return -to_gate, -to_vout, to_fb, share
+
+    scale = abs(y_gate.real) + abs(y_vout.real)
+
+    def residual(x):
+        y_g, y_v, g_m, _ = slopes(x)
+        return [(y_g - y_gate.real) / scale, (y_v - y_vout.real) / scale, g_m / gm.real - 1]
+
+    start = np.log([8, 2e-4, params["amp_ispec"]])
+    result = least_squares(residual, start, bounds=(np.log([0.1, 1e-7, 1e-10]),
+                                                    np.log([1e3, 1, 1])))
+    miss = max(abs(value) for value in result.fun)
+    if not result.success or miss > 0.02:
+        raise FitError(f"amplifier output fit missed the gate pin by {100 * miss:.3g} %")
+    *_, share = slopes(result.x)
+    # half the pair's signal passes the mirror's pole
+    tau = -gm.imag / (gm.real * share * omega) if gm.real > 0 else math.nan
+    if not tau >= 0:
+        raise FitError(f"mirror pole fit gives time constant {tau:g} s")
+    return {"amp_va": float(trial["amp_va"]), "mirror_beta": float(trial["mirror_beta"]),
+            "amp_ispec": float(trial["amp_ispec"]), "mirror_vt": float(trial["mirror_vt"]),
+            "mirror_tau": float(tau), "share": float(share)}

@@ -1,0 +1,136 @@
+# ============================================================================
+# test_model_fit.py  Tests of the model's parameter fits
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from model import fit
+
+PASS = {"pass_k": 0.12, "pass_vt": 0.88, "pass_alpha": 1.1, "pass_knee": 0.07,
+        "pass_lambda": 0.6, "pass_vdsat": 0.1}
+
+
+def amplifier():
+    params = dict(PASS)
+    params.update({"sensor_ratio": 580, "tail_floor": 0.15e-6, "amp_slope": 1.35,
+                   "amp_ispec": 9e-6, "amp_va": 7.5, "mirror_beta": 1.2e-4,
+                   "mirror_vt": 0.5})
+    return params
+
+
+# ------------------------------------------------------------------- pass
+def test_pass_law_recovered_from_its_sweep():
+    vsg = np.linspace(0.6, 1.1, 101)
+    shape = (1 + PASS["pass_lambda"] * 0.25) * math.tanh(0.25 / PASS["pass_vdsat"])
+    current = fit.pass_current(PASS, vsg, 0.25)
+    params = fit.fit_pass_vsg(vsg, current, shape)
+    assert params["pass_fit_error_pct"] < 0.01
+    for name in ("pass_k", "pass_vt", "pass_alpha", "pass_knee"):
+        assert params[name] == pytest.approx(PASS[name], rel=1e-3)
+
+
+def test_pass_output_shape_meets_the_conductance():
+    vsd = np.linspace(0.02, 0.6, 60)
+    current = fit.pass_current(PASS, 0.92, vsd)
+    _, gds = fit.pass_slopes(PASS, 0.92, 0.25)
+    params = fit.fit_pass_vsd(vsd, current, 0.25, gds)
+    assert params["pass_vdsat"] == pytest.approx(0.1, rel=1e-3)
+    assert params["pass_lambda"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_pass_matched_at_the_operating_point():
+    off = dict(PASS, pass_k=0.1, pass_vt=0.86)
+    current = float(fit.pass_current(PASS, 0.92, 0.25))
+    gm, gds = fit.pass_slopes(PASS, 0.92, 0.25)
+    matched = dict(off, **fit.match_pass(off, 0.92, 0.25, current, gm, 2 * gds))
+    assert float(fit.pass_current(matched, 0.92, 0.25)) == pytest.approx(current, rel=1e-4)
+    assert fit.pass_slopes(matched, 0.92, 0.25)[1] == pytest.approx(2 * gds, rel=1e-3)
+
+
+def test_pass_sweep_too_short_fails():
+    with pytest.raises(fit.FitError, match="fewer than 8"):
+        fit.fit_pass_vsg(np.array([0.9, 1.0]), np.array([1e-3, 2e-3]), 1.0)
+
+
+# -------------------------------------------------------- transconductance
+def test_transconductance_law_recovered():
+    tails = np.array([0.16e-6, 0.3e-6, 2e-6, 17.8e-6])
+    v_eff = 1.35 * fit.thermal_voltage(85) * (1 + np.sqrt(1 + tails / 9e-6)) / 2
+    params = fit.fit_transconductance(tails, tails / (2 * v_eff), 85)
+    assert params["amp_slope"] == pytest.approx(1.35, rel=1e-6)
+    assert params["amp_ispec"] == pytest.approx(9e-6, rel=1e-6)
+    assert params["amp_fit_error_pct"] < 1e-4
+
+
+@pytest.mark.parametrize("index", [1, 2])
+def test_transconductance_error_is_the_worst_middle_point(index):
+    tails = np.array([0.16e-6, 0.3e-6, 2e-6, 17.8e-6])
+    v_eff = 1.35 * fit.thermal_voltage(27) * (1 + np.sqrt(1 + tails / 9e-6)) / 2
+    gm = tails / (2 * v_eff)
+    gm[index] *= 2
+    error = fit.fit_transconductance(tails, gm, 27)["amp_fit_error_pct"]
+    assert error == pytest.approx(100, rel=1e-3)
+
+
+def test_transconductance_with_falling_tails_fails():
+    with pytest.raises(fit.FitError, match="rise"):
+        fit.fit_transconductance([2e-6, 1e-6], [1e-5, 2e-5], 27)
+
+
+def test_transconductance_with_negative_gm_fails():
+    with pytest.raises(fit.FitError, match="positive"):
+        fit.fit_transconductance([1e-6, 2e-6], [1e-5, -2e-5], 27)
+
+
+# ------------------------------------------------------- amplifier output
+def gate_pin(params, point, temp, step=1e-5):
+    vsg = point["vin"] - point["gate"]
+    vsd = point["vin"] - point["vout"]
+    vd = point["fb"] - point["vref"]
+
+    def current(dvsg=0, dvsd=0, dvd=0):
+        return fit.amplifier_current(params, vsg + dvsg, vsd + dvsd, vd + dvd, temp)
+
+    y_gate = -(current(dvsg=-step) - current(dvsg=step)) / (2 * step)
+    y_vout = -(current(dvsd=-step) - current(dvsd=step)) / (2 * step)
+    gm = (current(dvd=step) - current(dvd=-step)) / (2 * step)
+    return complex(y_gate), complex(y_vout), gm
+
+
+def balanced_point(params, temp):
+    # fb where the amplifier's current into the gate is zero
+    point = {"vin": 1.745, "gate": 0.826, "vout": 1.4967, "vref": 0.9}
+    low, high = 0.85, 0.95
+    for _ in range(80):
+        middle = (low + high) / 2
+        value = fit.amplifier_current(params, point["vin"] - point["gate"],
+                                      point["vin"] - point["vout"], middle - 0.9, temp)
+        low, high = (middle, high) if value < 0 else (low, middle)
+    point["fb"] = (low + high) / 2
+    return point
+
+
+def test_output_fit_recovers_the_amplifier():
+    params = amplifier()
+    point = balanced_point(params, 85)
+    y_gate, y_vout, gm = gate_pin(params, point, 85)
+    start = dict(params, amp_va=3, mirror_beta=4e-4, amp_ispec=3e-6, mirror_vt=0.3)
+    omega = 2 * math.pi * 5e4
+    result = fit.fit_output(start, point, y_gate, y_vout, complex(gm, -gm * 0.5 * omega * 2e-8),
+                            85, omega)
+    assert result["amp_va"] == pytest.approx(7.5, rel=1e-3)
+    assert result["mirror_beta"] == pytest.approx(1.2e-4, rel=1e-3)
+    assert result["amp_ispec"] == pytest.approx(9e-6, rel=1e-3)
+    assert result["mirror_vt"] == pytest.approx(0.5, abs=1e-3)
+    assert result["mirror_tau"] == pytest.approx(2e-8, rel=2e-2)
+
+
+def test_output_fit_with_the_wrong_sign_of_gm_fails():
+    params = amplifier()
+    point = balanced_point(params, 85)
+    y_gate, y_vout, gm = gate_pin(params, point, 85)
+    with pytest.raises(fit.FitError):
+        fit.fit_output(params, point, y_gate, y_vout, complex(-gm, 0), 85, 3e5)
