@@ -1,5 +1,5 @@
 # ============================================================================
-# plots.py  README curves from the last sign-off run
+# plots.py  Datasheet curves from the last sign-off run
 # ============================================================================
 import pathlib
 import sys
@@ -10,26 +10,26 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from meas import stability, wrdata  # noqa: E402
+from meas import sensor as sensor_reading, stability, wrdata  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "signoff" / "boglet" / "spec"
 OUT = ROOT / "doc" / "plots"
-CROSSINGS = ROOT / "build" / "crossings" / "bias"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-CROSSING_NAMES = ("slow_cold", "fast_hot_low", "ss_passives_low", "ff_passives_high")
 
 
 def record(bench, run, name):
     path = RUNS / bench / run / name
     if not path.exists():
         sys.exit(f"plots: {path} is missing; run make signoff first")
-    scale = "frequency" if bench == "stability" else "time"
+    scale = {"stability": "frequency", "model": "frequency", "sensor": None}.get(bench, "time")
     return wrdata.read(str(path), scale=scale)
 
 
-def figure(name, draw):
+def figure(name, draw, twin=False):
     fig, axis = plt.subplots(figsize=(6, 3.4), dpi=90)
+    if twin:
+        axis.twin = axis.twinx()
     draw(axis)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
@@ -50,22 +50,26 @@ def load_step(axis):
     axis.set_title("Load step 10 uA to 10 mA and back, 1 us edges", fontsize=9)
 
 
-# loop gain
+# loop gain, light and full load, where each binds
 def loop_gain(axis):
-    for load in ("10u", "1m", "10m"):
-        run = f"ff_hot_iload_{load}_vdd_1.95"
+    for corner, load in (("ff_hot", "10u"), ("ff_hot", "10m"), ("ss_cold", "10u"), ("ss_cold", "10m")):
+        run = f"{corner}_iload_{load}_vdd_1.95"
         first = record("stability", run, "stability.dat")
         second = record("stability", run, "stability_i.dat")
         gain = stability.loop_gain(first.complex_column(stability.AMPLIFIER_INPUT),
                                    first.complex_column(stability.DIVIDER_TAP),
                                    second.complex_column(stability.PROBE))
-        axis.semilogx(first["frequency"], 20 * np.log10(np.abs(gain)),
-                      label=f"{load}A")
+        line, = axis.semilogx(first["frequency"], 20 * np.log10(np.abs(gain)),
+                              label=f"{corner} {load}A")
+        phase = np.degrees(np.unwrap(np.angle(gain)))
+        axis.twin.semilogx(first["frequency"], phase, color=line.get_color(), linestyle=":")
     axis.axhline(0, color="black", linewidth=0.8)
     axis.set_ylim(-40, 70)
+    axis.twin.set_ylim(-270, 45)
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("|T| (dB)")
-    axis.set_title("Loop gain at ff_hot, 1.95 V", fontsize=9)
+    axis.set_ylabel("|T| (dB), solid")
+    axis.twin.set_ylabel("phase (deg), dotted")
+    axis.set_title("Loop gain at 1.95 V, light and full load", fontsize=9)
 
 
 # start-up
@@ -82,22 +86,50 @@ def startup(axis):
 
 # sensor tail against pass current, the technique's curve
 def sensor(axis):
-    for crossing in CROSSING_NAMES:
-        path = CROSSINGS / crossing / "spec" / "bias" / crossing / "bias_sensor.dat"
-        if not path.exists():
-            sys.exit(f"plots: {path} is missing; run make crossings BLOCKS=bias first")
-        data = wrdata.read(str(path), scale="v-sweep")
-        passing = data.real_column("i(vpassmeter)")
-        tail = data.real_column("i(vtailmeter)")
+    for corner in CORNERS:
+        data = record("sensor", corner, "sensor.dat")
+        passing = data.real_column("i(vpass_in)")
+        tail = sensor_reading.tail_from_steered(data.real_column("i(vhigh_gate)"),
+                                                data.real_column("i(vlow_gate)"))
         keep = (passing > 3e-6) & (passing < 20e-3)
-        axis.loglog(passing[keep] * 1e3, tail[keep] * 1e6, label=crossing)
+        axis.loglog(passing[keep] * 1e3, tail[keep] * 1e6, label=corner)
     axis.set_xlabel("pass current (mA)")
     axis.set_ylabel("amplifier tail (uA)")
-    axis.set_title("Gate sensor: tail against pass current", fontsize=9)
+    axis.set_title("Gate sensor: tail against pass current, vout 1.5 V", fontsize=9)
+
+
+# dropout: output against a falling input at 10 mA
+def dropout(axis):
+    for corner in CORNERS:
+        data = record("dropout", corner, "dropout.dat")
+        vin = data.real_column("v(vin)")
+        keep = (vin > 1.4) & (data["time"] > 20e-6)
+        axis.plot(vin[keep], data.real_column("v(vout)")[keep], label=corner)
+    axis.set_xlabel("vin (V)")
+    axis.set_ylabel("vout (V)")
+    axis.set_title("Dropout at 10 mA, input falling", fontsize=9)
+
+
+# supply rejection, model against transistors
+def model_psr(axis):
+    for corner in ("tt", "ss_hot"):
+        run = f"{corner}_vdd_1.75"
+        for name, style in (("psr_transistors.dat", "-"), ("psr_model.dat", "--")):
+            data = record("model", run, name)
+            ratio = data.complex_column("v(vout)") / data.complex_column("v(vin)")
+            keep = data["frequency"] <= 10e6
+            axis.semilogx(data["frequency"][keep], -20 * np.log10(np.abs(ratio[keep])), style,
+                          label=f"{corner} {'model' if 'model' in name else 'transistors'}")
+    axis.axvline(50e3, color="black", linewidth=0.6)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("rejection (dB)")
+    axis.set_title("Supply rejection at 10 mA, 1.75 V: model and transistors", fontsize=9)
 
 
 OUT.mkdir(exist_ok=True)
 figure("load_step.png", load_step)
-figure("loop_gain.png", loop_gain)
+figure("loop_gain.png", loop_gain, twin=True)
 figure("startup.png", startup)
 figure("sensor.png", sensor)
+figure("dropout.png", dropout)
+figure("model_psr.png", model_psr)

@@ -242,8 +242,9 @@ def parameters(env, points):
     # the fb wire's coupling to the gate, seen from both pins
     params["c_fb_gate"] = -y("vgate", "i(vcore_fb)").imag / OMEGA
     gm_full = -(y("vfb", "i(vcore_gate)") + 1j * OMEGA * params["c_fb_gate"])
-    params.update(fit.fit_output(params, full, y("vgate", "i(vcore_gate)"),
-                                 y("vout", "i(vcore_gate)"), gm_full, temp, OMEGA))
+    pins = {net: y(source, "i(vcore_gate)")
+            for net, source in (("gate", "vgate"), ("vout", "vout"), ("vin", "vin"))}
+    params.update(fit.fit_output(params, full, pins, gm_full, temp, OMEGA))
     share = params.pop("share")
     lag = params["mirror_tau"] * share
     loads = wire_loads()
@@ -289,7 +290,7 @@ MODEL_PARAMETERS = (
     "pass_k", "pass_vt", "pass_alpha", "pass_knee", "pass_lambda", "pass_vdsat",
     "pass_cgs", "pass_cgd", "pass_cdb", "sensor_ratio", "tail_floor",
     "cascode_bias", "cascode_share", "bias_current", "amp_slope", "amp_ispec",
-    "amp_va", "mirror_vt", "mirror_beta", "mirror_tau", "cc", "c_gate",
+    "amp_va", "amp_va_vss", "mirror_vt", "mirror_beta", "mirror_tau", "cc", "c_gate",
     "c_gate_vin", "c_fb", "c_fb_vin", "c_fb_gate", "div_top", "div_bottom", "c_out", "c_detector")
 
 

@@ -5,7 +5,7 @@
 // Continuous time only. Left out: the boost (droop pull-down, release
 // bleeder), the start-up circuit and the beta-multiplier's own start, the
 // reference's supply dependence, mismatch, noise, the pass array's gate
-// charge at other loads than full, and the gate's conductance to vss.
+// charge at other loads than full.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -37,6 +37,7 @@ module boglet(vin, vss, vref, vout, gate, fb);
     parameter real amp_slope    = 1.4      from (0:inf);
     parameter real amp_ispec    = 1e-6     from (0:inf);    // A
     parameter real amp_va       = 8        from (0:inf);    // V
+    parameter real amp_va_vss   = 40       from (0:inf);    // V
     parameter real mirror_vt    = 0.4;                      // V
     parameter real mirror_beta  = 2e-4     from (0:inf);    // A/V^2
     parameter real mirror_tau   = 1.7e-8   from [0:inf);    // s
@@ -90,6 +91,7 @@ module boglet(vin, vss, vref, vout, gate, fb);
         skew       = (vsg - vsg_mirror) / amp_va;
         I(vin, gate) <+ i_mirror * (1 + skew);
         I(gate, vss) <+ i_tail * (1 - share) * (1 - skew);
+        I(gate, vss) <+ i_tail * V(gate, vss) / amp_va_vss;
 
         // compensation and node capacitances
         I(gate, vout) <+ cc * ddt(V(gate, vout));

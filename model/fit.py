@@ -157,61 +157,68 @@ def effective_voltage(params, i_tail, temp_c):
             * (1 + math.sqrt(1 + i_tail / params["amp_ispec"])) / 2)
 
 
-def amplifier_current(params, vsg, vsd, vd, temp_c):
+def amplifier_current(params, point, temp_c):
     # Current from the amplifier into the gate at DC, as the model has it
+    vsg = point["vin"] - point["gate"]
+    vsd = point["vin"] - point["vout"]
     i_tail = params["tail_floor"] + float(pass_current(params, vsg, vsd)) / params["sensor_ratio"]
-    share = logistic(vd / effective_voltage(params, i_tail, temp_c))
+    share = logistic((point["fb"] - point["vref"]) / effective_voltage(params, i_tail, temp_c))
     i_mirror = i_tail * share
     vsg_mirror = params["mirror_vt"] + math.sqrt(2 * i_mirror / params["mirror_beta"])
     skew = (vsg - vsg_mirror) / params["amp_va"]
-    return i_mirror * (1 + skew) - i_tail * (1 - share) * (1 - skew)
+    return (i_mirror * (1 + skew) - i_tail * (1 - share) * (1 - skew)
+            - i_tail * point["gate"] / params["amp_va_vss"])
 
 
-def fit_output(params, point, y_gate, y_vout, gm, temp_c, omega, step=1e-5):
-    # amp_va, mirror_beta and amp_ispec so that the amplifier balances at the
-    # operating point with the measured transconductance and the gate pin's
-    # measured conductances to the gate and to vout (Re y, current into the
-    # core per volt at 50 kHz); mirror_vt sets the balance
+def pin_slopes(params, point, temp_c, step=1e-5):
+    # Current into the amplifier's gate pin per volt on each net
+    slopes = {}
+    for net in ("gate", "vout", "vin", "fb"):
+        up, down = dict(point), dict(point)
+        up[net] += step
+        down[net] -= step
+        slopes[net] = -(amplifier_current(params, up, temp_c)
+                        - amplifier_current(params, down, temp_c)) / (2 * step)
+    return slopes
+
+
+def fit_output(params, point, y, gm, temp_c, omega):
+    # amp_va, mirror_beta, amp_ispec and amp_va_vss so that the amplifier
+    # balances at the operating point with the measured transconductance and
+    # the gate pin's measured conductances to the gate, vout and vin (Re y,
+    # current into the core per volt at 50 kHz); mirror_vt sets the balance
     vsg = point["vin"] - point["gate"]
     vsd = point["vin"] - point["vout"]
-    vd = point["fb"] - point["vref"]
     trial = dict(params)
 
-    def slopes(x):
-        trial["amp_va"], trial["mirror_beta"], trial["amp_ispec"] = np.exp(x)
+    def solve(x):
+        trial["amp_va"], trial["mirror_beta"], trial["amp_ispec"], trial["amp_va_vss"] = np.exp(x)
         i_tail = trial["tail_floor"] + float(pass_current(trial, vsg, vsd)) / trial["sensor_ratio"]
-        share = logistic(vd / effective_voltage(trial, i_tail, temp_c))
-        vsg_mirror = vsg - trial["amp_va"] * (1 - 2 * share)
-        trial["mirror_vt"] = vsg_mirror - math.sqrt(2 * i_tail * share / trial["mirror_beta"])
+        share = logistic((point["fb"] - point["vref"]) / effective_voltage(trial, i_tail, temp_c))
+        skew = 1 - 2 * share + point["gate"] / trial["amp_va_vss"]
+        trial["mirror_vt"] = (vsg - trial["amp_va"] * skew
+                              - math.sqrt(2 * i_tail * share / trial["mirror_beta"]))
+        return pin_slopes(trial, point, temp_c), share
 
-        def current(**change):
-            value = dict(vsg=vsg, vsd=vsd, vd=vd)
-            for name, delta in change.items():
-                value[name] += delta
-            return amplifier_current(trial, value["vsg"], value["vsd"], value["vd"], temp_c)
-
-        to_gate = (current(vsg=-step) - current(vsg=step)) / (2 * step)
-        to_vout = (current(vsd=-step) - current(vsd=step)) / (2 * step)
-        to_fb = (current(vd=step) - current(vd=-step)) / (2 * step)
-        return -to_gate, -to_vout, to_fb, share
-
-    scale = abs(y_gate.real) + abs(y_vout.real)
+    scale = sum(abs(y[net].real) for net in ("gate", "vout", "vin"))
 
     def residual(x):
-        y_g, y_v, g_m, _ = slopes(x)
-        return [(y_g - y_gate.real) / scale, (y_v - y_vout.real) / scale, g_m / gm.real - 1]
+        slopes, _ = solve(x)
+        return [(slopes[net] - y[net].real) / scale for net in ("gate", "vout", "vin")] + \
+               [-slopes["fb"] / gm.real - 1]
 
-    start = np.log([8, 2e-4, params["amp_ispec"]])
-    result = least_squares(residual, start, bounds=(np.log([0.1, 1e-7, 1e-10]),
-                                                    np.log([1e3, 1, 1])))
+    start = np.log([8, 2e-4, params["amp_ispec"], 40])
+    result = least_squares(residual, start, bounds=(np.log([0.1, 1e-7, 1e-10, 0.1]),
+                                                    np.log([1e3, 1, 1, 1e6])))
     miss = max(abs(value) for value in result.fun)
     if not result.success or miss > 0.02:
         raise FitError(f"amplifier output fit missed the gate pin by {100 * miss:.3g} %")
-    *_, share = slopes(result.x)
+    _, share = solve(result.x)
     # half the pair's signal passes the mirror's pole
     tau = -gm.imag / (gm.real * share * omega) if gm.real > 0 else math.nan
     if not tau >= 0:
         raise FitError(f"mirror pole fit gives time constant {tau:g} s")
-    return {"amp_va": float(trial["amp_va"]), "mirror_beta": float(trial["mirror_beta"]),
-            "amp_ispec": float(trial["amp_ispec"]), "mirror_vt": float(trial["mirror_vt"]),
-            "mirror_tau": float(tau), "share": float(share)}
+    fitted = {name: float(trial[name]) for name in
+              ("amp_va", "mirror_beta", "amp_ispec", "amp_va_vss", "mirror_vt")}
+    fitted.update({"mirror_tau": float(tau), "share": float(share)})
+    return fitted

@@ -17,7 +17,7 @@ def amplifier():
     params = dict(PASS)
     params.update({"sensor_ratio": 580, "tail_floor": 0.15e-6, "amp_slope": 1.35,
                    "amp_ispec": 9e-6, "amp_va": 7.5, "mirror_beta": 1.2e-4,
-                   "mirror_vt": 0.5})
+                   "mirror_vt": 0.5, "amp_va_vss": 60})
     return params
 
 
@@ -86,44 +86,35 @@ def test_transconductance_with_negative_gm_fails():
 
 
 # ------------------------------------------------------- amplifier output
-def gate_pin(params, point, temp, step=1e-5):
-    vsg = point["vin"] - point["gate"]
-    vsd = point["vin"] - point["vout"]
-    vd = point["fb"] - point["vref"]
-
-    def current(dvsg=0, dvsd=0, dvd=0):
-        return fit.amplifier_current(params, vsg + dvsg, vsd + dvsd, vd + dvd, temp)
-
-    y_gate = -(current(dvsg=-step) - current(dvsg=step)) / (2 * step)
-    y_vout = -(current(dvsd=-step) - current(dvsd=step)) / (2 * step)
-    gm = (current(dvd=step) - current(dvd=-step)) / (2 * step)
-    return complex(y_gate), complex(y_vout), gm
-
-
 def balanced_point(params, temp):
     # fb where the amplifier's current into the gate is zero
     point = {"vin": 1.745, "gate": 0.826, "vout": 1.4967, "vref": 0.9}
     low, high = 0.85, 0.95
     for _ in range(80):
-        middle = (low + high) / 2
-        value = fit.amplifier_current(params, point["vin"] - point["gate"],
-                                      point["vin"] - point["vout"], middle - 0.9, temp)
-        low, high = (middle, high) if value < 0 else (low, middle)
-    point["fb"] = (low + high) / 2
+        point["fb"] = (low + high) / 2
+        if fit.amplifier_current(params, point, temp) < 0:
+            low = point["fb"]
+        else:
+            high = point["fb"]
     return point
+
+
+def measured(params, point, temp):
+    slopes = fit.pin_slopes(params, point, temp)
+    return {net: complex(slopes[net]) for net in ("gate", "vout", "vin")}, -slopes["fb"]
 
 
 def test_output_fit_recovers_the_amplifier():
     params = amplifier()
     point = balanced_point(params, 85)
-    y_gate, y_vout, gm = gate_pin(params, point, 85)
-    start = dict(params, amp_va=3, mirror_beta=4e-4, amp_ispec=3e-6, mirror_vt=0.3)
+    y, gm = measured(params, point, 85)
+    start = dict(params, amp_va=3, mirror_beta=4e-4, amp_ispec=3e-6, mirror_vt=0.3, amp_va_vss=10)
     omega = 2 * math.pi * 5e4
-    result = fit.fit_output(start, point, y_gate, y_vout, complex(gm, -gm * 0.5 * omega * 2e-8),
-                            85, omega)
+    result = fit.fit_output(start, point, y, complex(gm, -gm * 0.5 * omega * 2e-8), 85, omega)
     assert result["amp_va"] == pytest.approx(7.5, rel=1e-3)
     assert result["mirror_beta"] == pytest.approx(1.2e-4, rel=1e-3)
     assert result["amp_ispec"] == pytest.approx(9e-6, rel=1e-3)
+    assert result["amp_va_vss"] == pytest.approx(60, rel=1e-2)
     assert result["mirror_vt"] == pytest.approx(0.5, abs=1e-3)
     assert result["mirror_tau"] == pytest.approx(2e-8, rel=2e-2)
 
@@ -131,6 +122,6 @@ def test_output_fit_recovers_the_amplifier():
 def test_output_fit_with_the_wrong_sign_of_gm_fails():
     params = amplifier()
     point = balanced_point(params, 85)
-    y_gate, y_vout, gm = gate_pin(params, point, 85)
+    y, gm = measured(params, point, 85)
     with pytest.raises(fit.FitError):
-        fit.fit_output(params, point, y_gate, y_vout, complex(-gm, 0), 85, 3e5)
+        fit.fit_output(params, point, y, complex(-gm, 0), 85, 3e5)
