@@ -6,7 +6,7 @@ CONFIG  := signoff/boglet.toml
 BENCHES := regulation quiescent dropout stability psr load_step load_mid startup startup_slow
 PYTHON  ?= python3
 
-.PHONY: typical test layout layout-png signoff check cap plots crossings clean
+.PHONY: typical test layout layout-png signoff check cap plots model-table crossings clean
 
 # main benches at the typical corner
 typical:
@@ -45,9 +45,13 @@ check: test signoff
 cap:
 	$(PYTHON) circuit/gen_cap.py
 
-# README curves from the last sign-off run (needs matplotlib)
+# datasheet curves from the last sign-off run (needs matplotlib)
 plots:
 	$(PYTHON) doc/plots.py
+
+# datasheet's model parameter table from the last sign-off run
+model-table:
+	$(PYTHON) doc/model_table.py
 
 # block benches at the crossings of the ranges, run by hand and never by CI;
 # BLOCKS narrows the run, and each run keeps its own folder under

@@ -106,16 +106,22 @@ def read(env, name, **options):
 
 
 # ------------------------------------------------------------ transistors
-def transistor_psr(env):
-    deck = write_deck(env, "psr_transistors.sp", "supply rejection, transistors",
-                      [circuit_includes(env), body(PSR_DECK)])
+def supply_rejection(env, name, title, preamble):
+    # The sign-off's own supply rejection bench, after this preamble; its
+    # data is kept as NAME.dat
+    deck = write_deck(env, f"{name}.sp", title, [preamble, body(PSR_DECK)])
     ngspice(env, deck)
     op.read_vout(env["dir"])
     record = read(env, "psr.dat", scale="frequency")
     figure = psr.measure(record["frequency"], record.complex_column("v(vout)"),
                          record.complex_column("v(vin)"))["psr_db"]
-    shutil.move(env["dir"] / "psr.dat", env["dir"] / "psr_transistors.dat")
+    shutil.move(env["dir"] / "psr.dat", env["dir"] / f"{name}.dat")
     return figure
+
+
+def transistor_psr(env):
+    return supply_rejection(env, "psr_transistors", "supply rejection, transistors",
+                            circuit_includes(env))
 
 
 def operating_points(env):
@@ -320,14 +326,7 @@ def model_psr(env, params, osdi, point):
                # the model's loop starts from the transistors' operating point
                + f".nodeset v(vout)={point['vout']:.6g} v(xdut.gate)={point['gate']:.6g} "
                f"v(xdut.fb)={point['fb']:.6g}\n")
-    deck = write_deck(env, "psr_model.sp", "supply rejection, model", [wrapper, body(PSR_DECK)])
-    ngspice(env, deck)
-    op.read_vout(env["dir"])
-    record = read(env, "psr.dat", scale="frequency")
-    figure = psr.measure(record["frequency"], record.complex_column("v(vout)"),
-                         record.complex_column("v(vin)"))["psr_db"]
-    shutil.move(env["dir"] / "psr.dat", env["dir"] / "psr_model.dat")
-    return figure
+    return supply_rejection(env, "psr_model", "supply rejection, model", wrapper)
 
 
 # -------------------------------------------------------------------- main

@@ -1,0 +1,547 @@
+Boglet capacitor-less LDO regulator
+===================================
+
+Boglet is a low-dropout regulator for SKY130 that needs no external
+capacitor. It turns a rippling 1.75 to 1.95 V buck rail into a 1.5 V supply
+for the ADC and clock of a wearable biosignal chip, at loads from 10 uA to
+10 mA, with 198 pF of MIM capacitance on chip. A cascoded replica of the
+pass device senses the pass gate's voltage and sets the error amplifier's
+tail from it, so the amplifier's bandwidth follows the load and the loop
+keeps its phase margin from idle to full load.
+
+Every figure in this datasheet is marked with its source. *Extracted* is a
+simulation of the whole regulator in which the drawn core is its Magic
+extraction (capacitance only) and the pass array, divider and output
+capacitor are schematics with estimated wire loads. *Model* is the
+Verilog-A model. *Records* are runs that CI does not make. Unless a row
+says otherwise, the extracted figures come from
+``signoff run signoff/boglet.toml`` on the revision that carries this
+datasheet, which CI repeats on every landing, and the records from
+``make records`` as given in the record of rejection, regulation and noise
+(``doc/records.rst``).
+
+1. Pins
+-------
+
+The regulator has four pins, listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Range
+     - Function
+   * - vin
+     - supply
+     - 1.75 to 1.95 V
+     - input from the buck rail, ripple included
+   * - vss
+     - ground
+     - 0 V
+     - ground and substrate
+   * - vref
+     - input
+     - 0.9 V
+     - reference; the output is 5/3 of it
+   * - vout
+     - output
+     - 1.5 V
+     - regulated output, 10 uA to 10 mA
+
+The drawn core (``boglet_core``) has two more pins, gate and fb, which the
+top level ties to the pass array and to the divider's tap.
+
+2. Block diagram
+----------------
+
+The blocks and their connections are shown below.
+
+::
+
+    vin ──┬────────────┬───────────────────┬─────────────────────┐
+          │            │                   │                     │
+    ┌─────┴─────┐ ┌────┴────────┐ tail ┌───┴─────────┐  gate ┌───┴────────┐
+    │ startup   ├─┤ bias        ├─────►│ error_amp   ├──────►│ pass       │
+    │ injector  │ │ beta-mult.  │◄─────┤ inp = fb    │       │ 2.5 mm     │
+    └───────────┘ │ gate sensor │ gate │ inn = vref  │◄─┐ Cc │ pfet_01v8  │
+                  └─────────────┘      └──┬──────┬───┘  │    └───┬────────┘
+                  ┌─────────────┐  tail   │      │ fb   └─ vout ─┼──────► vout
+                  │ boost       ├────────►│      │               │
+                  │ droop pull, │◄── vout ┼──────┼───────────────┤
+                  │ bleeder     │         │  ┌───┴──────┐   ┌────┴─────┐
+                  └─────────────┘         │  │ divider  │   │ cap      │
+    vref ─────────────────────────────────┘  │ 3/5 tap  │   │ 198 pF   │
+                                             └───┬──────┘   └────┬─────┘
+    vss ─────────────────────────────────────────┴───────────────┘
+
+The blocks are listed in the following table. Each is one hand-written
+SPICE file in ``circuit/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Topology
+   * - boglet_error_amp
+     - five-transistor OTA, lvt nfet pair on fb and vref, lvt pfet mirror,
+       Miller capacitor of 3 x 1.51 pF from the gate to vout
+   * - boglet_bias
+     - beta-multiplier reference of 0.5 uA a branch, and the gate sensor: a
+       pfet replica of 1/594 of the pass array under a pfet cascode that
+       holds its drain at vout, mirrored into the tail above a floor of
+       0.15 uA
+   * - boglet_boost
+     - droop side, a capacitive common-gate detector that pulls the gate
+       down once for each falling edge of vout; release side, a rise
+       detector charging a hold node that drives a decaying bleeder at vout
+   * - boglet_startup
+     - current injection into the reference's diode, cut off by the
+       reference's own mirror
+   * - boglet_pass
+     - common-source pfet_01v8 array, 2.5 mm at L = 0.18 um
+   * - boglet_divider
+     - five equal res_high_po units of 60 kOhm, tap at 3/5
+   * - boglet_cap
+     - 110 cap_mim_m3_1 units of 30 x 30 um, 198 pF
+
+The pass device inverts, so fb drives the diode side of the amplifier's
+mirror and vref its output side. The tail is the floor plus the pass
+current over the replica's ratio, so the amplifier's transconductance, and
+with it the loop's crossover, rises with the load while the output pole
+moves out with the pass device's transconductance.
+
+3. Operating conditions
+-----------------------
+
+The conditions under which the characteristics hold are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - Input voltage
+     - 1.75
+     - 1.95
+     - V
+   * - Temperature
+     - -20
+     - 85
+     - C
+   * - Load current
+     - 0.01
+     - 10
+     - mA
+   * - Load edge, 10 uA to 10 mA
+     - 1
+     -
+     - us
+
+Every bench drives vref with 0.9 V through 10 kOhm, and no other source
+resistance and no load edge faster than 1 us was simulated.
+
+The corners are tt (typical, 27 C, 1.85 V), ss_cold (slow, -20 C, 1.75 V,
+high resistors and capacitors), ss_hot (slow, 85 C, 1.75 V, high) and
+ff_hot (fast, 85 C, 1.95 V, low). A row whose conditions name an input
+voltage runs at that voltage at every corner.
+
+4. Electrical characteristics
+-----------------------------
+
+The characteristics are listed in the following table. Typ is the tt
+corner. Min and max are the least and greatest over the four corners, or
+over the 30 mismatch samples where the row says so. The limit is the
+specification's where the row has one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Output error
+     - 1.75, 1.85, 1.95 V; 10 uA, 1 mA, 10 mA
+     - 0.29
+     - 0.44
+     - 0.44
+     - %
+     - ≤ 2
+     - extracted
+   * - Output error, mismatch
+     - ss_cold, 30 samples, every input and load
+     - 0.13
+     -
+     - 0.89
+     - %
+     - ≤ 2
+     - extracted
+   * - Output error, mismatch at idle
+     - ff_hot, 1.95 V, 10 uA, 30 samples
+     - 0.01
+     -
+     - 0.60
+     - %
+     - ≤ 2
+     - extracted
+   * - Dropout
+     - 10 mA, output 1 % below its value at 1.95 V
+     - 43.0
+     - 50.8
+     - 61.0
+     - mV
+     - ≤ 200
+     - extracted
+   * - Quiescent current
+     - 10 uA load, tt
+     -
+     - 7.7
+     -
+     - uA
+     - ≤ 30
+     - extracted
+   * - Supply current at idle
+     - ff_hot, 1.95 V, 10 uA, 30 samples
+     - 8.9
+     -
+     - 9.6
+     - uA
+     - ≤ 30
+     - extracted
+   * - Phase margin
+     - least over 10 uA to 10 mA, 1.75 and 1.95 V
+     - 64.3
+     - 64.9
+     - 66.5
+     - deg
+     - ≥ 45
+     - extracted
+   * - Supply rejection
+     - 50 kHz, 10 mA, 1.75 V
+     - 33.6
+     - 35.3
+     - 35.3
+     - dB
+     - ≥ 26 (36 stretch)
+     - extracted
+   * - Supply rejection
+     - 1 kHz, 10 mA, 1.75 V
+     - 46.9
+     - 48.1
+     - 49.8
+     - dB
+     -
+     - records
+   * - Supply rejection
+     - 1 MHz, 10 mA, 1.75 V
+     - 7.8
+     - 9.5
+     - 9.5
+     - dB
+     -
+     - records
+   * - Undershoot
+     - 10 uA to 10 mA in 1 us
+     - 146
+     - 159
+     - 177
+     - mV
+     - ≤ 200
+     - extracted
+   * - Undershoot, mismatch
+     - as above, ss_hot and ff_hot, 30 samples each
+     - 132
+     -
+     - 190
+     - mV
+     - ≤ 200
+     - extracted
+   * - Overshoot
+     - 10 mA to 10 uA in 1 us
+     - 190
+     - 219
+     - 267
+     - mV
+     -
+     - extracted
+   * - Settling to 1 %
+     - after either load edge
+     - 1.52
+     - 1.60
+     - 2.00
+     - us
+     - ≤ 3
+     - extracted
+   * - Settling to 1 %, mismatch
+     - ss_hot and ff_hot, 30 samples each
+     - 1.44
+     -
+     - 2.51
+     - us
+     - ≤ 3
+     - extracted
+   * - Undershoot through 1 mA
+     - 10 uA to 1 mA to 10 mA and back, 1 us edges
+     - 88
+     - 100
+     - 118
+     - mV
+     - ≤ 200
+     - extracted
+   * - Load regulation
+     - 10 uA to 10 mA, 1.75 V
+     - -1.71
+     - -1.06
+     - -0.91
+     - mV
+     -
+     - records
+   * - Line regulation
+     - 1.75 to 1.95 V, 10 mA
+     - 2.44
+     - 2.95
+     - 3.26
+     - mV/V
+     -
+     - records
+   * - Start-up time
+     - input 0 to 1.75 V in 10 us, 10 mA, to 2 % of 1.5 V
+     - 8.7
+     - 9.4
+     - 9.9
+     - us
+     - ≤ 50
+     - extracted
+   * - Start-up peak
+     - as above
+     - 1.529
+     - 1.536
+     - 1.600
+     - V
+     - ≤ 1.65
+     - extracted
+   * - Output noise density
+     - 10 mA, 100 kHz
+     - 65
+     - 69
+     - 81
+     - nV/rtHz
+     -
+     - records, estimate
+   * - Output noise
+     - 10 mA, 10 Hz to 100 kHz
+     - 23.3
+     - 24.7
+     - 28.5
+     - uV rms
+     -
+     - records, estimate
+   * - Output noise
+     - 10 uA, 10 Hz to 100 kHz
+     - 55.9
+     - 64.3
+     - 72.4
+     - uV rms
+     -
+     - records, estimate
+   * - Gate sensor ratio
+     - pass current over sensed tail, vout 1.5 V
+     - 566
+     - 568
+     - 589
+     - 
+     - 480 to 720
+     - extracted
+   * - Tail at full load
+     - 10 mA of pass current
+     - 17.1
+     - 17.8
+     - 17.8
+     - uA
+     -
+     - extracted
+   * - Model agreement
+     - supply rejection at 50 kHz, 10 mA, 1.75 V
+     - 0.03
+     - 0.04
+     - 0.04
+     - dB
+     - ≤ 3
+     - model and extracted
+
+The noise figures are estimates. ngspice has no periodic noise analysis and
+its devices are silent in a transient, so they are the small-signal noise
+of the linearised operating point from ``.noise``. They include the bench
+reference's 10 kOhm and exclude the noise of a real reference. At 10 mA the
+divider's thermal noise, raised by 5/3, makes most of the output noise
+above a few kilohertz, and the amplifier's input pair its flicker noise.
+Both kinds of poly resistor were checked to make their full thermal noise.
+
+The overshoot after the load's release has no limit in the specification.
+It peaks at 1.76 V at ff_hot and decays with the release bleeder within
+the settling time.
+
+5. Typical curves
+-----------------
+
+Each curve below is drawn by ``make plots`` (``doc/plots.py``) from the run
+folders of ``signoff run signoff/boglet.toml``, with the core extracted,
+except the supply rejection against frequency, which comes from
+``make records-plot`` (``doc/plots_records.py``) after ``make records``.
+
+The loop gain at 1.95 V is shown at light and full load, at ff_hot, where
+light-load margin binds, and at ss_cold, where the full-load margin is
+least. The solid lines are the gain and the dotted ones the phase.
+
+.. image:: plots/loop_gain.png
+
+The supply rejection at 10 mA and 1.75 V is shown from 10 Hz to 10 MHz at
+the four corners. It is flat to about 10 kHz, falls about 20 dB a decade
+above, and crosses 0 dB near 3 MHz. Above that ripple reaches the output
+raised by up to 2.9 dB near 6 MHz.
+
+.. image:: plots/psr.png
+
+The load step from 10 uA to 10 mA and back, with 1 us edges, is shown at
+the four corners.
+
+.. image:: plots/load_step.png
+
+The start-up from an input ramp of 0 to 1.75 V in 10 us with a 150 Ohm
+load is shown at the four corners.
+
+.. image:: plots/startup.png
+
+The output against a falling input at 10 mA is shown at the four corners.
+
+.. image:: plots/dropout.png
+
+The gate sensor's tail against the pass current is shown at the four
+corners. It is the technique's curve: the tail follows the load from a
+floor of 0.1 to 0.2 uA to about 17 uA at 10 mA.
+
+.. image:: plots/sensor.png
+
+6. Layout
+---------
+
+The core is drawn by ``layout/boglet_core.tcl`` in Magic from the kit's
+device generators and measures 185 x 406 um (75,239 um²). Magic's full
+rules and the kit's KLayout deck report no error and netgen matches it to
+the schematic (``signoff run signoff/boglet_core.toml``). The input pair
+is 4 + 4 units in ABBA ABBA with dummies, the mirror 2 + 2 in ABBA and the
+reference's pair BBABB, each group in one guard ring. The MIM columns sit
+at the bottom and a metal4 spine runs down the left side. The ports are
+metal4 pins on the top edge. The picture is drawn by ``make layout-png``.
+
+.. image:: plots/layout.png
+
+The pass array, the divider and the output capacitor are not drawn. Their
+wire loads are estimated (200 fF on the gate, 300 fF on vout and 20 fF on
+the divider's tap).
+
+7. Model
+--------
+
+``model/boglet.va`` is a behavioural model of the whole regulator for
+OpenVAF. It is continuous in time and holds one line for each physical
+effect, in these groups:
+
+- the pass array's current as a smooth power law of its vsg with a
+  saturating vsd term, and its gate-to-vin, gate-to-vout and vout-to-vin
+  capacitances;
+- the gate sensor, whose tail is the floor plus the pass current at the
+  same vsg and vsd over the replica's ratio, and the share of the sensed
+  current that its cascode bias draws from vout;
+- the input pair, whose transconductance follows its tail through an
+  inversion-coefficient law, the mirror, with its pole and its diode's vsg
+  rising with current, and the output's conductance to vin (the mirror's
+  supply reference) and to vss, both in proportion to the tail;
+- Cc, the capacitances of the gate and fb nodes, including the wiring's
+  coupling between them, the divider, the output capacitor and the boost's
+  detector capacitors on vout.
+
+The model leaves out the boost's pull-down and bleeder, which act only on
+fast edges through thresholds, the start-up circuit and the reference's own
+start, the reference's supply dependence, mismatch, noise and the pass
+array's gate charge away from full load. It therefore describes the
+regulator's small-signal behaviour about an operating point and its slow
+large-signal behaviour, and not its load-step transients or start-up.
+
+The command bench ``model`` (``python3 -m model``) runs at every corner of
+the sign-off. It simulates the pass array, the extracted core, the divider
+and the output capacitor at the regulator's closed-loop operating points
+(10 uA, 100 uA, 1 mA and 10 mA), with every port held by a source and
+metered, and reads their DC currents, a sweep of the gate and of vout, and
+their admittances at 50 kHz. From these it fits the model's parameters,
+compiles the model with OpenVAF, runs the supply rejection bench of the
+sign-off on the model and on the transistors, and prints
+``psr_model_db``, ``psr_transistor_db`` and ``psr_error_db``.
+
+.. include:: model_parameters.rst
+
+The low-frequency rejection agrees too (48.06 dB at 1 kHz and tt on both),
+as the comparison below shows for tt and ss_hot.
+
+.. image:: plots/model_psr.png
+
+Building Cc from one unit instead of three (the planted fault
+``cc_one_unit``) moves the model's cc from 5.47 to 1.90 pF and its
+rejection at 50 kHz from 33.64 to 41.29 dB at ss_hot, against 33.61 and
+41.22 dB on the transistors, while the phase margin falls to 33 degrees at
+ss_cold (``signoff sim signoff/boglet.toml model --corner ss_hot`` and
+``stability --corner ss_cold`` in a patched copy with its layout rebuilt).
+
+8. Verification
+---------------
+
+Two sign-off configurations are run by CI (``bash .ci/run``), which ends in
+the verdict of ``signoff``; only SIGNOFF PASS is signed off.
+
+- ``signoff/boglet_core.toml`` checks the drawn core: DRC in Magic and
+  KLayout, LVS in netgen, the extraction, and the core's dropout in the
+  whole regulator.
+- ``signoff/boglet.toml`` runs every row of the specification and the
+  project's own rows at the four corners with the core extracted,
+  30-sample mismatch runs where matching matters, and three planted
+  faults. Leaving out the sensor's cascode is caught by the sensor's
+  ratio, leaving out the start-up injector by the reference's state after
+  start-up, and building Cc from one unit by the phase margin. A fourth
+  fault, two pair drains swapped in the layout, is caught by LVS in the
+  core's configuration.
+
+The block benches were run at the crossings of the ranges and are recorded
+in ``doc/crossings.rst``, the design review's findings in
+``doc/design_review.rst``, and each design failure in ``doc/notes``.
+
+9. Not verified
+---------------
+
+The following were not run or not checked.
+
+- The pass array, divider and output capacitor are not drawn, so their
+  wiring, the array's gate resistance and the capacitor's series
+  resistance are estimates or absent. No LEF is written, and antenna and
+  density rules were not run on the core.
+- The extraction is capacitance only. Magic counts the metal4 over metal3
+  inside each MIM unit as wiring, which makes every MIM about 4 % larger.
+- Mismatch runs cover the rows named above at ss_cold, ss_hot and ff_hot
+  with 30 samples. The records hold no mismatch.
+- Noise is an estimate from ``.noise`` and excludes the reference.
+- The supply rejection and stability benches check vout at their operating
+  point but not that the reference runs. The records' runs read its drop at
+  46 to 64 mV at every corner.
+- The model is compared with the transistors at 50 kHz in CI and over
+  frequency at tt and ss_hot in the curve above. It is not compared on
+  load steps or start-up, which it does not describe.
+- The stretch goal of 36 dB rejection at 50 kHz is not met (33.6 dB at
+  ss_hot).
+- Undershoot with mismatch keeps 5 % margin to its limit.
