@@ -13,12 +13,13 @@ Every figure in this datasheet is marked with its source. *Extracted* is a
 simulation of the whole regulator in which the drawn core is its Magic
 extraction (capacitance only) and the pass array, divider and output
 capacitor are schematics with estimated wire loads. *Model* is the
-Verilog-A model. *Records* are runs that CI does not make. Unless a row
-says otherwise, the extracted figures come from
-``signoff run signoff/boglet.toml`` on the revision that carries this
-datasheet, which CI repeats on every landing, and the records from
-``make records`` as given in the record of rejection, regulation and noise
-(``doc/records.rst``).
+Verilog-A model. *Records* are runs that CI does not make. The extracted
+and model figures come from ``signoff run signoff/boglet.toml`` on revision
+31f68d9, whose CI run (``bash .ci/run`` on a fresh clone, ending in
+SIGNOFF PASS) gave the same value for every reading of the run. The
+records come from ``make records`` on revision d69aa4d, as given in the
+record of rejection, regulation and noise (``doc/records.rst``). Both
+revisions hold the same circuits and layout.
 
 1. Pins
 -------

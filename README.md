@@ -14,9 +14,10 @@ transistors.
 
 Sign-off uses `signoff`, the tool that this project needs and that is
 installed on its machines (`signoff help`). Only a run whose last line is
-SIGNOFF PASS is signed off. The drawn core's configuration ends in SIGNOFF
-PASS, and the whole regulator's in SIGNOFF OPEN: every item not yet met is
-listed with its reason in `signoff/pending`, which CI prints.
+SIGNOFF PASS is signed off. Both configurations, the drawn core's and the
+whole regulator's, end in SIGNOFF PASS. The stretch goal on supply
+rejection that is missed, and one check that no bench makes yet, are
+listed with their reasons in `signoff/pending`, which CI prints.
 
 Other documents: the design review's findings and their covers
 (`doc/design_review.rst`), the block benches at the crossings of the
