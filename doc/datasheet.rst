@@ -14,9 +14,11 @@ simulation of the whole regulator in which the drawn core is its Magic
 extraction (capacitance only) and the pass array, divider and output
 capacitor are schematics with estimated wire loads. *Model* is the
 Verilog-A model. *Records* are runs that CI does not make. The extracted
-and model figures come from ``signoff run signoff/boglet.toml`` on revision
-31f68d9, whose CI run (``bash .ci/run`` on a fresh clone, ending in
-SIGNOFF PASS) gave the same value for every reading of the run. The
+and model figures are those of the CI run of revision 31f68d9
+(``bash .ci/run`` on a fresh clone, ending in SIGNOFF PASS). The curves and
+the model table were drawn (``make plots model-table``) from a run of
+``signoff run signoff/boglet.toml --only spec`` on the same circuits just
+before that revision, whose readings equal the CI run's one for one. The
 records come from ``make records`` on revision d69aa4d, as given in the
 record of rejection, regulation and noise (``doc/records.rst``). Both
 revisions hold the same circuits and layout.
@@ -394,7 +396,7 @@ the settling time.
 -----------------
 
 Each curve below is drawn by ``make plots`` (``doc/plots.py``) from the run
-folders of ``signoff run signoff/boglet.toml``, with the core extracted,
+folders of the sign-off run named at the top, with the core extracted,
 except the supply rejection against frequency, which comes from
 ``make records-plot`` (``doc/plots_records.py``) after ``make records``.
 
