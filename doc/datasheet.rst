@@ -4,7 +4,7 @@ Boglet capacitor-less LDO regulator
 Boglet is a low-dropout regulator for SKY130 that needs no external
 capacitor. It turns a rippling 1.75 to 1.95 V buck rail into a 1.5 V supply
 for the ADC and clock of a wearable biosignal chip, at loads from 10 uA to
-10 mA, with 198 pF of MIM capacitance on chip. A cascoded replica of the
+10 mA, with a MIM output capacitor of 198 pF on chip. A cascoded replica of the
 pass device senses the pass gate's voltage and sets the error amplifier's
 tail from it, so the amplifier's bandwidth follows the load and the loop
 keeps its phase margin from idle to full load.
@@ -14,14 +14,14 @@ simulation of the whole regulator in which the drawn core is its Magic
 extraction (capacitance only) and the pass array, divider and output
 capacitor are schematics with estimated wire loads. *Model* is the
 Verilog-A model. *Records* are runs that CI does not make. The extracted
-and model figures are those of the CI run of revision 31f68d9
-(``bash .ci/run`` on a fresh clone, ending in SIGNOFF PASS). The curves and
+and model figures are those of ``signoff run signoff/boglet.toml`` on the
+revision that carries this datasheet, which CI runs on a fresh clone at
+every landing (``bash .ci/run``, ending in SIGNOFF PASS). The curves and
 the model table were drawn (``make plots model-table``) from a run of
-``signoff run signoff/boglet.toml --only spec`` on the same circuits just
-before that revision, whose readings equal the CI run's one for one. The
+``signoff run signoff/boglet.toml --only spec`` on the same sources. The
 records come from ``make records`` on revision d69aa4d, as given in the
-record of rejection, regulation and noise (``doc/records.rst``). Both
-revisions hold the same circuits and layout.
+record of rejection, regulation and noise (``doc/records.rst``), which
+holds the same circuits and layout.
 
 1. Pins
 -------
@@ -144,8 +144,10 @@ following table.
      -
      - us
 
-Every bench drives vref with 0.9 V through 10 kOhm, and no other source
-resistance and no load edge faster than 1 us was simulated.
+Every bench of the whole regulator drives vref with 0.9 V through 10 kOhm,
+and no other source resistance and no load edge faster than 1 us was
+simulated. The sensor and model benches hold their blocks' pins with
+sources.
 
 The corners are tt (typical, 27 C, 1.85 V), ss_cold (slow, -20 C, 1.75 V,
 high resistors and capacitors), ss_hot (slow, 85 C, 1.75 V, high) and
@@ -157,7 +159,8 @@ voltage runs at that voltage at every corner.
 
 The characteristics are listed in the following table. Typ is the tt
 corner. Min and max are the least and greatest over the four corners, or
-over the 30 mismatch samples where the row says so. The limit is the
+over the 30 mismatch samples where the row says so. Where a row spans
+several inputs or loads, each corner's figure is its worst over them. The limit is the
 specification's where the row has one.
 
 .. list-table::
@@ -173,7 +176,7 @@ specification's where the row has one.
      - Source
    * - Output error
      - 1.75, 1.85, 1.95 V; 10 uA, 1 mA, 10 mA
-     - 0.29
+     - 0.33
      - 0.44
      - 0.44
      - %
@@ -181,7 +184,7 @@ specification's where the row has one.
      - extracted
    * - Output error, mismatch
      - ss_cold, 30 samples, every input and load
-     - 0.13
+     - 0.16
      -
      - 0.89
      - %
@@ -409,7 +412,7 @@ least. The solid lines are the gain and the dotted ones the phase.
 The supply rejection at 10 mA and 1.75 V is shown from 10 Hz to 10 MHz at
 the four corners. It is flat to about 10 kHz, falls about 20 dB a decade
 above, and crosses 0 dB near 3 MHz. Above that ripple reaches the output
-raised by up to 2.9 dB near 6 MHz.
+raised by up to 2.8 dB near 6 MHz.
 
 .. image:: plots/psr.png
 
@@ -428,8 +431,8 @@ The output against a falling input at 10 mA is shown at the four corners.
 .. image:: plots/dropout.png
 
 The gate sensor's tail against the pass current is shown at the four
-corners. It is the technique's curve: the tail follows the load from a
-floor of 0.1 to 0.2 uA to about 17 uA at 10 mA.
+corners. It is the technique's curve, in which the tail follows the load
+from a floor of 0.11 to 0.22 uA to about 17 uA at 10 mA.
 
 .. image:: plots/sensor.png
 
@@ -456,38 +459,44 @@ the divider's tap).
 
 ``model/boglet.va`` is a behavioural model of the whole regulator for
 OpenVAF. It is continuous in time and holds one line for each physical
-effect, in these groups:
-
-- the pass array's current as a smooth power law of its vsg with a
-  saturating vsd term, and its gate-to-vin, gate-to-vout and vout-to-vin
-  capacitances;
-- the gate sensor, whose tail is the floor plus the pass current at the
-  same vsg and vsd over the replica's ratio, and the share of the sensed
-  current that its cascode bias draws from vout;
-- the input pair, whose transconductance follows its tail through an
-  inversion-coefficient law, the mirror, with its pole and its diode's vsg
-  rising with current, and the output's conductance to vin (the mirror's
-  supply reference) and to vss, both in proportion to the tail;
-- Cc, the capacitances of the gate and fb nodes, including the wiring's
-  coupling between them, the divider, the output capacitor and the boost's
-  detector capacitors on vout.
+effect. The pass array's current is a smooth power law of its vsg with a
+saturating vsd term, and the array has capacitances from the gate to vin
+and to vout and from vout to vin. The gate sensor's tail is the floor plus
+the pass current at the same vsg and vsd over the replica's ratio, and its
+cascode's bias draws a share of the sensed current from vout. The input
+pair's transconductance follows its tail through an inversion-coefficient
+law. The mirror has a pole and a diode whose vsg rises with current, and
+the output has a conductance to vin (the mirror's supply reference) and
+one to vss, both in proportion to the tail. Cc, the capacitances of the
+gate and fb nodes with the wiring's couplings between fb, the gate and
+vout, the divider, the output capacitor and the boost's detector
+capacitors on vout complete it.
 
 The model leaves out the boost's pull-down and bleeder, which act only on
 fast edges through thresholds, the start-up circuit and the reference's own
 start, the reference's supply dependence, mismatch, noise and the pass
-array's gate charge away from full load. It therefore describes the
-regulator's small-signal behaviour about an operating point and its slow
-large-signal behaviour, and not its load-step transients or start-up.
+array's gate charge away from full load. It is fitted at full load and
+describes the regulator's small-signal behaviour there. Away from full
+load its operating point drifts. At tt its output at 10 uA is 1.5 mV above
+the transistors' (1.49790 V against 1.49636 V, the closed-loop operating
+points of ``bench/model/operating.sp`` run on the model's tt card by
+hand), so its load regulation reads -2.6 mV against -1.06 mV. It does not
+describe load steps or start-up.
 
 The command bench ``model`` (``python3 -m model``) runs at every corner of
 the sign-off. It simulates the pass array, the extracted core, the divider
 and the output capacitor at the regulator's closed-loop operating points
 (10 uA, 100 uA, 1 mA and 10 mA), with every port held by a source and
 metered, and reads their DC currents, a sweep of the gate and of vout, and
-their admittances at 50 kHz. From these it fits the model's parameters,
-compiles the model with OpenVAF, runs the supply rejection bench of the
-sign-off on the model and on the transistors, and prints
-``psr_model_db``, ``psr_transistor_db`` and ``psr_error_db``.
+their admittances at 50 kHz. From these it fits the model's parameters and
+compiles the model with OpenVAF. It then holds the model at the same
+operating point and fails unless each conductive and capacitive part of
+its pin admittances at 50 kHz lies within 10 % of the blocks' (the smallest
+parts judged against a twentieth of the largest in their row), which
+catches a sign slip in any coupling that matters. Last it runs the supply
+rejection bench of the sign-off on the model and on the transistors, and
+prints ``psr_model_db``, ``psr_transistor_db``, ``psr_error_db`` and
+``pin_error_pct``.
 
 .. include:: model_parameters.rst
 
@@ -497,7 +506,7 @@ as the comparison below shows for tt and ss_hot.
 .. image:: plots/model_psr.png
 
 Building Cc from one unit instead of three (the planted fault
-``cc_one_unit``) moves the model's cc from 5.47 to 1.90 pF and its
+``cc_one_unit``) moves the model's cc from 5.36 to 1.79 pF and its
 rejection at 50 kHz from 33.64 to 41.29 dB at ss_hot, against 33.61 and
 41.22 dB on the transistors, while the phase margin falls to 33 degrees at
 ss_cold (``signoff sim signoff/boglet.toml model --corner ss_hot`` and
@@ -542,9 +551,9 @@ The following were not run or not checked.
 - The supply rejection and stability benches check vout at their operating
   point but not that the reference runs. The records' runs read its drop at
   46 to 64 mV at every corner.
-- The model is compared with the transistors at 50 kHz in CI and over
-  frequency at tt and ss_hot in the curve above. It is not compared on
-  load steps or start-up, which it does not describe.
+- The model is compared with the transistors at 50 kHz and full load in
+  CI, and over frequency at tt and ss_hot in the curve above. It is not
+  compared at lighter loads, on load steps or on start-up.
 - The stretch goal of 36 dB rejection at 50 kHz is not met (33.6 dB at
   ss_hot).
 - Undershoot with mismatch keeps 5 % margin to its limit.

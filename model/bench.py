@@ -255,15 +255,17 @@ def parameters(env, points):
     lag = params["mirror_tau"] * share
     loads = wire_loads()
 
-    # capacitances at 50 kHz
-    cc = -y("vout", "i(vcore_gate)").imag / OMEGA
+    # capacitances at 50 kHz; each pin's lagged share of the sensor's
+    # current is the model's own and comes off the measured susceptance
+    cc = -y("vout", "i(vcore_gate)").imag / OMEGA - lag * gds_sense
     params["cc"] = cc
     params["c_gate_vin"] = lag * (gm_sense + gds_sense) - y("vin", "i(vcore_gate)").imag / OMEGA
     params["c_gate"] = (y("vgate", "i(vcore_gate)").imag / OMEGA - cc - params["c_gate_vin"]
                         - params["c_fb_gate"] + lag * gm_sense + loads["gate"])
     params["c_fb_vin"] = -y("vin", "i(vcore_fb)").imag / OMEGA
+    params["c_fb_vout"] = -y("vout", "i(vcore_fb)").imag / OMEGA
     params["c_fb"] = (y("vfb", "i(vcore_fb)").imag / OMEGA - params["c_fb_vin"]
-                      - params["c_fb_gate"] + loads["fbdiv"])
+                      - params["c_fb_gate"] - params["c_fb_vout"] + loads["fbdiv"])
     params["pass_cgs"] = -y("vin", "i(vpass_gate)").imag / OMEGA
     params["pass_cgd"] = -y("vout", "i(vpass_gate)").imag / OMEGA
     params["pass_cdb"] = y("vout", "i(vpass_out)").imag / OMEGA - params["pass_cgd"]
@@ -285,6 +287,10 @@ def parameters(env, points):
                  "cascode_bias", "bias_current", "div_top", "div_bottom"):
         if not params[name] >= 0:
             raise fit.FitError(f"{name} fits to {params[name]:g}, below zero")
+    # fit errors of the laws as the model has them
+    params["pass_fit_error_pct"] = fit.law_error_pct(params, vsg[order], i_pass, vsd_op)
+    params["amp_fit_error_pct"] = fit.transconductance_error_pct(
+        params, tails, [gm.real for gm in gms], temp)
     params["gm_pass"], params["gds_pass"] = gm_pass, gds_pass
     params["gm_amp"] = gms[LOADS.index(FULL_LOAD)].real
     params["tail_full"] = tail_op
@@ -297,7 +303,7 @@ MODEL_PARAMETERS = (
     "pass_cgs", "pass_cgd", "pass_cdb", "sensor_ratio", "tail_floor",
     "cascode_bias", "cascode_share", "bias_current", "amp_slope", "amp_ispec",
     "amp_va", "amp_va_vss", "mirror_vt", "mirror_beta", "mirror_tau", "cc", "c_gate",
-    "c_gate_vin", "c_fb", "c_fb_vin", "c_fb_gate", "div_top", "div_bottom", "c_out", "c_detector")
+    "c_gate_vin", "c_fb", "c_fb_vin", "c_fb_gate", "c_fb_vout", "div_top", "div_bottom", "c_out", "c_detector")
 
 
 def compile_model(env):
@@ -329,6 +335,74 @@ def model_psr(env, params, osdi, point):
     return supply_rejection(env, "psr_model", "supply rejection, model", wrapper)
 
 
+# ------------------------------------------------------- pin admittances
+PIN_SOURCES = {"vin": "vin", "vout": "vout", "gate": "vgate", "fb": "vfb"}
+PIN_TOLERANCE = 10   # %
+
+
+def transistor_pins(env, params):
+    # Current into each regulator net per volt on each net at 50 kHz, from
+    # the block measurements, with the divider and wire loads added
+    loads = wire_loads()
+    cap = -at_frequency(read(env, "ac_cap.dat", scale="frequency"), "i(vcap)")
+    top, bottom = params["div_top"], params["div_bottom"]
+    rows = {"gate": {}, "fb": {}, "vout": {}}
+    for net, source in PIN_SOURCES.items():
+        record = read(env, f"ac_{source}.dat", scale="frequency")
+
+        def y(current):
+            return at_frequency(record, current)
+
+        own = 1j * OMEGA
+        rows["gate"][net] = (y("i(vcore_gate)") + y("i(vpass_gate)")
+                             + (own * loads["gate"] if net == "gate" else 0))
+        rows["fb"][net] = (y("i(vcore_fb)")
+                           + {"fb": 1 / top + 1 / bottom + own * loads["fbdiv"],
+                              "vout": -1 / top}.get(net, 0))
+        rows["vout"][net] = (y("i(vpass_out)") + y("i(vcore_out)")
+                             + {"vout": cap + own * loads["vout"] + 1 / top,
+                                "fb": -1 / top}.get(net, 0))
+    return rows
+
+
+def model_pins(env, params, osdi, point):
+    lines = [f".control\npre_osdi {osdi}\n.endc", f".include {env['header']}",
+             model_card(params).rstrip()]
+    lines += [f"v{net} {net} 0 {point[net]:.7g}" for net in ("vin", "vout", "gate", "fb", "vref")]
+    lines += ["nregulator vin 0 vref vout gate fb boglet_model",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
+    for net in PIN_SOURCES:
+        lines += [f"alter @v{net}[acmag] = 1", "ac lin 3 49k 51k",
+                  f"wrdata model_ac_{net}.dat i(vgate) i(vfb) i(vvout)",
+                  f"alter @v{net}[acmag] = 0"]
+    deck = write_deck(env, "model_pins.sp", "model held at the operating point",
+                      ["\n".join(lines + [".endc", ".end"]) + "\n"])
+    ngspice(env, deck)
+    rows = {"gate": {}, "fb": {}, "vout": {}}
+    for net in PIN_SOURCES:
+        record = read(env, f"model_ac_{net}.dat", scale="frequency")
+        for row in rows:
+            # a source's current runs from its node into the source
+            rows[row][net] = -at_frequency(record, f"i(v{row})")
+    return rows
+
+
+def pin_error_pct(measured, modelled, floor=0.05):
+    # Worst error of the conductive or the capacitive part of an admittance,
+    # against itself or, for the small ones, against a twentieth of the
+    # largest such part in its row
+    worst, where = 0.0, None
+    for row, entries in measured.items():
+        for part in (lambda value: value.real, lambda value: value.imag):
+            largest = max(abs(part(value)) for value in entries.values())
+            for net, value in entries.items():
+                error = (abs(part(modelled[row][net]) - part(value))
+                         / max(abs(part(value)), floor * largest))
+                if error > worst:
+                    worst, where = error, (row, net)
+    return 100 * worst, where
+
+
 # -------------------------------------------------------------------- main
 REPORTED = ("sensor_ratio", "tail_floor", "sensor_fit_error_pct", "pass_fit_error_pct",
             "amp_fit_error_pct", "gm_amp", "gm_pass", "gds_pass", "tail_full", "cc",
@@ -347,8 +421,14 @@ def run():
     params = parameters(env, points)
     (env["dir"] / "model.params").write_text(model_card(params))
     osdi = compile_model(env)
+    pin_error, where = pin_error_pct(transistor_pins(env, params),
+                                     model_pins(env, params, osdi, points[FULL_LOAD]))
+    if pin_error > PIN_TOLERANCE:
+        raise BenchError(f"the model's admittance from {where[1]} into {where[0]} "
+                         f"is {pin_error:.3g} % off the blocks'")
     psr_model = model_psr(env, params, osdi, points[FULL_LOAD])
     figures = {"psr_model_db": psr_model, "psr_transistor_db": psr_transistors,
-               "psr_error_db": agreement(psr_model, psr_transistors)}
+               "psr_error_db": agreement(psr_model, psr_transistors),
+               "pin_error_pct": pin_error}
     figures.update({name: params[name] for name in REPORTED})
     return figures

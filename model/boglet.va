@@ -47,6 +47,7 @@ module boglet(vin, vss, vref, vout, gate, fb);
     parameter real c_fb         = 0.1e-12  from [0:inf);
     parameter real c_fb_vin     = 0.01e-12;
     parameter real c_fb_gate    = 0.05e-12;
+    parameter real c_fb_vout    = 0.005e-12;
 
     // ----------------------------------------------------- divider and output
     parameter real div_top      = 140e3    from (0:inf);
@@ -76,7 +77,8 @@ module boglet(vin, vss, vref, vout, gate, fb);
         i_sense = i_pass / sensor_ratio;
         i_tail  = tail_floor + i_sense;
         I(vout, vss) <+ cascode_bias + cascode_share * i_sense;
-        I(vin, vss)  <+ bias_current + i_sense;
+        I(vin, vss)  <+ i_sense;
+        I(vin, vss)  <+ bias_current;
 
         // input pair
         v_eff = amp_slope * $vt * (1 + sqrt(1 + i_tail / amp_ispec)) / 2;
@@ -100,6 +102,7 @@ module boglet(vin, vss, vref, vout, gate, fb);
         I(fb, vss)    <+ c_fb * ddt(V(fb, vss));
         I(fb, vin)    <+ c_fb_vin * ddt(V(fb, vin));
         I(fb, gate)   <+ c_fb_gate * ddt(V(fb, gate));
+        I(fb, vout)   <+ c_fb_vout * ddt(V(fb, vout));
 
         // divider and output capacitor
         I(vout, fb)  <+ V(vout, fb) / div_top;

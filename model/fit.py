@@ -116,6 +116,17 @@ def match_pass(params, vsg_op, vsd_op, i_op, gm_op, gds_op):
     return {name: float(trial[name]) for name in ("pass_k", "pass_vt", "pass_lambda")}
 
 
+def law_error_pct(params, vsg, current, vsd, low=100e-6, high=15e-3):
+    # Worst relative error of the pass law against a gate sweep at vsd
+    vsg = np.asarray(vsg, float)
+    current = np.asarray(current, float)
+    keep = (current > low) & (current < high)
+    if not keep.any():
+        raise FitError(f"no sweep point between {low:g} and {high:g} A")
+    error = pass_current(params, vsg[keep], vsd) / current[keep] - 1
+    return float(100 * np.max(np.abs(error)))
+
+
 def pass_slopes(params, vsg, vsd, step=1e-4):
     gm = (pass_current(params, vsg + step, vsd) - pass_current(params, vsg - step, vsd)) / (2 * step)
     gds = (pass_current(params, vsg, vsd + step) - pass_current(params, vsg, vsd - step)) / (2 * step)
@@ -150,6 +161,13 @@ def fit_transconductance(i_tail, gm, temp_c):
         raise FitError("transconductance fit did not converge")
     return {"amp_slope": float(slope), "amp_ispec": float(ispec),
             "amp_fit_error_pct": float(100 * np.max(np.abs(error)))}
+
+
+def transconductance_error_pct(params, i_tail, gm, temp_c):
+    # Worst relative error of the pair's law against measured points
+    error = [2 * effective_voltage(params, tail, temp_c) * value / tail - 1
+             for tail, value in zip(i_tail, gm)]
+    return float(100 * max(abs(value) for value in error))
 
 
 def effective_voltage(params, i_tail, temp_c):
@@ -214,7 +232,7 @@ def fit_output(params, point, y, gm, temp_c, omega):
     if not result.success or miss > 0.02:
         raise FitError(f"amplifier output fit missed the gate pin by {100 * miss:.3g} %")
     _, share = solve(result.x)
-    # half the pair's signal passes the mirror's pole
+    # the diode side's share of the pair's signal passes the mirror's pole
     tau = -gm.imag / (gm.real * share * omega) if gm.real > 0 else math.nan
     if not tau >= 0:
         raise FitError(f"mirror pole fit gives time constant {tau:g} s")

@@ -94,3 +94,37 @@ def test_environment_without_the_run_folder_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(bench.BenchError, match="SIGNOFF_DIR"):
         bench.environment()
+
+
+def pins(scale=1.0):
+    return {"gate": {"vin": 2e-6 - 4e-7j, "gate": -1e-6 + 2e-6j},
+            "fb": {"vin": 1.3e-8j * scale, "fb": 1.4e-5 + 4.4e-8j}}
+
+
+def test_matching_pins_have_no_error():
+    assert bench.pin_error_pct(pins(), pins()) == (0.0, None)
+
+
+@pytest.mark.parametrize("first, second", [(1.3, 0.9), (0.9, 1.3)])
+def test_pin_error_is_the_worst_part(first, second):
+    modelled = pins()
+    modelled["gate"]["vin"] = complex(2e-6 * first, -4e-7)
+    modelled["gate"]["gate"] = complex(-1e-6, 2e-6 * second)
+    error, where = bench.pin_error_pct(pins(), modelled)
+    assert error == pytest.approx(30, rel=1e-6)
+    assert where == ("gate", "vin" if first > second else "gate")
+
+
+def test_sign_of_a_small_coupling_is_caught():
+    error, where = bench.pin_error_pct(pins(), pins(scale=-1))
+    assert error == pytest.approx(200, rel=1e-6)
+    assert where == ("fb", "vin")
+
+
+def test_tiny_part_is_judged_against_its_row():
+    measured = pins()
+    modelled = pins()
+    measured["fb"]["fb"] = 1.4e-5 + 1e-12j
+    modelled["fb"]["fb"] = 1.4e-5 + 2e-12j
+    # 1e-12 against a twentieth of the row's largest capacitive part, 6.5e-10
+    assert bench.pin_error_pct(measured, modelled)[0] == pytest.approx(100 * 1e-12 / 6.5e-10)

@@ -47,7 +47,31 @@ def test_pass_matched_at_the_operating_point():
     gm, gds = fit.pass_slopes(PASS, 0.92, 0.25)
     matched = dict(off, **fit.match_pass(off, 0.92, 0.25, current, gm, 2 * gds))
     assert float(fit.pass_current(matched, 0.92, 0.25)) == pytest.approx(current, rel=1e-4)
+    assert fit.pass_slopes(matched, 0.92, 0.25)[0] == pytest.approx(gm, rel=1e-3)
     assert fit.pass_slopes(matched, 0.92, 0.25)[1] == pytest.approx(2 * gds, rel=1e-3)
+
+
+def test_pass_law_error_is_the_worst_point():
+    vsg = np.linspace(0.8, 1.0, 41)
+    current = fit.pass_current(PASS, vsg, 0.25)
+    for first, second in ((1.1, 0.95), (0.95, 1.1)):
+        bumped = current.copy()
+        bumped[10] *= first
+        bumped[30] *= second
+        error = fit.law_error_pct(PASS, vsg, bumped, 0.25, low=0, high=1)
+        assert error == pytest.approx(100 * (1 - 1 / 1.1), rel=1e-6)
+
+
+def test_pass_law_error_outside_the_range_fails():
+    with pytest.raises(fit.FitError, match="no sweep point"):
+        fit.law_error_pct(PASS, np.array([0.5]), np.array([1e-9]), 0.25)
+
+
+def test_pass_output_conductance_out_of_reach_fails():
+    vsd = np.linspace(0.02, 0.6, 60)
+    current = fit.pass_current(PASS, 0.92, vsd)
+    with pytest.raises(fit.FitError, match="lambda"):
+        fit.fit_pass_vsd(vsd, current, 0.25, -1.0)
 
 
 def test_pass_sweep_too_short_fails():
@@ -73,6 +97,16 @@ def test_transconductance_error_is_the_worst_middle_point(index):
     gm[index] *= 2
     error = fit.fit_transconductance(tails, gm, 27)["amp_fit_error_pct"]
     assert error == pytest.approx(100, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 0.8), (0.8, 2.0)])
+def test_transconductance_law_error_in_both_orders(first, second):
+    params = {"amp_slope": 1.35, "amp_ispec": 9e-6}
+    tails = [0.2e-6, 2e-6, 17e-6]
+    gm = [tail / (2 * fit.effective_voltage(params, tail, 27)) for tail in tails]
+    gm[0] *= first
+    gm[2] *= second
+    assert fit.transconductance_error_pct(params, tails, gm, 27) == pytest.approx(100)
 
 
 def test_transconductance_with_falling_tails_fails():

@@ -40,8 +40,14 @@ def test_tracking_error_is_the_worst_point(first, second):
 
 
 def test_steered_copies_give_the_tail():
-    tail = sensor.tail_from_steered(np.array([-2e-6, -18e-6]), np.array([2e-6, 18e-6]))
-    assert tail == pytest.approx([2e-6, 18e-6])
+    tail = sensor.tail_from_steered(np.array([-2e-6, -19e-6]), np.array([1e-6, 17e-6]))
+    assert tail == pytest.approx([1.5e-6, 18e-6])
+
+
+def test_negative_floor_fails():
+    i_pass, i_tail = sweep(floor=-1e-8)
+    with pytest.raises(DataError, match="floor"):
+        sensor.fit(i_pass, np.maximum(i_tail, 1e-12))
 
 
 def test_sweep_short_of_full_load_fails():
@@ -73,6 +79,16 @@ def test_main_reads_the_sweep(tmp_path):
     figures = sensor.main(str(tmp_path))
     assert figures["ratio"] == pytest.approx(600, rel=1e-5)
     assert figures["floor_ua"] == pytest.approx(0.15, rel=1e-4)
+    assert figures["tail_full_ua"] == pytest.approx(0.15 + 1e4 / 600, rel=1e-4)
+    assert figures["tracking_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_main_without_a_column_fails(tmp_path):
+    i_pass, i_tail = sweep()
+    wrdata.write(tmp_path / "sensor.dat", {"v-sweep": np.linspace(0, 1.1, len(i_pass)),
+                                           "i(vpass_in)": i_pass, "i(vhigh_gate)": -i_tail})
+    with pytest.raises(DataError, match="vlow_gate"):
+        sensor.main(str(tmp_path))
 
 
 def test_main_without_the_sweep_fails(tmp_path):

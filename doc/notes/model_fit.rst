@@ -33,5 +33,10 @@ solved together from the gate pin's conductances to the gate, vout and vin
 and the transconductance at full load, with a copy of the model's
 amplifier equations in the fit. The pass law is matched to the measured
 current, transconductance and output conductance at the operating point.
+A review found that a sign slip in a small coupling could hide inside the
+3 dB of the row, so the bench now also holds the compiled model at the
+operating point and fails unless its pin admittances match the blocks'
+within 10 %. That check showed a 5 fF coupling from vout into fb, now a
+model line too, and Cc no longer counts the sensor's lagged share twice.
 The model now agrees within 0.04 dB at 50 kHz and 0.01 dB at 1 kHz at
 every corner.

@@ -5,7 +5,8 @@ turns a rippling 1.75 to 1.95 V buck rail into a quiet 1.5 V supply for the
 ADC and clock of a wearable biosignal chip, at loads from 10 uA to 10 mA.
 The error amplifier's bias is set from a sensed copy of the pass device's
 current, taken by a cascoded replica that sees the pass gate, so the loop
-keeps its phase margin from idle to full load with only 198 pF on chip.
+keeps its phase margin from idle to full load with a 198 pF output
+capacitor on chip.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, the blocks, the
 electrical characteristics over the corners, the curves, the layout and
