@@ -159,8 +159,9 @@ voltage runs at that voltage at every corner.
 
 The characteristics are listed in the following table. Typ is the tt
 corner. Min and max are the least and greatest over the four corners, or
-over the 30 mismatch samples where the row says so. Where a row spans
-several inputs or loads, each corner's figure is its worst over them. The limit is the
+over the 30 mismatch samples where the row says so, and each names its
+corner or sample. Where a row spans several inputs or loads, each corner's
+figure is its worst over them. The limit is the
 specification's where the row has one.
 
 .. list-table::
@@ -176,33 +177,33 @@ specification's where the row has one.
      - Source
    * - Output error
      - 1.75, 1.85, 1.95 V; 10 uA, 1 mA, 10 mA
-     - 0.33
+     - 0.33 (ss_hot)
      - 0.44
-     - 0.44
+     - 0.44 (ff_hot)
      - %
      - ≤ 2
      - extracted
    * - Output error, mismatch
      - ss_cold, 30 samples, every input and load
-     - 0.16
+     - 0.16 (sample 5)
      -
-     - 0.89
+     - 0.89 (sample 26)
      - %
      - ≤ 2
      - extracted
    * - Output error, mismatch at idle
      - ff_hot, 1.95 V, 10 uA, 30 samples
-     - 0.01
+     - 0.01 (sample 13)
      -
-     - 0.60
+     - 0.60 (sample 26)
      - %
      - ≤ 2
      - extracted
    * - Dropout
      - 10 mA, output 1 % below its value at 1.95 V
-     - 43.0
+     - 43.0 (ff_hot)
      - 50.8
-     - 61.0
+     - 61.0 (ss_cold)
      - mV
      - ≤ 200
      - extracted
@@ -216,169 +217,169 @@ specification's where the row has one.
      - extracted
    * - Supply current at idle
      - ff_hot, 1.95 V, 10 uA, 30 samples
-     - 8.9
+     - 8.9 (sample 18)
      -
-     - 9.6
+     - 9.6 (sample 8)
      - uA
      - ≤ 30
      - extracted
    * - Phase margin
      - least over 10 uA to 10 mA, 1.75 and 1.95 V
-     - 64.3
+     - 64.3 (ss_cold)
      - 64.9
-     - 66.5
+     - 66.5 (ff_hot)
      - deg
      - ≥ 45
      - extracted
    * - Supply rejection
      - 50 kHz, 10 mA, 1.75 V
-     - 33.6
+     - 33.6 (ss_hot)
      - 35.3
-     - 35.3
+     - 35.3 (tt)
      - dB
      - ≥ 26 (36 stretch)
      - extracted
    * - Supply rejection
      - 1 kHz, 10 mA, 1.75 V
-     - 46.9
+     - 46.9 (ss_cold)
      - 48.1
-     - 49.8
+     - 49.8 (ff_hot)
      - dB
      -
      - records
    * - Supply rejection
      - 1 MHz, 10 mA, 1.75 V
-     - 7.8
+     - 7.8 (ss_hot)
      - 9.5
-     - 9.5
+     - 9.5 (tt)
      - dB
      -
      - records
    * - Undershoot
      - 10 uA to 10 mA in 1 us
-     - 146
+     - 146 (ff_hot)
      - 159
-     - 177
+     - 177 (ss_hot)
      - mV
      - ≤ 200
      - extracted
    * - Undershoot, mismatch
      - as above, ss_hot and ff_hot, 30 samples each
-     - 132
+     - 132 (ff_hot sample 8)
      -
-     - 190
+     - 190 (ss_hot sample 27)
      - mV
      - ≤ 200
      - extracted
    * - Overshoot
      - 10 mA to 10 uA in 1 us
-     - 190
+     - 190 (ss_cold)
      - 219
-     - 267
+     - 267 (ff_hot)
      - mV
      -
      - extracted
    * - Settling to 1 %
      - after either load edge
-     - 1.52
+     - 1.52 (ff_hot)
      - 1.60
-     - 2.00
+     - 2.00 (ss_hot)
      - us
      - ≤ 3
      - extracted
    * - Settling to 1 %, mismatch
      - ss_hot and ff_hot, 30 samples each
-     - 1.44
+     - 1.44 (ff_hot sample 17)
      -
-     - 2.51
+     - 2.51 (ss_hot sample 25)
      - us
      - ≤ 3
      - extracted
    * - Undershoot through 1 mA
      - 10 uA to 1 mA to 10 mA and back, 1 us edges
-     - 88
+     - 88 (ff_hot)
      - 100
-     - 118
+     - 118 (ss_hot)
      - mV
      - ≤ 200
      - extracted
    * - Load regulation
      - 10 uA to 10 mA, 1.75 V
-     - -1.71
+     - -1.71 (ss_hot)
      - -1.06
-     - -0.91
+     - -0.91 (ss_cold)
      - mV
      -
      - records
    * - Line regulation
      - 1.75 to 1.95 V, 10 mA
-     - 2.44
+     - 2.44 (ff_hot)
      - 2.95
-     - 3.26
+     - 3.26 (ss_cold)
      - mV/V
      -
      - records
    * - Start-up time
      - input 0 to 1.75 V in 10 us, 10 mA, to 2 % of 1.5 V
-     - 8.7
+     - 8.7 (ff_hot)
      - 9.4
-     - 9.9
+     - 9.9 (ss_hot)
      - us
      - ≤ 50
      - extracted
    * - Start-up peak
      - as above
-     - 1.529
+     - 1.529 (ff_hot)
      - 1.536
-     - 1.600
+     - 1.600 (ss_hot)
      - V
      - ≤ 1.65
      - extracted
    * - Output noise density
      - 10 mA, 100 kHz
-     - 65
+     - 65 (ss_cold)
      - 69
-     - 81
+     - 81 (ss_hot)
      - nV/rtHz
      -
      - records, estimate
    * - Output noise
      - 10 mA, 10 Hz to 100 kHz
-     - 23.3
+     - 23.3 (ss_cold)
      - 24.7
-     - 28.5
+     - 28.5 (ss_hot)
      - uV rms
      -
      - records, estimate
    * - Output noise
      - 10 uA, 10 Hz to 100 kHz
-     - 55.9
+     - 55.9 (ss_cold)
      - 64.3
-     - 72.4
+     - 72.4 (ff_hot)
      - uV rms
      -
      - records, estimate
    * - Gate sensor ratio
      - pass current over sensed tail, vout 1.5 V
-     - 566
+     - 566 (ss_hot)
      - 568
-     - 589
+     - 589 (ss_cold)
      - 
      - 480 to 720
      - extracted
    * - Tail at full load
      - 10 mA of pass current
-     - 17.1
+     - 17.1 (ss_cold)
      - 17.8
-     - 17.8
+     - 17.8 (ss_hot)
      - uA
      -
      - extracted
    * - Model agreement
      - supply rejection at 50 kHz, 10 mA, 1.75 V
-     - 0.03
+     - 0.03 (ss_hot)
      - 0.04
-     - 0.04
+     - 0.04 (ff_hot)
      - dB
      - ≤ 3
      - model and extracted

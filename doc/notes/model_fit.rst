@@ -25,7 +25,12 @@ counted twice.
 - The gate has a conductance to vss of about a third of its total at full
   load, so the rejection at low frequency read 5 dB high without it.
 
-**Fix.** The model brings the gate and fb out as pins, and its deck starts
+At ff_hot the bench first failed before any fit, because its gate sweep
+began at a vsg of 0.3 V, where the fast pass array already leaks more
+than the 10 uA at which the sensor is read.
+
+**Fix.** The gate sweep starts at a vsg of 0 V. The model brings the gate
+and fb out as pins, and its deck starts
 the operating point from the transistors' (``.nodeset``). The fb-to-gate
 coupling is a model line, fitted from the core's fb pin. The amplifier's
 Early voltages, the mirror's beta and the pair's specific current are now
