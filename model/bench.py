@@ -215,7 +215,7 @@ def parameters(env, points):
         return at_frequency(ac[source], current)
 
     params.update(fit.fit_pass_vsd(vsd[order], sweep_vout.real_column("i(vpass_in)")[order],
-                                   vsd_op, y("vout", "i(vpass_out)").real))
+                                   vsd_op))
     sweep = read(env, "gate_sweep.dat")
     vsg = full["vin"] - sweep["v-sweep"]
     order = np.argsort(vsg)

@@ -36,9 +36,9 @@ def pass_current(params, vsg, vsd):
             * (1 + params["pass_lambda"] * vsd) * np.tanh(vsd / params["pass_vdsat"]))
 
 
-def fit_pass_vsd(vsd, current, vsd_op, gds_op):
-    # Shape (1 + lambda vsd) tanh(vsd / vdsat): vdsat from the sweep, then
-    # lambda so that the output conductance at vsd_op is the measured one
+def fit_pass_vsd(vsd, current, vsd_op):
+    # Shape (1 + lambda vsd) tanh(vsd / vdsat) of a vout sweep; match_pass
+    # sets lambda again for the conductance at the operating point
     vsd = np.asarray(vsd, float)
     current = np.asarray(current, float)
     keep = (vsd > 0.01) & (current > 0)
@@ -54,15 +54,9 @@ def fit_pass_vsd(vsd, current, vsd_op, gds_op):
                            bounds=([0, 0, 1e-3], [np.inf, 10, 2]))
     if not result.success:
         raise FitError(f"pass vsd fit failed: {result.message}")
-    vdsat = result.x[2]
-    i_op = float(np.interp(vsd_op, vsd, current))
-    knee = math.tanh(vsd_op / vdsat)
-    relative = gds_op / i_op - (1 - knee ** 2) / (vdsat * knee)
-    lam = relative / (1 - relative * vsd_op)
-    if not 0 <= lam < 10:
-        raise FitError(f"pass output conductance {gds_op:g} S needs lambda {lam:g} 1/V")
+    _, lam, vdsat = result.x
     return {"pass_lambda": float(lam), "pass_vdsat": float(vdsat),
-            "shape_op": float((1 + lam * vsd_op) * knee)}
+            "shape_op": float((1 + lam * vsd_op) * math.tanh(vsd_op / vdsat))}
 
 
 def fit_pass_vsg(vsg, current, shape_op, low=100e-6, high=15e-3):

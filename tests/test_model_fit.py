@@ -32,11 +32,10 @@ def test_pass_law_recovered_from_its_sweep():
         assert params[name] == pytest.approx(PASS[name], rel=1e-3)
 
 
-def test_pass_output_shape_meets_the_conductance():
+def test_pass_output_shape_recovered_from_its_sweep():
     vsd = np.linspace(0.02, 0.6, 60)
     current = fit.pass_current(PASS, 0.92, vsd)
-    _, gds = fit.pass_slopes(PASS, 0.92, 0.25)
-    params = fit.fit_pass_vsd(vsd, current, 0.25, gds)
+    params = fit.fit_pass_vsd(vsd, current, 0.25)
     assert params["pass_vdsat"] == pytest.approx(0.1, rel=1e-3)
     assert params["pass_lambda"] == pytest.approx(0.6, rel=1e-3)
 
@@ -68,10 +67,10 @@ def test_pass_law_error_outside_the_range_fails():
 
 
 def test_pass_output_conductance_out_of_reach_fails():
-    vsd = np.linspace(0.02, 0.6, 60)
-    current = fit.pass_current(PASS, 0.92, vsd)
+    current = float(fit.pass_current(PASS, 0.92, 0.25))
+    gm, _ = fit.pass_slopes(PASS, 0.92, 0.25)
     with pytest.raises(fit.FitError, match="lambda"):
-        fit.fit_pass_vsd(vsd, current, 0.25, -1.0)
+        fit.match_pass(PASS, 0.92, 0.25, current, gm, -1.0)
 
 
 def test_pass_sweep_too_short_fails():
