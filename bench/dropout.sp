@@ -17,12 +17,19 @@ iload nload 0 pwl(0 0 10u 0 11u 10m)
 
 xdut vin 0 vref vout boglet
 
+* step control
+* The figures read the falling input from 40 us to the dropout point,
+* most of the record, so one uniform 1 ns cap costs less than windows.
+.param cap=1n
+.csparam cap={cap}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear
-tran 20n 240u 0 100n
+tran 20n 240u 0 $&cap
+rusage time
 wrdata dropout.dat v(vin) v(vout)
 .endc
 .end

@@ -18,12 +18,26 @@ iload nload 0 pwl(0 0 10u 0 11u 10u)
 
 xdut vin 0 vref vout boglet
 
+* step control
+* Breakpoints every grid hold ngspice's step below 0.53 grid, under 1 ns
+* through start-up and the final reading: 16 of the 150 us, a fifth of
+* the steps of a uniform 1 ns cap.
+.param grid=1.8n coarse=50n
+.csparam coarse={coarse}
+.subckt step_window from=0 span=1u
+vtick tick 0 pulse(0 1 {from} {grid} {grid} {grid} {4*grid} {ceil(span/(4*grid))+1})
+rtick tick 0 1meg
+.ends step_window
+xstart  step_window from=0    span=14u
+xend    step_window from=148u span=2u
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear
-tran 20n 150u 0 50n
+tran 20n 150u 0 $&coarse
+rusage time
 wrdata quiescent.dat v(vout) i(vmeter) i(vload)
 .endc
 .end

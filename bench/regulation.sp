@@ -18,12 +18,29 @@ iload nload 0 pwl(0 0 10u 0 11u 10u 80u 10u 81u 1m 130u 1m 131u 10m 230u 10m)
 
 xdut vin 0 vref vout boglet
 
+* step control
+* Breakpoints every grid hold ngspice's step below 0.53 grid, under 1 ns
+* through start-up, each edge and the four readings: 37 of the 230 us,
+* a third of the steps of a uniform 1 ns cap.
+.param grid=1.8n coarse=50n
+.csparam coarse={coarse}
+.subckt step_window from=0 span=1u
+vtick tick 0 pulse(0 1 {from} {grid} {grid} {grid} {4*grid} {ceil(span/(4*grid))+1})
+rtick tick 0 1meg
+.ends step_window
+xstart     step_window from=0    span=14u
+xto_1m     step_window from=78u  span=7u
+xto_10m    step_window from=128u span=7u
+xref_step  step_window from=178u span=7u
+xend       step_window from=228u span=2u
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear
-tran 20n 230u 0 50n
+tran 20n 230u 0 $&coarse
+rusage time
 wrdata regulation.dat v(vout) v(vrefsrc) i(vload)
 .endc
 .end

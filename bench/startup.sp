@@ -16,12 +16,25 @@ rload vout 0 150
 
 .include regulator.inc
 
+* step control
+* Breakpoints every grid hold ngspice's step below 0.53 grid, under 1 ns
+* through the first 50 us, where the start-up limit and the reference's
+* reading lie: a third of the steps of a uniform 1 ns cap over 300 us.
+.param grid=1.8n coarse=20n
+.csparam coarse={coarse}
+.subckt step_window from=0 span=1u
+vtick tick 0 pulse(0 1 {from} {grid} {grid} {grid} {4*grid} {ceil(span/(4*grid))+1})
+rtick tick 0 1meg
+.ends step_window
+xstart  step_window from=0    span=50u
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear
-tran 5n 300u 0 20n
+tran 5n 300u 0 $&coarse
+rusage time
 wrdata startup.dat v(vin) v(vout) v(xdut.xbias.src)
 .endc
 .end

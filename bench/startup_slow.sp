@@ -19,12 +19,26 @@ rload vout 0 150k
 
 .include regulator.inc
 
+* step control
+* A 1 ns cap over the 10 ms ramp would take ten million steps, and the
+* output follows the ramp without ns features, so the ramp runs at the
+* coarse cap. Breakpoints every grid hold the step under 1 ns over the
+* last 20 us, which the figures read.
+.param grid=1.8n coarse=2u
+.csparam coarse={coarse}
+.subckt step_window from=0 span=1u
+vtick tick 0 pulse(0 1 {from} {grid} {grid} {grid} {4*grid} {ceil(span/(4*grid))+1})
+rtick tick 0 1meg
+.ends step_window
+xend step_window from=10.18m span=20u
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear
-tran 1u 10.2m 0 2u uic
+tran 1u 10.2m 0 $&coarse uic
+rusage time
 wrdata startup_slow.dat v(vin) v(vout) v(xdut.xbias.src)
 .endc
 .end

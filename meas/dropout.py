@@ -8,7 +8,7 @@ import numpy as np
 
 from meas import settle, wrdata
 from meas.errors import NotFound, StimulusError
-from meas.waveform import crossing
+from meas.waveform import crossing, largest_step
 
 VIN_REFERENCE = 1.95   # V
 VIN_TOLERANCE = 1e-3   # V
@@ -50,5 +50,7 @@ def measure(time, vin, vout):
 
 def main(run_dir):
     record = wrdata.read(os.path.join(run_dir, "dropout.dat"), scale="time")
-    return measure(record["time"], record.real_column("v(vin)"),
-                   record.real_column("v(vout)"))
+    figures = measure(record["time"], record.real_column("v(vin)"),
+                      record.real_column("v(vout)"))
+    largest_step(record["time"], 1e-9, [(40e-6, 240e-6)])
+    return figures

@@ -9,7 +9,7 @@ import numpy as np
 from meas import settle, wrdata
 from meas.errors import StimulusError
 from meas.load_step import LOAD_TOLERANCE, NO_LOAD, edge_start, settle_time
-from meas.waveform import after_start, plateaus, require_level
+from meas.waveform import after_start, largest_step, plateaus, require_level
 
 SEQUENCE = (("10 uA", 10e-6),   # A
             ("1 mA",  1e-3),
@@ -63,5 +63,9 @@ def measure(time, vout, load):
 
 def main(run_dir):
     record = wrdata.read(os.path.join(run_dir, "load_mid.dat"), scale="time")
-    return measure(record["time"], record.real_column("v(vout)"),
-                   record.real_column(wrdata.LOAD))
+    figures = measure(record["time"], record.real_column("v(vout)"),
+                      record.real_column(wrdata.LOAD))
+    largest_step(record["time"], 1e-9, [(28e-6, 35e-6), (48e-6, 55e-6),
+                                        (68e-6, 75e-6), (88e-6, 95e-6),
+                                        (118e-6, 120e-6)])
+    return figures

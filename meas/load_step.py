@@ -8,7 +8,8 @@ import numpy as np
 
 from meas import settle, wrdata
 from meas.errors import NotFound, StimulusError
-from meas.waveform import after_start, last_outside, plateaus, require_level
+from meas.waveform import (after_start, largest_step, last_outside, plateaus,
+                            require_level)
 
 LOW = 10e-6            # A
 HIGH = 10e-3           # A
@@ -74,5 +75,8 @@ def measure(time, vout, load):
 
 def main(run_dir):
     record = wrdata.read(os.path.join(run_dir, "load_step.dat"), scale="time")
-    return measure(record["time"], record.real_column("v(vout)"),
-                   record.real_column(wrdata.LOAD))
+    figures = measure(record["time"], record.real_column("v(vout)"),
+                      record.real_column(wrdata.LOAD))
+    largest_step(record["time"], 1e-9, [(58e-6, 65e-6), (69e-6, 76e-6),
+                                        (98e-6, 100e-6)])
+    return figures

@@ -7,7 +7,7 @@ import os
 from meas import settle, wrdata
 from meas.errors import StimulusError
 from meas.regulation import NOMINAL
-from meas.waveform import mean_over, plateaus, require_level
+from meas.waveform import largest_step, mean_over, plateaus, require_level
 
 LOAD = 10e-6          # A
 LOAD_TOLERANCE = 0.1  # relative
@@ -40,6 +40,8 @@ def measure(time, vout, supply, load):
 
 def main(run_dir):
     record = wrdata.read(os.path.join(run_dir, "quiescent.dat"), scale="time")
-    return measure(record["time"], record.real_column("v(vout)"),
-                   record.real_column(wrdata.SUPPLY),
-                   record.real_column(wrdata.LOAD))
+    figures = measure(record["time"], record.real_column("v(vout)"),
+                      record.real_column(wrdata.SUPPLY),
+                      record.real_column(wrdata.LOAD))
+    largest_step(record["time"], 1e-9, [(148e-6, 150e-6)])
+    return figures

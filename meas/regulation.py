@@ -6,7 +6,7 @@ import os
 
 from meas import settle, wrdata
 from meas.errors import NotFound, StimulusError
-from meas.waveform import after_start, plateaus
+from meas.waveform import after_start, largest_step, plateaus
 
 NOMINAL = 1.5                                   # V, vref x 5/3
 LOADS = {"10u": 10e-6, "1m": 1e-3, "10m": 10e-3}  # A
@@ -81,6 +81,9 @@ def measure(time, vout, vref, load):
 
 def main(run_dir):
     record = wrdata.read(os.path.join(run_dir, "regulation.dat"), scale="time")
-    return measure(record["time"], record.real_column("v(vout)"),
-                   record.real_column("v(vrefsrc)"),
-                   record.real_column(wrdata.LOAD))
+    figures = measure(record["time"], record.real_column("v(vout)"),
+                      record.real_column("v(vrefsrc)"),
+                      record.real_column(wrdata.LOAD))
+    largest_step(record["time"], 1e-9, [(78e-6, 80e-6), (128e-6, 130e-6),
+                                        (178e-6, 180e-6), (228e-6, 230e-6)])
+    return figures

@@ -8,7 +8,7 @@ import numpy as np
 
 from meas import settle, wrdata
 from meas.errors import DataError, NotFound, NotSettled, StimulusError
-from meas.waveform import last_outside, mean_over
+from meas.waveform import largest_step, last_outside, mean_over
 
 NOMINAL = 1.5        # V
 BAND = 0.02          # relative to NOMINAL
@@ -63,5 +63,8 @@ def measure(time, vin, vout, reference):
 
 def main(run_dir):
     record = wrdata.read(os.path.join(run_dir, "startup.dat"), scale="time")
-    return measure(record["time"], record.real_column("v(vin)"),
-                   record.real_column("v(vout)"), record.real_column(REFERENCE))
+    figures = measure(record["time"], record.real_column("v(vin)"),
+                      record.real_column("v(vout)"),
+                      record.real_column(REFERENCE))
+    largest_step(record["time"], 1e-9, [(0.0, 50e-6)])
+    return figures

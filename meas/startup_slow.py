@@ -8,7 +8,7 @@ import numpy as np
 
 from meas import settle, startup, wrdata
 from meas.errors import StimulusError
-from meas.waveform import mean_over
+from meas.waveform import largest_step, mean_over
 
 NOMINAL = 1.5        # V
 RAMP_END = 0.999     # fraction of the final vin that ends the ramp
@@ -39,5 +39,8 @@ def measure(time, vin, vout, reference):
 
 def main(run_dir):
     record = wrdata.read(os.path.join(run_dir, "startup_slow.dat"), scale="time")
-    return measure(record["time"], record.real_column("v(vin)"),
-                   record.real_column("v(vout)"), record.real_column(REFERENCE))
+    figures = measure(record["time"], record.real_column("v(vin)"),
+                      record.real_column("v(vout)"),
+                      record.real_column(REFERENCE))
+    largest_step(record["time"], 1e-9, [(10.18e-3, 10.2e-3)])
+    return figures

@@ -1,5 +1,5 @@
 # ============================================================================
-# waveform.py  Interpolation, crossings, plateaus and window means
+# waveform.py  Interpolation, crossings, plateaus, means and step checks
 # ============================================================================
 
 from dataclasses import dataclass
@@ -113,3 +113,45 @@ def after_start(found, threshold, column=0):
     while index < len(found) and abs(found[index].levels[column]) <= threshold:
         index += 1
     return found[index:]
+
+
+def largest_step(time, cap, windows, slack=1e-3):
+    # Largest time step that overlaps any (start, stop) window; fails above
+    # cap. wrdata writes every accepted point, so this is ngspice's own step.
+    # A step within `slack` of the cap passes, because the printed times
+    # round a step that ngspice held at the cap to a few fs above it.
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise DataError("time: fewer than two samples")
+    if not np.all(np.isfinite(time)):
+        raise DataError("time: non-finite sample")
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        index = int(np.flatnonzero(steps <= 0)[0])
+        raise DataError(f"time is not strictly increasing at sample "
+                        f"{index + 1} (t = {time[index + 1] * 1e6:.6g} us)")
+    if not cap > 0:
+        raise OutOfRange(f"step cap {cap:.6g} s is not positive")
+
+    windows = list(windows)
+    if not windows:
+        raise OutOfRange("no window to check the time step in")
+    largest = 0.0
+    for start, stop in windows:
+        if not stop > start:
+            raise OutOfRange(f"step window {start * 1e6:.6g} to "
+                             f"{stop * 1e6:.6g} us is empty")
+        if start < time[0] or stop > time[-1]:
+            raise OutOfRange(f"step window {start * 1e6:.6g} to "
+                             f"{stop * 1e6:.6g} us lies outside the record, "
+                             f"{time[0] * 1e6:.6g} to {time[-1] * 1e6:.6g} us")
+        inside = (time[1:] > start) & (time[:-1] < stop)
+        over = np.flatnonzero(inside & (steps > cap * (1 + slack)))
+        if over.size:
+            index = int(over[0])
+            raise DataError(f"time step of {steps[index] * 1e9:.4g} ns at "
+                            f"t = {time[index] * 1e6:.6g} us exceeds the "
+                            f"{cap * 1e9:.4g} ns cap in the window "
+                            f"{start * 1e6:.6g} to {stop * 1e6:.6g} us")
+        largest = max(largest, float(np.max(steps[inside])))
+    return largest
