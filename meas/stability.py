@@ -36,6 +36,13 @@ def loop_gain(amplifier_input, divider_tap, probe=None):
     return (voltage_gain * current_gain - 1) / denominator
 
 
+def crossings(x, y, level):
+    # x of every pass of y through level, falling or rising
+    above = y >= level
+    indices = np.flatnonzero(above[1:] != above[:-1]) + 1
+    return [crossing(x, y, level, int(index)) for index in indices]
+
+
 def measure(frequency, amplifier_input, divider_tap, probe=None):
     log_frequency = log_scale(frequency)
     gain = loop_gain(amplifier_input, divider_tap, probe)
@@ -52,20 +59,29 @@ def measure(frequency, amplifier_input, divider_tap, probe=None):
         raise NotFound(f"|T| is still above 1 at the highest frequency "
                        f"{frequency[-1]:.6g} Hz")
 
-    # Gain crossover
-    through = int(np.flatnonzero(gain_db < 0)[0])
-    log_crossover = crossing(log_frequency, gain_db, 0.0, through)
-    phase_crossover = interpolate(log_frequency, phase, log_crossover, "phase")
+    # Gain crossovers
+    # A resonance past the crossover can lift |T| over 1 again, so every
+    # crossing is judged and the least margin is reported. Refusing such a
+    # loop would fail the row too, but would leave it without a figure.
+    log_crossovers = crossings(log_frequency, gain_db, 0.0)
+    if not log_crossovers:
+        raise NotFound("|T| never falls below 1")
+    margins = [180 + interpolate(log_frequency, phase, log_crossover, "phase")
+               for log_crossover in log_crossovers]
     figures = {"dc_gain_db": float(gain_db[0]),
-               "ft_hz": float(10 ** log_crossover),
-               "pm_deg": 180 + phase_crossover}
+               "ft_hz": float(10 ** log_crossovers[0]),
+               "pm_deg": min(margins)}
 
-    # Phase crossover, only when the phase reaches -180 deg
-    reached = np.flatnonzero(phase <= -180)
-    if reached.size:
-        log_minus_180 = crossing(log_frequency, phase, -180.0, int(reached[0]))
-        figures["gm_db"] = -interpolate(log_frequency, gain_db, log_minus_180,
-                                        "gain")
+    # Phase crossovers, wherever T meets the negative real axis
+    turns = np.arange(np.ceil((np.min(phase) - 180) / 360),
+                      np.floor((np.max(phase) - 180) / 360) + 1)
+    log_phase_crossovers = [log_crossing for level in turns * 360 + 180
+                            for log_crossing in crossings(log_frequency, phase,
+                                                          level)]
+    if log_phase_crossovers:
+        figures["gm_db"] = -max(interpolate(log_frequency, gain_db, log_crossing,
+                                            "gain")
+                                for log_crossing in log_phase_crossovers)
     return figures
 
 
