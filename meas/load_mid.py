@@ -35,8 +35,10 @@ def measure(time, vout, load):
                       f"load on plateau {number} ({label})")
 
     # Each edge is judged from its start to the end of the plateau that it
-    # reaches: undershoot against the reading before a rise, a dip below the
-    # final value after a release, and settling into final +- 1 % for both.
+    # reaches: undershoot against the reading before a rise, settling into
+    # final +- 1 % for both, and after a release the dip below the final
+    # value. The dip is read from the overshoot's peak on, because vout
+    # starts below its final value by the load regulation's static step.
     figures = {}
     undershoots, settles, dips = [], [], []
     for (name, rising), before, after in zip(EDGES, found, found[1:]):
@@ -45,13 +47,13 @@ def measure(time, vout, load):
         end = after.last
         initial = settle.reading(time, vout, float(time[start]))
         final = settle.reading(time, vout, float(time[end]))
-        lowest = float(np.min(vout[start:end + 1]))
         settling = settle_time(time, vout, final, start, end)
         if rising:
-            undershoots.append(initial - lowest)
+            undershoots.append(initial - float(np.min(vout[start:end + 1])))
             figures[f"undershoot_{name}_mv"] = undershoots[-1] * 1e3
         else:
-            dips.append(max(0.0, final - lowest))
+            peak = start + int(np.argmax(vout[start:end + 1]))
+            dips.append(max(0.0, final - float(np.min(vout[peak:end + 1]))))
             figures[f"dip_{name}_mv"] = dips[-1] * 1e3
         settles.append(settling)
         figures[f"settle_{name}_us"] = settling * 1e6

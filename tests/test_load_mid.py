@@ -40,7 +40,8 @@ def ramps(time, loads, corners):
 
 def build(undershoot=0.12, rise_recovery=2e-6, dip_1m=0.03, recovery_1m=2e-6,
           dip_10u=0.02, recovery_10u=1e-6, undershoot_1m=0.0,
-          rise_1m_recovery=1e-6, levels=LEVELS, time=TIME, corners=CORNERS):
+          rise_1m_recovery=1e-6, overshoot_1m=0.08, overshoot_10u=0.06,
+          levels=LEVELS, time=TIME, corners=CORNERS):
     # Piecewise-linear vout: a trough after each rise, and after each
     # release a peak, then a trough below the new level and a linear
     # recovery
@@ -55,11 +56,11 @@ def build(undershoot=0.12, rise_recovery=2e-6, dip_1m=0.03, recovery_1m=2e-6,
         (rise + 1.2e-6, level_1m - undershoot),
         (rise + 1.2e-6 + rise_recovery, level_10m),
         (release_1m + 0.2e-6, level_10m),
-        (release_1m + 0.7e-6, level_1m + 0.08),
+        (release_1m + 0.7e-6, level_1m + overshoot_1m),
         (release_1m + 1.7e-6, level_1m - dip_1m),
         (release_1m + 1.7e-6 + recovery_1m, level_1m),
         (release_10u + 0.2e-6, level_1m),
-        (release_10u + 0.6e-6, level_10u + 0.06),
+        (release_10u + 0.6e-6, level_10u + overshoot_10u),
         (release_10u + 1.4e-6, level_10u - dip_10u),
         (release_10u + 1.4e-6 + recovery_10u, level_10u),
         (float(time[-1]), level_10u),
@@ -179,6 +180,8 @@ def test_settle_us_is_the_slowest_edge(settings, worst):
 @pytest.mark.parametrize("dip_1m, dip_10u, worst", [
     (0.03, 0.02, "dip_release_1m_mv"),
     (0.02, 0.05, "dip_release_10u_mv"),
+    (0.004, 0.001, "dip_release_1m_mv"),
+    (0.002, 0.004, "dip_release_10u_mv"),
 ])
 def test_dip_mv_is_the_deeper_dip(dip_1m, dip_10u, worst):
     figures = measure(*build(dip_1m=dip_1m, dip_10u=dip_10u))
@@ -207,10 +210,23 @@ def test_no_dip_when_vout_stays_above_final():
     assert figures["undershoot_mv"] == pytest.approx(120.0, abs=1e-3)
 
 
-def test_dip_includes_the_lower_level_before_the_release():
-    # No trough, but vout starts 10 mV below the 1 mA level at the edge
-    figures = measure(*build(dip_1m=0.0))
-    assert figures["dip_release_1m_mv"] == pytest.approx(10.0, abs=1e-3)
+def test_no_dip_when_vout_rises_to_final_without_overshoot():
+    # Each release starts below its new level (10 mV at 1 mA, 2 mV at
+    # 10 uA) and rises to it with no overshoot and no trough
+    figures = measure(*build(dip_1m=0.0, dip_10u=0.0, overshoot_1m=0.0,
+                             overshoot_10u=0.0))
+    assert figures["dip_release_1m_mv"] == 0.0
+    assert figures["dip_release_10u_mv"] == 0.0
+    assert figures["dip_mv"] == 0.0
+
+
+def test_dip_is_the_trough_below_final_after_the_overshoot():
+    # Troughs of 4 mV and 1 mV after the overshoots, shallower than the
+    # 10 mV and 2 mV below the new level at which each release starts
+    figures = measure(*build(dip_1m=0.004, dip_10u=0.001))
+    assert figures["dip_release_1m_mv"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["dip_release_10u_mv"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["dip_mv"] == figures["dip_release_1m_mv"]
 
 
 def test_deck_stimulus_with_start_up_at_no_load():
