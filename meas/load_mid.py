@@ -39,11 +39,16 @@ def measure(time, vout, load):
     # final +- 1 % for both, and after a release the dip below the final
     # value. The dip is read from the overshoot's peak on, because vout
     # starts below its final value by the load regulation's static step.
+    # The peak of vout is read from the edge's start to the next edge's
+    # start, or to the record's end after the last edge.
+    starts = [edge_start(load, before.levels[0],
+                         abs(after.levels[0] - before.levels[0]), before.last)
+              for before, after in zip(found, found[1:])]
+    stops = starts[1:] + [len(time)]
     figures = {}
-    undershoots, settles, dips = [], [], []
-    for (name, rising), before, after in zip(EDGES, found, found[1:]):
-        step = abs(after.levels[0] - before.levels[0])
-        start = edge_start(load, before.levels[0], step, before.last)
+    undershoots, settles, dips, peaks = [], [], [], []
+    for (name, rising), before, after, start, stop in zip(EDGES, found, found[1:],
+                                                          starts, stops):
         end = after.last
         initial = settle.reading(time, vout, float(time[start]))
         final = settle.reading(time, vout, float(time[end]))
@@ -57,9 +62,12 @@ def measure(time, vout, load):
             figures[f"dip_{name}_mv"] = dips[-1] * 1e3
         settles.append(settling)
         figures[f"settle_{name}_us"] = settling * 1e6
+        peaks.append(float(np.max(vout[start:stop])))
+        figures[f"peak_{name}_v"] = peaks[-1]
     figures["undershoot_mv"] = max(undershoots) * 1e3
     figures["settle_us"] = max(settles) * 1e6
     figures["dip_mv"] = max(dips) * 1e3
+    figures["peak_v"] = max(peaks)
     return figures
 
 

@@ -69,6 +69,8 @@ def measure(time, vout, load):
         "settle_us": max(settle_rise, settle_fall) * 1e6,
         "settle_rise_us": settle_rise * 1e6,
         "settle_fall_us": settle_fall * 1e6,
+        "rise_peak_v": float(np.max(vout[rise:fall])),
+        "release_peak_v": float(np.max(vout[fall:])),
     }
 
 

@@ -41,10 +41,10 @@ def ramps(time, loads, corners):
 def build(undershoot=0.12, rise_recovery=2e-6, dip_1m=0.03, recovery_1m=2e-6,
           dip_10u=0.02, recovery_10u=1e-6, undershoot_1m=0.0,
           rise_1m_recovery=1e-6, overshoot_1m=0.08, overshoot_10u=0.06,
-          levels=LEVELS, time=TIME, corners=CORNERS):
+          ring_10m=0.0, levels=LEVELS, time=TIME, corners=CORNERS):
     # Piecewise-linear vout: a trough after each rise, and after each
     # release a peak, then a trough below the new level and a linear
-    # recovery
+    # recovery; ring_10m adds a peak 0.5 us after the recovery to 10 mA
     level_10u, level_1m, level_10m = levels
     first, rise, release_1m, release_10u = corners
     knots = [
@@ -55,6 +55,8 @@ def build(undershoot=0.12, rise_recovery=2e-6, dip_1m=0.03, recovery_1m=2e-6,
         (rise + 0.2e-6, level_1m),
         (rise + 1.2e-6, level_1m - undershoot),
         (rise + 1.2e-6 + rise_recovery, level_10m),
+        *([(rise + 1.7e-6 + rise_recovery, level_10m + ring_10m),
+           (rise + 2.2e-6 + rise_recovery, level_10m)] if ring_10m else []),
         (release_1m + 0.2e-6, level_10m),
         (release_1m + 0.7e-6, level_1m + overshoot_1m),
         (release_1m + 1.7e-6, level_1m - dip_1m),
@@ -92,10 +94,14 @@ def write(path, load, vout, load_name="i(vload)"):
 def test_known_figures():
     figures = measure(*build())
     assert list(figures) == ["undershoot_rise_1m_mv", "settle_rise_1m_us",
+                             "peak_rise_1m_v",
                              "undershoot_rise_10m_mv", "settle_rise_10m_us",
+                             "peak_rise_10m_v",
                              "dip_release_1m_mv", "settle_release_1m_us",
+                             "peak_release_1m_v",
                              "dip_release_10u_mv", "settle_release_10u_us",
-                             "undershoot_mv", "settle_us", "dip_mv"]
+                             "peak_release_10u_v",
+                             "undershoot_mv", "settle_us", "dip_mv", "peak_v"]
 
     # To 1 mA: 1.502 V before, no trough below the new 1.5 V level, which
     # is inside its own band from the start
@@ -121,6 +127,14 @@ def test_known_figures():
     assert figures["dip_release_1m_mv"] == pytest.approx(30.0, abs=1e-3)
     assert figures["dip_release_10u_mv"] == pytest.approx(20.0, abs=1e-3)
     assert figures["dip_mv"] == figures["dip_release_1m_mv"]
+
+    # Peaks: 1.502 V before the first rise and 1.5 V before the second,
+    # overshoots to 1.58 V and 1.562 V after the releases
+    assert figures["peak_rise_1m_v"] == pytest.approx(1.502, abs=1e-9)
+    assert figures["peak_rise_10m_v"] == pytest.approx(1.5, abs=1e-9)
+    assert figures["peak_release_1m_v"] == pytest.approx(1.58, abs=1e-9)
+    assert figures["peak_release_10u_v"] == pytest.approx(1.562, abs=1e-9)
+    assert figures["peak_v"] == figures["peak_release_1m_v"]
 
 
 def test_first_rise_known_figures():
@@ -229,6 +243,33 @@ def test_dip_is_the_trough_below_final_after_the_overshoot():
     assert figures["dip_mv"] == figures["dip_release_1m_mv"]
 
 
+@pytest.mark.parametrize("settings, worst, peak", [
+    ({}, "peak_release_1m_v", 1.58),
+    ({"overshoot_1m": 0.03, "overshoot_10u": 0.09}, "peak_release_10u_v",
+     1.592),
+    ({"ring_10m": 0.2}, "peak_rise_10m_v", 1.69),
+])
+def test_peak_v_is_the_highest_edge(settings, worst, peak):
+    figures = measure(*build(**settings))
+    assert figures[worst] == pytest.approx(peak, abs=1e-9)
+    assert figures["peak_v"] == figures[worst]
+    others = [value for name, value in figures.items()
+              if name.startswith("peak_") and name not in (worst, "peak_v")]
+    assert len(others) == 3
+    assert max(others) < peak - 0.01
+
+
+def test_peak_ends_at_the_next_edge():
+    # The ring of 1.69 V after the rise to 10 mA belongs to that edge only;
+    # without overshoot a release peaks at its new level
+    figures = measure(*build(ring_10m=0.2, overshoot_1m=0.0,
+                             overshoot_10u=0.0))
+    assert figures["peak_rise_10m_v"] == pytest.approx(1.69, abs=1e-9)
+    assert figures["peak_release_1m_v"] == pytest.approx(1.5, abs=1e-9)
+    assert figures["peak_release_10u_v"] == pytest.approx(1.502, abs=1e-9)
+    assert figures["peak_rise_1m_v"] == pytest.approx(1.502, abs=1e-9)
+
+
 def test_deck_stimulus_with_start_up_at_no_load():
     # As the bench deck: no load while vin rises in 10 us, 10 uA from 11 us,
     # corners at 30, 50, 70 and 90 us, end at 120 us, 20 ns steps
@@ -249,6 +290,7 @@ def test_deck_stimulus_with_start_up_at_no_load():
         settle_after(1.4e-6, level_10u - 0.02, level_10u, 1e-6, 20e-9),
         abs=2e-3)
     assert figures["dip_mv"] == pytest.approx(30.0, abs=1e-3)
+    assert figures["peak_v"] == pytest.approx(1.58, abs=1e-9)
 
 
 def test_main_reads_the_deck_columns(tmp_path):

@@ -31,10 +31,13 @@ def bump_settle(peak, width):
     return -lambertw(-level / math.e, -1).real * width
 
 
-def build(dip=0.1, rise_width=0.5e-6, jump=0.06, fall_width=0.3e-6):
+def build(dip=0.1, rise_width=0.5e-6, jump=0.06, fall_width=0.3e-6, ring=0.0):
+    # ring: a bump 8 us after the rising edge's corner, 0.3 us wide, clear
+    # of the undershoot's tail
     load = np.interp(TIME, [0, RISE, RISE + 1e-6, FALL, FALL + 1e-6, TIME[-1]],
                      [10e-6, 10e-6, 10e-3, 10e-3, 10e-6, 10e-6])
     vout = (VOUT - bump(TIME, RISE, dip, rise_width)
+            + bump(TIME, RISE + 8e-6, ring, 0.3e-6)
             + bump(TIME, FALL, jump, fall_width))
     return load, vout
 
@@ -55,7 +58,8 @@ def measure(load, vout):
 def test_undershoot_overshoot_and_rise_slower():
     figures = measure(*build())
     assert list(figures) == ["undershoot_mv", "overshoot_mv", "settle_us",
-                             "settle_rise_us", "settle_fall_us"]
+                             "settle_rise_us", "settle_fall_us",
+                             "rise_peak_v", "release_peak_v"]
     assert figures["undershoot_mv"] == pytest.approx(
         (0.1 - before(RISE, 0.1, 0.5e-6)) * 1e3, abs=1e-3)
     assert figures["overshoot_mv"] == pytest.approx(
@@ -79,6 +83,28 @@ def test_fall_slower():
     assert figures["settle_us"] == figures["settle_fall_us"]
     assert figures["settle_fall_us"] == pytest.approx(fall, abs=1e-3)
     assert figures["settle_rise_us"] < figures["settle_fall_us"] / 2
+
+
+def test_peaks_after_both_edges():
+    # Ring of 30 mV at 18.3 us after the rise, overshoot of 60 mV at
+    # 25.3 us after the release, both on samples
+    figures = measure(*build(ring=0.03))
+    assert figures["rise_peak_v"] == pytest.approx(1.53, abs=1e-9)
+    assert figures["release_peak_v"] == pytest.approx(1.56, abs=1e-9)
+
+
+def test_peaks_without_overshoot():
+    # vout falls below 1.5 V after the rise and stays at it after the
+    # release
+    figures = measure(*build(jump=0.0))
+    assert figures["rise_peak_v"] == pytest.approx(VOUT, abs=1e-9)
+    assert figures["release_peak_v"] == pytest.approx(VOUT, abs=1e-9)
+
+
+def test_ring_higher_than_the_release_overshoot():
+    figures = measure(*build(ring=0.12, jump=0.03))
+    assert figures["rise_peak_v"] == pytest.approx(1.62, abs=1e-9)
+    assert figures["release_peak_v"] == pytest.approx(1.53, abs=1e-9)
 
 
 def test_within_band_settles_at_once():

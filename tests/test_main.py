@@ -108,7 +108,9 @@ EXPECTED = {
         "settle_us": 1.5232,
         "settle_rise_us": 1.5232,
         "settle_fall_us": (test_load_step.bump_settle(0.06, 0.3e-6)
-                           - test_load_step.DELAY) * 1e6},
+                           - test_load_step.DELAY) * 1e6,
+        "rise_peak_v": test_load_step.VOUT,
+        "release_peak_v": test_load_step.VOUT + 0.06},
     "startup": {"settle_us": 14.736, "peak_v": 1.5, "ref_mv": 45.0},
 }
 
