@@ -41,9 +41,12 @@ def measure(time, vout, load):
     # starts below its final value by the load regulation's static step.
     # The peak of vout is read from the edge's start to the next edge's
     # start, or to the record's end after the last edge.
-    starts = [edge_start(load, before.levels[0],
-                         abs(after.levels[0] - before.levels[0]), before.last)
-              for before, after in zip(found, found[1:])]
+    # Each edge is timed from the last sample of the plateau before it, as
+    # in load_step; edge_start only checks that the load leaves the plateau.
+    for before, after in zip(found, found[1:]):
+        edge_start(load, before.levels[0],
+                   abs(after.levels[0] - before.levels[0]), before.last)
+    starts = [before.last for before in found[:-1]]
     stops = starts[1:] + [len(time)]
     figures = {}
     undershoots, settles, dips, peaks = [], [], [], []

@@ -56,6 +56,12 @@ def measure(time, vout, load):
     high_end = found[1].last
     low_end = found[2].last
 
+    # Each edge is timed from the last sample of the plateau before it. Its
+    # 1 % point lies about 10 ns into the ramp, where vout has already fallen
+    # by a few mV, so a reading there made the undershoot look smaller.
+    rise = found[0].last
+    fall = found[1].last
+
     before_rise = settle.reading(time, vout, float(time[rise]))
     final_rise = settle.reading(time, vout, float(time[high_end]))
     before_fall = settle.reading(time, vout, float(time[fall]))

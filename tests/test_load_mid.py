@@ -19,8 +19,9 @@ CORNERS = (10e-6, 20e-6, 30e-6, 40e-6)              # ramp corners
 LOADS = (10e-6, 1e-3, 10e-3, 1e-3, 10e-6)           # A
 LEVELS = (1.502, 1.5, 1.49)                         # V at 10 uA, 1 mA, 10 mA
 
-# Edge start: third sample past the corner, the first beyond 1 % of the step
-DELAY = 3 * STEP
+# Edges are timed from the last sample of the plateau before them, the
+# ramp's corner
+DELAY = 0.0
 
 
 # ============================================================================
@@ -113,15 +114,15 @@ def test_known_figures():
     assert figures["undershoot_mv"] == figures["undershoot_rise_10m_mv"]
 
     # Rise: 1.38 V at 1.2 us back to 1.49 V over 2 us, band edge 1.4751 V,
-    # 1.2 + 2 x 0.0951 / 0.11 - 0.012 us
-    assert figures["settle_rise_10m_us"] == pytest.approx(2.917091, abs=1e-3)
+    # 1.2 + 2 x 0.0951 / 0.11 us
+    assert figures["settle_rise_10m_us"] == pytest.approx(2.929091, abs=1e-3)
 
     # To 1 mA: 1.47 V at 1.7 us back to 1.5 V over 2 us, band edge 1.485 V
-    assert figures["settle_release_1m_us"] == pytest.approx(2.688, abs=1e-3)
+    assert figures["settle_release_1m_us"] == pytest.approx(2.7, abs=1e-3)
 
     # To 10 uA: 1.482 V at 1.4 us back to 1.502 V over 1 us, band edge
-    # 1.48698 V, 1.4 + 0.249 - 0.012 us
-    assert figures["settle_release_10u_us"] == pytest.approx(1.637, abs=1e-3)
+    # 1.48698 V, 1.4 + 0.249 us
+    assert figures["settle_release_10u_us"] == pytest.approx(1.649, abs=1e-3)
     assert figures["settle_us"] == figures["settle_rise_10m_us"]
 
     assert figures["dip_release_1m_mv"] == pytest.approx(30.0, abs=1e-3)
@@ -139,10 +140,10 @@ def test_known_figures():
 
 def test_first_rise_known_figures():
     # To 1 mA: 1.502 V before, trough 1.45 V at 1.2 us back to 1.5 V over
-    # 1 us, band edge 1.485 V, 1.2 + 0.7 - 0.012 us
+    # 1 us, band edge 1.485 V, 1.2 + 0.7 us
     figures = measure(*build(undershoot_1m=0.05))
     assert figures["undershoot_rise_1m_mv"] == pytest.approx(52.0, abs=1e-3)
-    assert figures["settle_rise_1m_us"] == pytest.approx(1.888, abs=1e-3)
+    assert figures["settle_rise_1m_us"] == pytest.approx(1.9, abs=1e-3)
 
 
 @pytest.mark.parametrize("undershoot_1m, undershoot, worst", [
@@ -282,12 +283,12 @@ def test_deck_stimulus_with_start_up_at_no_load():
     level_10u, level_1m, level_10m = LEVELS
     assert figures["undershoot_mv"] == pytest.approx(120.0, abs=1e-3)
     assert figures["settle_rise_10m_us"] == pytest.approx(
-        settle_after(1.2e-6, level_1m - 0.12, level_10m, 2e-6, 20e-9),
+        settle_after(1.2e-6, level_1m - 0.12, level_10m, 2e-6),
         abs=2e-3)
     assert figures["settle_release_1m_us"] == pytest.approx(
-        settle_after(1.7e-6, level_1m - 0.03, level_1m, 2e-6, 20e-9), abs=2e-3)
+        settle_after(1.7e-6, level_1m - 0.03, level_1m, 2e-6), abs=2e-3)
     assert figures["settle_release_10u_us"] == pytest.approx(
-        settle_after(1.4e-6, level_10u - 0.02, level_10u, 1e-6, 20e-9),
+        settle_after(1.4e-6, level_10u - 0.02, level_10u, 1e-6),
         abs=2e-3)
     assert figures["dip_mv"] == pytest.approx(30.0, abs=1e-3)
     assert figures["peak_v"] == pytest.approx(1.58, abs=1e-9)
@@ -335,7 +336,7 @@ def test_unsettled_before_first_edge():
     load, vout = build()
     first = CORNERS[0]
     vout = vout + np.where(TIME < first, 2e3 * (TIME - first), 0.0)
-    with pytest.raises(NotSettled, match="t = 10.012 us"):
+    with pytest.raises(NotSettled, match="t = 10 us"):
         measure(load, vout)
 
 

@@ -42,8 +42,9 @@ def build(dip=0.1, rise_width=0.5e-6, jump=0.06, fall_width=0.3e-6, ring=0.0):
     return load, vout
 
 
-# Edge start: first sample past 1 % of the 1 us ramp, 10 ns after the corner
-DELAY = 12e-9
+# Edges are timed from the last sample of the plateau before them, the
+# ramp's corner, where the bumps are still zero
+DELAY = 0.0
 
 
 def before(corner, peak, width):
@@ -66,7 +67,7 @@ def test_undershoot_overshoot_and_rise_slower():
         (0.06 - before(FALL, 0.06, 0.3e-6)) * 1e3, abs=1e-3)
     rise = (bump_settle(0.1, 0.5e-6) - DELAY) * 1e6
     fall = (bump_settle(0.06, 0.3e-6) - DELAY) * 1e6
-    assert rise == pytest.approx(1.5232, abs=1e-4)
+    assert rise == pytest.approx(1.5352, abs=1e-4)
     assert figures["settle_rise_us"] == pytest.approx(rise, abs=1e-3)
     assert figures["settle_fall_us"] == pytest.approx(fall, abs=1e-3)
     assert figures["settle_us"] == figures["settle_rise_us"]
@@ -116,7 +117,7 @@ def test_within_band_settles_at_once():
 def test_unsettled_before_rising_edge():
     load, vout = build()
     vout = vout + np.where(TIME < RISE, 2e3 * (TIME - RISE), 0.0)
-    with pytest.raises(NotSettled, match="t = 10.012 us"):
+    with pytest.raises(NotSettled, match="t = 10 us"):
         measure(load, vout)
 
 
@@ -147,9 +148,7 @@ def test_deck_stimulus_with_start_up_at_no_load():
             + bump(time, 71e-6, 0.06, 0.3e-6))
     figures = load_step.measure(time, vout, load)
     assert figures["settle_rise_us"] == pytest.approx(
-        (bump_settle(0.1, 0.5e-6) - 20e-9) * 1e6, abs=2e-3)
+        bump_settle(0.1, 0.5e-6) * 1e6, abs=2e-3)
     assert figures["settle_fall_us"] == pytest.approx(
-        (bump_settle(0.06, 0.3e-6) - 20e-9) * 1e6, abs=2e-3)
-    dip_at_edge = bump(np.array([60.02e-6]), 60e-6, 0.1, 0.5e-6)[0]
-    assert figures["undershoot_mv"] == pytest.approx((0.1 - dip_at_edge) * 1e3,
-                                                     abs=1e-3)
+        bump_settle(0.06, 0.3e-6) * 1e6, abs=2e-3)
+    assert figures["undershoot_mv"] == pytest.approx(100.0, abs=1e-3)

@@ -105,8 +105,8 @@ EXPECTED = {
             test_load_step.RISE, 0.1, 0.5e-6)) * 1e3,
         "overshoot_mv": (0.06 - test_load_step.before(
             test_load_step.FALL, 0.06, 0.3e-6)) * 1e3,
-        "settle_us": 1.5232,
-        "settle_rise_us": 1.5232,
+        "settle_us": 1.5352,
+        "settle_rise_us": 1.5352,
         "settle_fall_us": (test_load_step.bump_settle(0.06, 0.3e-6)
                            - test_load_step.DELAY) * 1e6,
         "rise_peak_v": test_load_step.VOUT,
