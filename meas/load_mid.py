@@ -35,29 +35,42 @@ def measure(time, vout, load):
                       f"load on plateau {number} ({label})")
 
     # Each edge is judged from its start to the end of the plateau that it
-    # reaches: undershoot against the reading before a rise, a dip below the
-    # final value after a release, and settling into final +- 1 % for both.
+    # reaches: undershoot against the reading before a rise, settling into
+    # final +- 1 % for both, and after a release the dip below the final
+    # value. The dip is read from the overshoot's peak on, because vout
+    # starts below its final value by the load regulation's static step.
+    # The peak of vout is read from the edge's start to the next edge's
+    # start, or to the record's end after the last edge.
+    # Each edge is timed from the last sample of the plateau before it, as
+    # in load_step; edge_start only checks that the load leaves the plateau.
+    for before, after in zip(found, found[1:]):
+        edge_start(load, before.levels[0],
+                   abs(after.levels[0] - before.levels[0]), before.last)
+    starts = [before.last for before in found[:-1]]
+    stops = starts[1:] + [len(time)]
     figures = {}
-    undershoots, settles, dips = [], [], []
-    for (name, rising), before, after in zip(EDGES, found, found[1:]):
-        step = abs(after.levels[0] - before.levels[0])
-        start = edge_start(load, before.levels[0], step, before.last)
+    undershoots, settles, dips, peaks = [], [], [], []
+    for (name, rising), before, after, start, stop in zip(EDGES, found, found[1:],
+                                                          starts, stops):
         end = after.last
         initial = settle.reading(time, vout, float(time[start]))
         final = settle.reading(time, vout, float(time[end]))
-        lowest = float(np.min(vout[start:end + 1]))
         settling = settle_time(time, vout, final, start, end)
         if rising:
-            undershoots.append(initial - lowest)
+            undershoots.append(initial - float(np.min(vout[start:end + 1])))
             figures[f"undershoot_{name}_mv"] = undershoots[-1] * 1e3
         else:
-            dips.append(max(0.0, final - lowest))
+            peak = start + int(np.argmax(vout[start:end + 1]))
+            dips.append(max(0.0, final - float(np.min(vout[peak:end + 1]))))
             figures[f"dip_{name}_mv"] = dips[-1] * 1e3
         settles.append(settling)
         figures[f"settle_{name}_us"] = settling * 1e6
+        peaks.append(float(np.max(vout[start:stop])))
+        figures[f"peak_{name}_v"] = peaks[-1]
     figures["undershoot_mv"] = max(undershoots) * 1e3
     figures["settle_us"] = max(settles) * 1e6
     figures["dip_mv"] = max(dips) * 1e3
+    figures["peak_v"] = max(peaks)
     return figures
 
 

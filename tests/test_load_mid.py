@@ -19,8 +19,9 @@ CORNERS = (10e-6, 20e-6, 30e-6, 40e-6)              # ramp corners
 LOADS = (10e-6, 1e-3, 10e-3, 1e-3, 10e-6)           # A
 LEVELS = (1.502, 1.5, 1.49)                         # V at 10 uA, 1 mA, 10 mA
 
-# Edge start: third sample past the corner, the first beyond 1 % of the step
-DELAY = 3 * STEP
+# Edges are timed from the last sample of the plateau before them, the
+# ramp's corner
+DELAY = 0.0
 
 
 # ============================================================================
@@ -40,10 +41,11 @@ def ramps(time, loads, corners):
 
 def build(undershoot=0.12, rise_recovery=2e-6, dip_1m=0.03, recovery_1m=2e-6,
           dip_10u=0.02, recovery_10u=1e-6, undershoot_1m=0.0,
-          rise_1m_recovery=1e-6, levels=LEVELS, time=TIME, corners=CORNERS):
+          rise_1m_recovery=1e-6, overshoot_1m=0.08, overshoot_10u=0.06,
+          ring_10m=0.0, levels=LEVELS, time=TIME, corners=CORNERS):
     # Piecewise-linear vout: a trough after each rise, and after each
     # release a peak, then a trough below the new level and a linear
-    # recovery
+    # recovery; ring_10m adds a peak 0.5 us after the recovery to 10 mA
     level_10u, level_1m, level_10m = levels
     first, rise, release_1m, release_10u = corners
     knots = [
@@ -54,12 +56,14 @@ def build(undershoot=0.12, rise_recovery=2e-6, dip_1m=0.03, recovery_1m=2e-6,
         (rise + 0.2e-6, level_1m),
         (rise + 1.2e-6, level_1m - undershoot),
         (rise + 1.2e-6 + rise_recovery, level_10m),
+        *([(rise + 1.7e-6 + rise_recovery, level_10m + ring_10m),
+           (rise + 2.2e-6 + rise_recovery, level_10m)] if ring_10m else []),
         (release_1m + 0.2e-6, level_10m),
-        (release_1m + 0.7e-6, level_1m + 0.08),
+        (release_1m + 0.7e-6, level_1m + overshoot_1m),
         (release_1m + 1.7e-6, level_1m - dip_1m),
         (release_1m + 1.7e-6 + recovery_1m, level_1m),
         (release_10u + 0.2e-6, level_1m),
-        (release_10u + 0.6e-6, level_10u + 0.06),
+        (release_10u + 0.6e-6, level_10u + overshoot_10u),
         (release_10u + 1.4e-6, level_10u - dip_10u),
         (release_10u + 1.4e-6 + recovery_10u, level_10u),
         (float(time[-1]), level_10u),
@@ -91,10 +95,14 @@ def write(path, load, vout, load_name="i(vload)"):
 def test_known_figures():
     figures = measure(*build())
     assert list(figures) == ["undershoot_rise_1m_mv", "settle_rise_1m_us",
+                             "peak_rise_1m_v",
                              "undershoot_rise_10m_mv", "settle_rise_10m_us",
+                             "peak_rise_10m_v",
                              "dip_release_1m_mv", "settle_release_1m_us",
+                             "peak_release_1m_v",
                              "dip_release_10u_mv", "settle_release_10u_us",
-                             "undershoot_mv", "settle_us", "dip_mv"]
+                             "peak_release_10u_v",
+                             "undershoot_mv", "settle_us", "dip_mv", "peak_v"]
 
     # To 1 mA: 1.502 V before, no trough below the new 1.5 V level, which
     # is inside its own band from the start
@@ -106,28 +114,36 @@ def test_known_figures():
     assert figures["undershoot_mv"] == figures["undershoot_rise_10m_mv"]
 
     # Rise: 1.38 V at 1.2 us back to 1.49 V over 2 us, band edge 1.4751 V,
-    # 1.2 + 2 x 0.0951 / 0.11 - 0.012 us
-    assert figures["settle_rise_10m_us"] == pytest.approx(2.917091, abs=1e-3)
+    # 1.2 + 2 x 0.0951 / 0.11 us
+    assert figures["settle_rise_10m_us"] == pytest.approx(2.929091, abs=1e-3)
 
     # To 1 mA: 1.47 V at 1.7 us back to 1.5 V over 2 us, band edge 1.485 V
-    assert figures["settle_release_1m_us"] == pytest.approx(2.688, abs=1e-3)
+    assert figures["settle_release_1m_us"] == pytest.approx(2.7, abs=1e-3)
 
     # To 10 uA: 1.482 V at 1.4 us back to 1.502 V over 1 us, band edge
-    # 1.48698 V, 1.4 + 0.249 - 0.012 us
-    assert figures["settle_release_10u_us"] == pytest.approx(1.637, abs=1e-3)
+    # 1.48698 V, 1.4 + 0.249 us
+    assert figures["settle_release_10u_us"] == pytest.approx(1.649, abs=1e-3)
     assert figures["settle_us"] == figures["settle_rise_10m_us"]
 
     assert figures["dip_release_1m_mv"] == pytest.approx(30.0, abs=1e-3)
     assert figures["dip_release_10u_mv"] == pytest.approx(20.0, abs=1e-3)
     assert figures["dip_mv"] == figures["dip_release_1m_mv"]
 
+    # Peaks: 1.502 V before the first rise and 1.5 V before the second,
+    # overshoots to 1.58 V and 1.562 V after the releases
+    assert figures["peak_rise_1m_v"] == pytest.approx(1.502, abs=1e-9)
+    assert figures["peak_rise_10m_v"] == pytest.approx(1.5, abs=1e-9)
+    assert figures["peak_release_1m_v"] == pytest.approx(1.58, abs=1e-9)
+    assert figures["peak_release_10u_v"] == pytest.approx(1.562, abs=1e-9)
+    assert figures["peak_v"] == figures["peak_release_1m_v"]
+
 
 def test_first_rise_known_figures():
     # To 1 mA: 1.502 V before, trough 1.45 V at 1.2 us back to 1.5 V over
-    # 1 us, band edge 1.485 V, 1.2 + 0.7 - 0.012 us
+    # 1 us, band edge 1.485 V, 1.2 + 0.7 us
     figures = measure(*build(undershoot_1m=0.05))
     assert figures["undershoot_rise_1m_mv"] == pytest.approx(52.0, abs=1e-3)
-    assert figures["settle_rise_1m_us"] == pytest.approx(1.888, abs=1e-3)
+    assert figures["settle_rise_1m_us"] == pytest.approx(1.9, abs=1e-3)
 
 
 @pytest.mark.parametrize("undershoot_1m, undershoot, worst", [
@@ -179,6 +195,8 @@ def test_settle_us_is_the_slowest_edge(settings, worst):
 @pytest.mark.parametrize("dip_1m, dip_10u, worst", [
     (0.03, 0.02, "dip_release_1m_mv"),
     (0.02, 0.05, "dip_release_10u_mv"),
+    (0.004, 0.001, "dip_release_1m_mv"),
+    (0.002, 0.004, "dip_release_10u_mv"),
 ])
 def test_dip_mv_is_the_deeper_dip(dip_1m, dip_10u, worst):
     figures = measure(*build(dip_1m=dip_1m, dip_10u=dip_10u))
@@ -207,10 +225,50 @@ def test_no_dip_when_vout_stays_above_final():
     assert figures["undershoot_mv"] == pytest.approx(120.0, abs=1e-3)
 
 
-def test_dip_includes_the_lower_level_before_the_release():
-    # No trough, but vout starts 10 mV below the 1 mA level at the edge
-    figures = measure(*build(dip_1m=0.0))
-    assert figures["dip_release_1m_mv"] == pytest.approx(10.0, abs=1e-3)
+def test_no_dip_when_vout_rises_to_final_without_overshoot():
+    # Each release starts below its new level (10 mV at 1 mA, 2 mV at
+    # 10 uA) and rises to it with no overshoot and no trough
+    figures = measure(*build(dip_1m=0.0, dip_10u=0.0, overshoot_1m=0.0,
+                             overshoot_10u=0.0))
+    assert figures["dip_release_1m_mv"] == 0.0
+    assert figures["dip_release_10u_mv"] == 0.0
+    assert figures["dip_mv"] == 0.0
+
+
+def test_dip_is_the_trough_below_final_after_the_overshoot():
+    # Troughs of 4 mV and 1 mV after the overshoots, shallower than the
+    # 10 mV and 2 mV below the new level at which each release starts
+    figures = measure(*build(dip_1m=0.004, dip_10u=0.001))
+    assert figures["dip_release_1m_mv"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["dip_release_10u_mv"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["dip_mv"] == figures["dip_release_1m_mv"]
+
+
+@pytest.mark.parametrize("settings, worst, peak", [
+    ({}, "peak_release_1m_v", 1.58),
+    ({"overshoot_1m": 0.03, "overshoot_10u": 0.09}, "peak_release_10u_v",
+     1.592),
+    ({"ring_10m": 0.2}, "peak_rise_10m_v", 1.69),
+])
+def test_peak_v_is_the_highest_edge(settings, worst, peak):
+    figures = measure(*build(**settings))
+    assert figures[worst] == pytest.approx(peak, abs=1e-9)
+    assert figures["peak_v"] == figures[worst]
+    others = [value for name, value in figures.items()
+              if name.startswith("peak_") and name not in (worst, "peak_v")]
+    assert len(others) == 3
+    assert max(others) < peak - 0.01
+
+
+def test_peak_ends_at_the_next_edge():
+    # The ring of 1.69 V after the rise to 10 mA belongs to that edge only;
+    # without overshoot a release peaks at its new level
+    figures = measure(*build(ring_10m=0.2, overshoot_1m=0.0,
+                             overshoot_10u=0.0))
+    assert figures["peak_rise_10m_v"] == pytest.approx(1.69, abs=1e-9)
+    assert figures["peak_release_1m_v"] == pytest.approx(1.5, abs=1e-9)
+    assert figures["peak_release_10u_v"] == pytest.approx(1.502, abs=1e-9)
+    assert figures["peak_rise_1m_v"] == pytest.approx(1.502, abs=1e-9)
 
 
 def test_deck_stimulus_with_start_up_at_no_load():
@@ -225,14 +283,15 @@ def test_deck_stimulus_with_start_up_at_no_load():
     level_10u, level_1m, level_10m = LEVELS
     assert figures["undershoot_mv"] == pytest.approx(120.0, abs=1e-3)
     assert figures["settle_rise_10m_us"] == pytest.approx(
-        settle_after(1.2e-6, level_1m - 0.12, level_10m, 2e-6, 20e-9),
+        settle_after(1.2e-6, level_1m - 0.12, level_10m, 2e-6),
         abs=2e-3)
     assert figures["settle_release_1m_us"] == pytest.approx(
-        settle_after(1.7e-6, level_1m - 0.03, level_1m, 2e-6, 20e-9), abs=2e-3)
+        settle_after(1.7e-6, level_1m - 0.03, level_1m, 2e-6), abs=2e-3)
     assert figures["settle_release_10u_us"] == pytest.approx(
-        settle_after(1.4e-6, level_10u - 0.02, level_10u, 1e-6, 20e-9),
+        settle_after(1.4e-6, level_10u - 0.02, level_10u, 1e-6),
         abs=2e-3)
     assert figures["dip_mv"] == pytest.approx(30.0, abs=1e-3)
+    assert figures["peak_v"] == pytest.approx(1.58, abs=1e-9)
 
 
 def test_main_reads_the_deck_columns(tmp_path):
@@ -277,7 +336,7 @@ def test_unsettled_before_first_edge():
     load, vout = build()
     first = CORNERS[0]
     vout = vout + np.where(TIME < first, 2e3 * (TIME - first), 0.0)
-    with pytest.raises(NotSettled, match="t = 10.012 us"):
+    with pytest.raises(NotSettled, match="t = 10 us"):
         measure(load, vout)
 
 
