@@ -13,8 +13,10 @@
 .subckt boglet_boost vin vss vout gate tail nbias pbias
 
 * ---------------------------------------------------------------- droop side
-* detector bias: 125 nA, a quarter of a reference branch
-xp3 gbias pbias vin     vin sky130_fd_pr__pfet_01v8_lvt w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* detector bias: 0.5 uA, a whole reference branch. The detector's input
+* conductance is its idle current over n UT, and at 125 nA vout had to fall
+* by about n UT ln(80) before the pull-down fired.
+xp3 gbias pbias vin     vin sky130_fd_pr__pfet_01v8_lvt w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * gate of the common-gate detector, stacked diodes matched to xn1 and xn2
 xn8 gbias gbias rbias   vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xn9 rbias rbias vss     vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,13 +43,15 @@ xp10 droop dzd   vin    vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=
 * since the faster mirror below fired it on a release to 10 uA at ff_hot)
 xn61 dzd   hold  vss    vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
-* gate pull-down: gain 4 in the lvt mirror, 17 onto the gate, 1 into the tail
+* gate pull-down: gain 4 in the lvt mirror, 4.3 onto the gate, 1 into the
+* tail; the earlier firing needs less gain, and 17 drove vout to 1.7 V
+* after the rising edge
 * lvt at l=0.7, the shortest that does not leak into pull at idle at ff_hot
 * (l=0.5 did); the short mirror makes up for the drawn wiring on droop
 xp11 droop droop vin    vin sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.7 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xp12 pull  droop vin    vin sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.7 nf=1 ad=1.62 as=1.62 pd=11.8 ps=11.8
 xn15 pull  pull  vss    vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xn16 gate  pull  vss    vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xn16 gate  pull  vss    vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn17 tail  pull  vss    vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 * reset, 100 nA: a bare diode left pull near 0.3 V for microseconds after a
 * droop and held vout high

@@ -446,7 +446,7 @@ set X60 {sky130_fd_pr__nfet_01v8_lvt 2 4 1 x_dzd x_coupled vss}
 island x_droop n [list \
     {x_xn1 sky130_fd_pr__nfet_01v8_lvt 8 2 1 x_droop x_gbias x_coupled} \
     {x_xn15 sky130_fd_pr__nfet_01v8 0.7 0.5 1 x_pull x_pull vss} \
-    {x_xn16 sky130_fd_pr__nfet_01v8 12 0.5 1 gate x_pull vss} \
+    {x_xn16 sky130_fd_pr__nfet_01v8 3 0.5 1 gate x_pull vss} \
     {x_xn17 sky130_fd_pr__nfet_01v8 0.7 0.5 1 tail x_pull vss} \
     {x_xn24 sky130_fd_pr__nfet_01v8_lvt 1.6 2 1 x_pull nbias vss} \
     [list x_xn60a {*}$X60] \
@@ -467,7 +467,7 @@ island x_pmos p {
     {x_xp12 sky130_fd_pr__pfet_01v8_lvt 5.6 0.7 1 x_pull x_droop vin}
     {x_xp10 sky130_fd_pr__pfet_01v8_lvt 1 1 1 x_droop x_dzd vin}
     {x_xp60 sky130_fd_pr__pfet_01v8_lvt 1 1 1 x_dzd x_dzd vin}
-    {x_xp3 sky130_fd_pr__pfet_01v8_lvt 1 3 1 x_gbias pbias vin}
+    {x_xp3 sky130_fd_pr__pfet_01v8_lvt 4 3 1 x_gbias pbias vin}
     {x_xp50 sky130_fd_pr__pfet_01v8_lvt 0.42 20 1 x_rgate pbias vin}
     {x_xp40 sky130_fd_pr__pfet_01v8 1 1 1 x_trig x_trig vin}
     {x_xp41 sky130_fd_pr__pfet_01v8_lvt 2.4 3 1 x_trig pbias vin}
