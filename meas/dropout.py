@@ -13,6 +13,8 @@ from meas.waveform import crossing, largest_step
 VIN_REFERENCE = 1.95   # V
 VIN_TOLERANCE = 1e-3   # V
 DROP = 0.01            # relative fall of vout that marks dropout
+STEP_CAP = 1e-9        # s
+STEP_WINDOWS = ((40e-6, 240e-6),)   # s, read under STEP_CAP
 
 
 def measure(time, vin, vout):
@@ -52,5 +54,5 @@ def main(run_dir):
     record = wrdata.read(os.path.join(run_dir, "dropout.dat"), scale="time")
     figures = measure(record["time"], record.real_column("v(vin)"),
                       record.real_column("v(vout)"))
-    largest_step(record["time"], 1e-9, [(40e-6, 240e-6)])
+    largest_step(record["time"], STEP_CAP, STEP_WINDOWS)
     return figures

@@ -20,6 +20,11 @@ SEQUENCE = (("10 uA", 10e-6),   # A
 EDGES = (("rise_1m", True), ("rise_10m", True),
          ("release_1m", False), ("release_10u", False))
 
+STEP_CAP = 1e-9   # s
+# spans read under the step cap, s
+STEP_WINDOWS = ((28e-6, 35e-6), (48e-6, 55e-6), (68e-6, 75e-6),
+                (88e-6, 95e-6), (118e-6, 120e-6))
+
 
 def measure(time, vout, load):
     # Load plateaus
@@ -78,7 +83,5 @@ def main(run_dir):
     record = wrdata.read(os.path.join(run_dir, "load_mid.dat"), scale="time")
     figures = measure(record["time"], record.real_column("v(vout)"),
                       record.real_column(wrdata.LOAD))
-    largest_step(record["time"], 1e-9, [(28e-6, 35e-6), (48e-6, 55e-6),
-                                        (68e-6, 75e-6), (88e-6, 95e-6),
-                                        (118e-6, 120e-6)])
+    largest_step(record["time"], STEP_CAP, STEP_WINDOWS)
     return figures

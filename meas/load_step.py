@@ -17,6 +17,9 @@ LOAD_TOLERANCE = 0.1   # relative
 NO_LOAD = 0.1e-6       # A, start-up phase below it
 EDGE = 0.01            # fraction of the step that marks an edge start
 FINAL_BAND = 0.01      # relative settling band around the final value
+STEP_CAP = 1e-9        # s
+# spans read under the step cap, s
+STEP_WINDOWS = ((58e-6, 65e-6), (69e-6, 76e-6), (98e-6, 100e-6))
 
 
 def edge_start(current, level, step, after):
@@ -85,6 +88,5 @@ def main(run_dir):
     record = wrdata.read(os.path.join(run_dir, "load_step.dat"), scale="time")
     figures = measure(record["time"], record.real_column("v(vout)"),
                       record.real_column(wrdata.LOAD))
-    largest_step(record["time"], 1e-9, [(58e-6, 65e-6), (69e-6, 76e-6),
-                                        (98e-6, 100e-6)])
+    largest_step(record["time"], STEP_CAP, STEP_WINDOWS)
     return figures

@@ -12,6 +12,8 @@ from meas.waveform import largest_step, mean_over, plateaus, require_level
 LOAD = 10e-6          # A
 LOAD_TOLERANCE = 0.1  # relative
 AVERAGE = 1e-6        # s, averaging window at the end of the record
+STEP_CAP = 1e-9       # s
+STEP_WINDOWS = ((148e-6, 150e-6),)   # s, read under STEP_CAP
 
 
 def measure(time, vout, supply, load):
@@ -43,5 +45,5 @@ def main(run_dir):
     figures = measure(record["time"], record.real_column("v(vout)"),
                       record.real_column(wrdata.SUPPLY),
                       record.real_column(wrdata.LOAD))
-    largest_step(record["time"], 1e-9, [(148e-6, 150e-6)])
+    largest_step(record["time"], STEP_CAP, STEP_WINDOWS)
     return figures

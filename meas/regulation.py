@@ -15,6 +15,10 @@ NO_LOAD = 0.1e-6                                # A, start-up phase below it
 VREF_BASE = 0.9                                 # V
 VREF_STEP = 0.91                                # V
 VREF_TOLERANCE = 1e-3                           # V
+STEP_CAP = 1e-9                                 # s
+# spans read under the step cap, s
+STEP_WINDOWS = ((78e-6, 80e-6), (128e-6, 130e-6), (178e-6, 180e-6),
+                (228e-6, 230e-6))
 
 
 def load_name(current):
@@ -84,6 +88,5 @@ def main(run_dir):
     figures = measure(record["time"], record.real_column("v(vout)"),
                       record.real_column("v(vrefsrc)"),
                       record.real_column(wrdata.LOAD))
-    largest_step(record["time"], 1e-9, [(78e-6, 80e-6), (128e-6, 130e-6),
-                                        (178e-6, 180e-6), (228e-6, 230e-6)])
+    largest_step(record["time"], STEP_CAP, STEP_WINDOWS)
     return figures

@@ -17,6 +17,8 @@ RISEN = 0.01         # fraction of the final vin that marks the rise
 AFTER = 5e-6         # s of record needed after the settle instant
 WINDOW = 10e-6       # s over which the reference is read
 RUNNING_BY = 50e-6   # s after vin starts: the reference must run by then
+STEP_CAP = 1e-9      # s
+STEP_WINDOWS = ((0.0, 50e-6),)   # s, read under STEP_CAP
 # the reference's node on the core's schematic, and on its extraction
 REFERENCE = ("v(xdut.xbias.src)", "v(xdut.xbias_src)")
 
@@ -66,5 +68,5 @@ def main(run_dir):
     figures = measure(record["time"], record.real_column("v(vin)"),
                       record.real_column("v(vout)"),
                       record.real_column(REFERENCE))
-    largest_step(record["time"], 1e-9, [(0.0, 50e-6)])
+    largest_step(record["time"], STEP_CAP, STEP_WINDOWS)
     return figures

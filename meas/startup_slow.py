@@ -14,6 +14,8 @@ NOMINAL = 1.5        # V
 RAMP_END = 0.999     # fraction of the final vin that ends the ramp
 HOLD = 100e-6        # s of record needed after the ramp
 WINDOW = 20e-6       # s
+STEP_CAP = 1e-9      # s
+STEP_WINDOWS = ((10.18e-3, 10.2e-3),)   # s, read under STEP_CAP
 REFERENCE = startup.REFERENCE
 
 
@@ -42,5 +44,5 @@ def main(run_dir):
     figures = measure(record["time"], record.real_column("v(vin)"),
                       record.real_column("v(vout)"),
                       record.real_column(REFERENCE))
-    largest_step(record["time"], 1e-9, [(10.18e-3, 10.2e-3)])
+    largest_step(record["time"], STEP_CAP, STEP_WINDOWS)
     return figures

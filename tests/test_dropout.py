@@ -5,18 +5,26 @@
 import numpy as np
 import pytest
 
+import timegrid
 from meas import dropout
 from meas.errors import DataError, NotFound, StimulusError
 
 TIME = np.linspace(0, 105e-6, 10501)   # 10 ns steps
+# as the bench deck: the fall from 40 us to 240 us, under the step cap
+CAPPED_TIME = timegrid.capped(240e-6, dropout.STEP_WINDOWS)
 
 
-def build(top=1.95, bottom=1.4, hold=5e-6):
-    # vin holds at top, then falls linearly to bottom in 100 us;
+def build(top=1.95, bottom=1.4, hold=5e-6, fall=100e-6, time=TIME):
+    # vin holds at top, then falls linearly to bottom in `fall`;
     # vout = min(regulated 1.5 V with line slope 0.002, 0.9 x (vin - 0.12))
-    vin = np.interp(TIME, [0, hold, hold + 100e-6], [top, top, bottom])
+    vin = np.interp(time, [0, hold, hold + fall], [top, top, bottom])
     vout = np.minimum(1.5 + 0.002 * (vin - 1.95), 0.9 * (vin - 0.12))
     return vin, vout
+
+
+def deck_build(time=CAPPED_TIME):
+    # 1.95 V to 1.45 V from 40 us to 240 us, 2.5 mV/us as the deck
+    return build(bottom=1.45, hold=40e-6, fall=200e-6, time=time)
 
 
 def test_known_knee():

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import timegrid
 from meas import load_mid, wrdata
 from meas.errors import DataError, MissingColumn, NotSettled, StimulusError
 
@@ -18,6 +19,10 @@ TIME = np.arange(12501) * STEP                      # 0 to 50 us
 CORNERS = (10e-6, 20e-6, 30e-6, 40e-6)              # ramp corners
 LOADS = (10e-6, 1e-3, 10e-3, 1e-3, 10e-6)           # A
 LEVELS = (1.502, 1.5, 1.49)                         # V at 10 uA, 1 mA, 10 mA
+
+# as the bench deck: corners at 30, 50, 70 and 90 us, end at 120 us
+DECK_CORNERS = (30e-6, 50e-6, 70e-6, 90e-6)
+CAPPED_TIME = timegrid.capped(120e-6, load_mid.STEP_WINDOWS)
 
 # Edges are timed from the last sample of the plateau before them, the
 # ramp's corner
@@ -72,6 +77,14 @@ def build(undershoot=0.12, rise_recovery=2e-6, dip_1m=0.03, recovery_1m=2e-6,
     return ramps(time, LOADS, corners), np.interp(time, points, values)
 
 
+def deck_build(time=CAPPED_TIME, **settings):
+    # No load while vin rises in 10 us, 10 uA from 11 us, then the edges
+    _, vout = build(time=time, corners=DECK_CORNERS, **settings)
+    vout = np.where(time < 10e-6, time / 10e-6 * LEVELS[0], vout)
+    load = ramps(time, (0.0,) + LOADS, (10e-6,) + DECK_CORNERS)
+    return load, vout
+
+
 def settle_after(trough_at, trough, final, recovery, delay=DELAY):
     # Edge start to the upward crossing of final - 1 %, in us
     fraction = (0.99 * final - trough) / (final - trough)
@@ -83,8 +96,8 @@ def measure(load, vout):
     return load_mid.measure(TIME, vout, load)
 
 
-def write(path, load, vout, load_name="i(vload)"):
-    wrdata.write(path, {"time": TIME, "v(vout)": vout, load_name: load},
+def write(path, load, vout, load_name="i(vload)", time=TIME):
+    wrdata.write(path, {"time": time, "v(vout)": vout, load_name: load},
                  digits=8)
 
 
@@ -272,13 +285,9 @@ def test_peak_ends_at_the_next_edge():
 
 
 def test_deck_stimulus_with_start_up_at_no_load():
-    # As the bench deck: no load while vin rises in 10 us, 10 uA from 11 us,
-    # corners at 30, 50, 70 and 90 us, end at 120 us, 20 ns steps
+    # 20 ns steps throughout
     time = np.arange(6001) * 20e-9
-    corners = (30e-6, 50e-6, 70e-6, 90e-6)
-    _, vout = build(time=time, corners=corners)
-    vout = np.where(time < 10e-6, time / 10e-6 * LEVELS[0], vout)
-    load = ramps(time, (0.0,) + LOADS, (10e-6,) + corners)
+    load, vout = deck_build(time)
     figures = load_mid.measure(time, vout, load)
     level_10u, level_1m, level_10m = LEVELS
     assert figures["undershoot_mv"] == pytest.approx(120.0, abs=1e-3)
@@ -295,10 +304,34 @@ def test_deck_stimulus_with_start_up_at_no_load():
 
 
 def test_main_reads_the_deck_columns(tmp_path):
-    load, vout = build()
-    write(tmp_path / "load_mid.dat", load, vout)
+    # The figures of test_known_figures, on the deck's timing and step
+    load, vout = deck_build()
+    write(tmp_path / "load_mid.dat", load, vout, time=CAPPED_TIME)
     figures = load_mid.main(str(tmp_path))
-    for name, value in measure(load, vout).items():
+    level_10u, level_1m, level_10m = LEVELS
+    rise_10m = settle_after(1.2e-6, level_1m - 0.12, level_10m, 2e-6)
+    expected = {
+        "undershoot_rise_1m_mv": 2.0,
+        "settle_rise_1m_us": 0.0,
+        "peak_rise_1m_v": 1.502,
+        "undershoot_rise_10m_mv": 120.0,
+        "settle_rise_10m_us": rise_10m,
+        "peak_rise_10m_v": 1.5,
+        "dip_release_1m_mv": 30.0,
+        "settle_release_1m_us": settle_after(1.7e-6, level_1m - 0.03,
+                                             level_1m, 2e-6),
+        "peak_release_1m_v": 1.58,
+        "dip_release_10u_mv": 20.0,
+        "settle_release_10u_us": settle_after(1.4e-6, level_10u - 0.02,
+                                              level_10u, 1e-6),
+        "peak_release_10u_v": 1.562,
+        "undershoot_mv": 120.0,
+        "settle_us": rise_10m,
+        "dip_mv": 30.0,
+        "peak_v": 1.58,
+    }
+    assert list(figures) == list(expected)
+    for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=2e-3), name
 
 

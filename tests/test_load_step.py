@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 from scipy.special import lambertw
 
+import timegrid
 from meas import load_step
 from meas.errors import NotSettled, StimulusError
 
@@ -16,6 +17,11 @@ TIME = np.arange(10001) * STEP         # 0 to 40 us
 RISE = 10e-6                           # ramp corners
 FALL = 25e-6
 VOUT = 1.5
+
+# as the bench deck: ramp corners at 60 us and 71 us, end at 100 us
+DECK_RISE = 60e-6
+DECK_FALL = 71e-6
+CAPPED_TIME = timegrid.capped(100e-6, load_step.STEP_WINDOWS)
 
 
 def bump(time, corner, peak, width):
@@ -39,6 +45,17 @@ def build(dip=0.1, rise_width=0.5e-6, jump=0.06, fall_width=0.3e-6, ring=0.0):
     vout = (VOUT - bump(TIME, RISE, dip, rise_width)
             + bump(TIME, RISE + 8e-6, ring, 0.3e-6)
             + bump(TIME, FALL, jump, fall_width))
+    return load, vout
+
+
+def deck_build(time=CAPPED_TIME, dip=0.1, rise_width=0.5e-6, jump=0.06,
+               fall_width=0.3e-6):
+    # No load while vin rises in 10 us, 10 uA from 11 us, then the edges
+    load = np.interp(time, np.array([0, 10, 11, 60, 61, 71, 72, 100]) * 1e-6,
+                     [0, 0, 10e-6, 10e-6, 10e-3, 10e-3, 10e-6, 10e-6])
+    vout = (np.interp(time, [0, 10e-6], [0, VOUT])
+            - bump(time, DECK_RISE, dip, rise_width)
+            + bump(time, DECK_FALL, jump, fall_width))
     return load, vout
 
 
@@ -139,13 +156,9 @@ def test_wrong_stimulus():
 
 
 def test_deck_stimulus_with_start_up_at_no_load():
-    # As the bench deck: no load while vin rises in 10 us, 10 uA from 11 us,
-    # edges at 60 us and 71 us, 20 ns steps
+    # 20 ns steps throughout
     time = np.arange(5001) * 20e-9
-    load = np.interp(time, np.array([0, 10, 11, 60, 61, 71, 72, 100]) * 1e-6,
-                     [0, 0, 10e-6, 10e-6, 10e-3, 10e-3, 10e-6, 10e-6])
-    vout = (np.interp(time, [0, 10e-6], [0, VOUT]) - bump(time, 60e-6, 0.1, 0.5e-6)
-            + bump(time, 71e-6, 0.06, 0.3e-6))
+    load, vout = deck_build(time)
     figures = load_step.measure(time, vout, load)
     assert figures["settle_rise_us"] == pytest.approx(
         bump_settle(0.1, 0.5e-6) * 1e6, abs=2e-3)

@@ -2,6 +2,7 @@
 # test_main.py  End-to-end tests of the command line
 # ============================================================================
 
+import math
 import os
 import subprocess
 import sys
@@ -62,14 +63,22 @@ def write_probe(run_dir, gain):
 
 
 def write_bench(bench, run_dir):
+    # Transient records on the deck's timing, under the step cap where the
+    # measurement checks it
     if bench == "regulation":
-        columns = test_regulation.build(
-            test_regulation.sequence(0.003, -0.001, 0.002))
+        # The sequence's first four plateaus, at the deck's times
+        levels = test_regulation.sequence(0.003, -0.001, 0.002)[:4]
+        time, vout, vref, load = test_regulation.deck_record(
+            test_regulation.CAPPED_TIME, [level[2] for level in levels])
+        columns = {"time": time, "i(load)": load, "v(vrefsrc)": vref,
+                   "v(vout)": vout}
     elif bench == "quiescent":
-        columns = test_quiescent.build(iq=12e-6)
+        columns = test_quiescent.build(iq=12e-6,
+                                       time=test_quiescent.CAPPED_TIME)
     elif bench == "dropout":
-        vin, vout = test_dropout.build()
-        columns = {"time": test_dropout.TIME, "v(vin)": vin, "v(vout)": vout}
+        vin, vout = test_dropout.deck_build()
+        columns = {"time": test_dropout.CAPPED_TIME, "v(vin)": vin,
+                   "v(vout)": vout}
     elif bench == "stability":
         write_op(run_dir)
         gain = test_stability.poles(1000.0, 100.0, 1e5)
@@ -81,10 +90,12 @@ def write_bench(bench, run_dir):
         frequency, vout, vin = test_psr.sweep(0, 8)
         columns = {"frequency": frequency, "v(vout)": vout, "v(vin)": vin}
     elif bench == "load_step":
-        load, vout = test_load_step.build()
-        columns = {"time": test_load_step.TIME, "v(vout)": vout, "i(load)": load}
+        load, vout = test_load_step.deck_build()
+        columns = {"time": test_load_step.CAPPED_TIME, "v(vout)": vout,
+                   "i(load)": load}
     else:
-        time, vin, vout, reference = test_startup.build()
+        time, vin, vout, reference = test_startup.build(
+            time=test_startup.CAPPED_TIME)
         columns = {"time": time, "v(vin)": vin, "v(vout)": vout,
                    startup.REFERENCE[1]: reference}
     path = run_dir / f"{bench}.dat"
@@ -102,16 +113,21 @@ EXPECTED = {
     "psr": {"op_vout_v": 1.501, "psr_db": 45.85, "psr_1k_db": 59.957},
     "load_step": {
         "undershoot_mv": (0.1 - test_load_step.before(
-            test_load_step.RISE, 0.1, 0.5e-6)) * 1e3,
+            test_load_step.DECK_RISE, 0.1, 0.5e-6)) * 1e3,
         "overshoot_mv": (0.06 - test_load_step.before(
-            test_load_step.FALL, 0.06, 0.3e-6)) * 1e3,
+            test_load_step.DECK_FALL, 0.06, 0.3e-6)) * 1e3,
         "settle_us": 1.5352,
         "settle_rise_us": 1.5352,
         "settle_fall_us": (test_load_step.bump_settle(0.06, 0.3e-6)
                            - test_load_step.DELAY) * 1e6,
         "rise_peak_v": test_load_step.VOUT,
         "release_peak_v": test_load_step.VOUT + 0.06},
-    "startup": {"settle_us": 14.736, "peak_v": 1.5, "ref_mv": 45.0},
+    # On the fine grid vin's last sample at or below 1 mV lies 1 mV /
+    # (0.175 V/us) after the ramp's start
+    "startup": {
+        "settle_us": (test_startup.DELAY + test_startup.TAU * math.log(50)
+                      - test_startup.START - 1e-3 / 0.175e6) * 1e6,
+        "peak_v": 1.5, "ref_mv": 45.0},
 }
 
 
@@ -170,7 +186,10 @@ BREAKS = [break_missing_column, break_truncated_row, break_text, break_nan,
 ], ids=lambda item: item if isinstance(item, str) else item.__name__)
 def test_broken_file_prints_nothing(bench, damage, tmp_path):
     damage(write_bench(bench, tmp_path))
-    failed(run(bench, tmp_path), bench)
+    result = run(bench, tmp_path)
+    failed(result, bench)
+    assert "step cap" not in result.stderr
+    assert "ns cap" not in result.stderr
 
 
 @pytest.mark.parametrize("bench", ["stability", "psr"])
@@ -189,9 +208,10 @@ def test_missing_operating_point_file(tmp_path):
 
 
 def test_unsettled_reading_prints_nothing(tmp_path):
-    load, vout = test_load_step.build(rise_width=4e-6)
-    wrdata.write(tmp_path / "load_step.dat", {"time": test_load_step.TIME,
-                                              "v(vout)": vout, "i(load)": load})
+    load, vout = test_load_step.deck_build(rise_width=4e-6)
+    wrdata.write(tmp_path / "load_step.dat",
+                 {"time": test_load_step.CAPPED_TIME, "v(vout)": vout,
+                  "i(load)": load})
     result = run("load_step", tmp_path)
     failed(result, "load_step")
     assert "not settled" in result.stderr
@@ -220,14 +240,15 @@ def test_gain_margin_printed_when_phase_reaches_180(tmp_path):
 
 def test_deck_column_names(tmp_path):
     # Names the bench decks write: i(vload), i(vmeter), v(fbamp), v(fbdiv)
-    time, vout, vref, load = test_regulation.deck_record()
+    time, vout, vref, load = test_regulation.deck_record(
+        test_regulation.CAPPED_TIME)
     wrdata.write(tmp_path / "regulation.dat", {
         "time": time, "v(vout)": vout, "v(vrefsrc)": vref, "i(vload)": load},
         digits=8)
     printed = figures(run("regulation", tmp_path))
     assert printed["error_pct"] == pytest.approx(0.2, abs=1e-4)
 
-    columns = test_quiescent.build(iq=12e-6)
+    columns = test_quiescent.build(iq=12e-6, time=test_quiescent.CAPPED_TIME)
     wrdata.write(tmp_path / "quiescent.dat", {
         "time": columns["time"], "v(vout)": columns["v(vout)"],
         "i(vmeter)": columns["i(vin)"], "i(vload)": columns["i(load)"]})

@@ -5,19 +5,22 @@
 import numpy as np
 import pytest
 
+import timegrid
 from meas import quiescent
 from meas.errors import NotSettled, StimulusError
 
 TIME = np.linspace(0, 20e-6, 2001)
+# as the bench deck: end at 150 us, under the step cap at the reading
+CAPPED_TIME = timegrid.capped(150e-6, quiescent.STEP_WINDOWS)
 
 
-def build(iq=12e-6, load=10e-6, early=50e-6, vout=1.5):
+def build(iq=12e-6, load=10e-6, early=50e-6, vout=1.5, time=TIME):
     # Supply current settles from `early` to load + iq by 18 us
-    supply = np.where(TIME < 18e-6, early, load + iq)
-    return {"time": TIME,
-            "v(vout)": vout - 0.2 * np.exp(-TIME / 1e-6),
-            "i(vin)": supply + 1e-7 * np.sin(2 * np.pi * TIME / 0.1e-6),
-            "i(load)": np.full_like(TIME, load)}
+    supply = np.where(time < 18e-6, early, load + iq)
+    return {"time": time,
+            "v(vout)": vout - 0.2 * np.exp(-time / 1e-6),
+            "i(vin)": supply + 1e-7 * np.sin(2 * np.pi * time / 0.1e-6),
+            "i(load)": np.full_like(time, load)}
 
 
 def measure(columns):

@@ -5,12 +5,16 @@
 import numpy as np
 import pytest
 
+import timegrid
 from meas import regulation
 from meas.errors import NotFound, NotSettled, StimulusError
 
 STEP = 20e-9       # s
 PLATEAU = 300      # steps, 6 us
 RAMP = 50          # steps, 1 us
+
+# as the bench deck: end at 230 us, under the step cap at the readings
+CAPPED_TIME = timegrid.capped(230e-6, regulation.STEP_WINDOWS)
 
 
 def build(levels):
@@ -110,16 +114,19 @@ def test_unsettled_plateau():
                            columns["v(vrefsrc)"], columns["i(load)"])
 
 
-def deck_record():
+def deck_record(time=None, levels=(1.503, 1.4985, 1.497, 1.51367)):
     # Stimulus as the bench deck drives it: no load while vin rises in
-    # 10 us, then 10 uA, 1 mA, 10 mA, and the 0.91 V step at 180 us
-    time = np.arange(4601) * 50e-9
+    # 10 us, then 10 uA, 1 mA, 10 mA, and the 0.91 V step at 180 us;
+    # levels: vout on each, 50 ns steps unless a time grid is given
+    if time is None:
+        time = np.arange(4601) * 50e-9
     corners = np.array([0, 10, 11, 80, 81, 130, 131, 180, 181, 230]) * 1e-6
     load = np.interp(time, corners, [0, 0, 10e-6, 10e-6, 1e-3, 1e-3,
                                      10e-3, 10e-3, 10e-3, 10e-3])
     vref = np.interp(time, corners, [0.9] * 8 + [0.91, 0.91])
-    vout = np.interp(time, corners, [0, 1.5, 1.503, 1.503, 1.4985, 1.4985,
-                                     1.497, 1.497, 1.51367, 1.51367])
+    at_10u, at_1m, at_10m, stepped = levels
+    vout = np.interp(time, corners, [0, 1.5, at_10u, at_10u, at_1m, at_1m,
+                                     at_10m, at_10m, stepped, stepped])
     return time, vout, vref, load
 
 

@@ -7,6 +7,7 @@ import math
 import numpy as np
 import pytest
 
+import timegrid
 from meas import startup, wrdata
 from meas.errors import DataError, NotSettled, StimulusError
 
@@ -14,10 +15,12 @@ TIME = np.linspace(0, 100e-6, 10001)   # 10 ns steps
 START = 5e-6                           # vin ramp start
 DELAY = 8e-6                           # vout starts rising
 TAU = 3e-6
+# under the step cap through the first 50 us, as the bench deck
+CAPPED_TIME = timegrid.capped(100e-6, startup.STEP_WINDOWS)
 
 
-def build(end=None, bump=0.0, floor=0.0):
-    time = TIME if end is None else TIME[TIME <= end]
+def build(end=None, bump=0.0, floor=0.0, time=TIME):
+    time = time if end is None else time[time <= end]
     vin = np.interp(time, [0, START, START + 10e-6, 1], [floor, floor, 1.75, 1.75])
     rising = np.clip(time - DELAY, 0, None)
     vout = 1.5 * (1 - np.exp(-rising / TAU))
@@ -61,7 +64,7 @@ def test_vin_must_start_from_zero():
 
 
 def write_record(tmp_path, names):
-    time, vin, vout, reference = build()
+    time, vin, vout, reference = build(time=CAPPED_TIME)
     columns = {"time": time, "v(vin)": vin, "v(vout)": vout}
     for name in names:
         columns[name] = reference

@@ -5,14 +5,18 @@
 import numpy as np
 import pytest
 
-from meas import startup_slow
+import timegrid
+from meas import startup_slow, wrdata
 from meas.errors import NotSettled, StimulusError
 
 TIME = np.linspace(0, 10.2e-3, 10201)      # 1 us steps
+# as the bench deck: 2 us steps on the ramp, under the step cap over the
+# last 20 us
+CAPPED_TIME = timegrid.capped(10.2e-3, startup_slow.STEP_WINDOWS, coarse=2e-6)
 
 
-def build(vout_final=1.5, drop=0.047, start=0.0, end=10.2e-3):
-    time = TIME[TIME <= end]
+def build(vout_final=1.5, drop=0.047, start=0.0, end=10.2e-3, time=TIME):
+    time = time[time <= end]
     vin = np.interp(time, [0, 10e-3, 1], [start, 1.75, 1.75])
     vout = np.minimum(vin, vout_final)
     reference = np.where(vin > 1.2, drop, 0.0)
@@ -59,3 +63,14 @@ def test_missing_file(tmp_path):
     from meas.errors import DataError
     with pytest.raises(DataError):
         startup_slow.main(str(tmp_path))
+
+
+def test_main_reads_a_capped_record(tmp_path):
+    # Times to 11 digits, because 0.8 ns steps near 10 ms need them
+    time, vin, vout, reference = build(time=CAPPED_TIME)
+    wrdata.write(tmp_path / "startup_slow.dat",
+                 {"time": time, "v(vin)": vin, "v(vout)": vout,
+                  startup_slow.REFERENCE[0]: reference}, digits=10)
+    figures = startup_slow.main(str(tmp_path))
+    assert figures["error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["ref_mv"] == pytest.approx(47.0, rel=1e-6)

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,9 +12,20 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas import startup, wrdata
-from meas.errors import DataError, OutOfRange
-from meas.waveform import largest_step
+sys.path.insert(0, str(Path(__file__).parent))
+
+import test_dropout                                          # noqa: E402
+import test_load_mid                                         # noqa: E402
+import test_load_step                                        # noqa: E402
+import test_quiescent                                        # noqa: E402
+import test_regulation                                       # noqa: E402
+import test_startup                                          # noqa: E402
+import test_startup_slow                                     # noqa: E402
+import timegrid                                              # noqa: E402
+from meas import (dropout, load_mid, load_step, quiescent,   # noqa: E402
+                  regulation, startup, startup_slow, wrdata)
+from meas.errors import DataError, OutOfRange                # noqa: E402
+from meas.waveform import largest_step                       # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -143,3 +155,74 @@ def test_startup_refuses_a_coarse_record(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "exceeds the 1 ns cap" in result.stderr
+
+
+# ============================================================================
+# Every transient measurement
+# ============================================================================
+
+def dropout_record(time):
+    vin, vout = test_dropout.deck_build(time)
+    return {"time": time, "v(vin)": vin, "v(vout)": vout}
+
+
+def load_mid_record(time):
+    load, vout = test_load_mid.deck_build(time)
+    return {"time": time, "v(vout)": vout, "i(vload)": load}
+
+
+def load_step_record(time):
+    load, vout = test_load_step.deck_build(time)
+    return {"time": time, "v(vout)": vout, "i(vload)": load}
+
+
+def regulation_record(time):
+    time, vout, vref, load = test_regulation.deck_record(time)
+    return {"time": time, "v(vout)": vout, "v(vrefsrc)": vref,
+            "i(vload)": load}
+
+
+def startup_columns(build):
+    def columns(time):
+        time, vin, vout, reference = build(time=time)
+        return {"time": time, "v(vin)": vin, "v(vout)": vout,
+                startup.REFERENCE[0]: reference}
+    return columns
+
+
+# module, capped grid, record on a given grid
+MEASUREMENTS = {
+    "dropout": (dropout, test_dropout.CAPPED_TIME, dropout_record),
+    "load_mid": (load_mid, test_load_mid.CAPPED_TIME, load_mid_record),
+    "load_step": (load_step, test_load_step.CAPPED_TIME, load_step_record),
+    "quiescent": (quiescent, test_quiescent.CAPPED_TIME,
+                  lambda time: test_quiescent.build(time=time)),
+    "regulation": (regulation, test_regulation.CAPPED_TIME, regulation_record),
+    "startup": (startup, test_startup.CAPPED_TIME,
+                startup_columns(test_startup.build)),
+    "startup_slow": (startup_slow, test_startup_slow.CAPPED_TIME,
+                     startup_columns(test_startup_slow.build)),
+}
+
+
+@pytest.mark.parametrize("bench, window", [
+    (bench, window) for bench, (module, _, _) in MEASUREMENTS.items()
+    for window in module.STEP_WINDOWS
+], ids=lambda item: item if isinstance(item, str)
+   else f"{item[0] * 1e6:g}-{item[1] * 1e6:g}us")
+def test_main_refuses_a_coarse_step_in_each_window(bench, window, tmp_path):
+    # The capped grid passes the guard; the same record with one 4 ns step
+    # in the window's middle is refused, naming that window. Times go to
+    # 11 digits, because 0.8 ns steps near 10 ms need them.
+    module, time, build = MEASUREMENTS[bench]
+    assert largest_step(time, module.STEP_CAP, module.STEP_WINDOWS) <= 1e-9
+
+    start, stop = window
+    coarse = timegrid.thinned(time, window)
+    inside = (coarse[1:] > start) & (coarse[:-1] < stop)
+    assert np.max(np.diff(coarse)[inside]) == pytest.approx(4e-9, rel=1e-6)
+    wrdata.write(tmp_path / f"{bench}.dat", build(coarse), digits=10)
+    where = f"in the window {start * 1e6:.6g} to {stop * 1e6:.6g} us"
+    with pytest.raises(DataError, match=re.escape("exceeds the 1 ns cap "
+                                                  + where)):
+        module.main(str(tmp_path))
