@@ -17,7 +17,7 @@ VREF_STEP = 0.91                                # V
 VREF_TOLERANCE = 1e-3                           # V
 STEP_CAP = 1e-9                                 # s
 # spans read under the step cap, s
-STEP_WINDOWS = ((78e-6, 80e-6), (128e-6, 130e-6), (178e-6, 180e-6),
+STEP_WINDOWS = ((0.0, 14e-6), (78e-6, 85e-6), (128e-6, 135e-6), (178e-6, 185e-6),
                 (228e-6, 230e-6))
 
 
