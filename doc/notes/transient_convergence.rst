@@ -1,0 +1,389 @@
+Time step of the transient benches
+==================================
+
+1. Step control
+---------------
+
+A 1 us load edge on the 198 pF output makes features a few ns wide. The
+droop's trough after the 10 uA to 10 mA edge is about 6 ns wide, and a
+20 ns step cap read the undershoot 16 mV low at ss_hot (177.2 mV against
+193.6 mV). The transient benches therefore hold ngspice's step under 1 ns
+through start-up, through each stimulus edge and its settling, and over
+the stretch of record that each figure reads.
+
+ngspice has no windowed step cap. A PULSE source with a pulse count places
+a breakpoint at each of its corners, and after a breakpoint ngspice restarts
+at a tenth of its step and at most doubles it from there, so the step stays
+below 0.53 times the corner spacing. The decks place corners every 1.8 ns
+(``grid``), which holds the step below 0.96 ns, and run at their former cap
+(``coarse``) outside the windows. Each window is one instance of the
+subcircuit ``step_window``. A window costs about 2.4 steps per ns against
+one for a uniform 1 ns cap, so windows pay only where they cover less than
+about 40 % of the record.
+
+The following table gives each deck's step control. CPU is the user and
+system time of one ``signoff sim ... -j 1`` at the bench's binding corner
+on the extracted core, which includes about 3 s for the core's extraction
+and the model load. The former decks were run unchanged apart from the
+analysis time line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 14 10 10 12
+
+   * - Bench
+     - Under 1 ns
+     - Elsewhere
+     - CPU before
+     - CPU after
+     - Uniform 1 ns
+   * - regulation
+     - 0 to 14 us, 78 to 85, 128 to 135, 178 to 185, 228 to 230 us
+     - 50 ns
+     - 5.3 s
+     - 49 s
+     - about 120 s (steps)
+   * - quiescent
+     - 0 to 14 us, 148 to 150 us
+     - 50 ns
+     - 5.1 s
+     - 22 s
+     - about 80 s (steps)
+   * - dropout
+     - the whole run
+     - 
+     - 4.2 s
+     - 119 s
+     - 119 s
+   * - load_step
+     - 0 to 14 us, 58 to 65, 69 to 76, 98 to 100 us
+     - 20 ns
+     - 6.2 s
+     - 50 s
+     - 56 s
+   * - load_mid
+     - 0 to 14 us, 28 to 35, 48 to 55, 68 to 75, 88 to 95, 118 to 120 us
+     - 20 ns
+     - 6.1 s
+     - 59 s
+     - 68 s
+   * - startup
+     - 0 to 50 us
+     - 20 ns
+     - 10.7 s
+     - 69 s
+     - about 160 s (steps)
+   * - startup_slow
+     - 10.18 to 10.2 ms
+     - 2 us
+     - 5.8 s
+     - 34 s
+     - not affordable
+
+The uniform column was run for load_step and load_mid. The others are
+estimated from the number of steps at about 0.5 ms each. Regulation and
+startup run at three and two input voltages, and the figures above are
+per run.
+
+Start-up in startup_slow is the 10 ms input ramp, over which a 1 ns cap
+would take ten million steps. The output and the reference follow the ramp
+with no feature shorter than tens of microseconds, and the solver holds
+its coarse cap through the reference's start at both corners. The ramp
+therefore runs at 2 us, and only the last 20 us, which the figures read,
+run under 1 ns. A run with the ramp at 100 ns gave the same figures to
+every printed digit (ss_cold 0.26921 % and 46.469 mV, ff_hot 0.17113 % and
+64.021 mV, ``--at coarse=100n``, 85 s).
+
+2. Step guard
+-------------
+
+``meas.waveform.largest_step`` returns the largest step that overlaps any
+of a list of windows, and raises ``DataError`` when one exceeds the cap. A
+step within 0.1 % of the cap passes, because wrdata's printed times round a
+step that ngspice held at 1 ns to a few fs above it. Each transient
+measurement calls it after its figures are found, with a 1 ns cap over the
+windows listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Bench
+     - Windows
+     - Figures read there
+   * - regulation
+     - 78 to 80, 128 to 130, 178 to 180, 228 to 230 us
+     - readings at the end of each plateau
+   * - quiescent
+     - 148 to 150 us
+     - final reading and supply mean
+   * - dropout
+     - 40 to 240 us
+     - reading at 1.95 V and the falling input
+   * - load_step
+     - 58 to 65, 69 to 76, 98 to 100 us
+     - readings, extremes and settling
+   * - load_mid
+     - 28 to 35, 48 to 55, 68 to 75, 88 to 95, 118 to 120 us
+     - readings, extremes and settling
+   * - startup
+     - 0 to 50 us
+     - settling, peak and reference
+   * - startup_slow
+     - 10.18 to 10.2 ms
+     - output error and reference
+
+The windows of load_step and load_mid end 5 us after each edge starts.
+Settling beyond 3 us fails its row whatever the step, and the extremes lie
+within 1.3 us of the edge's start (the trough after the 10 mA edge at
+100 ns, the peak after the release at 1.13 us, ss_hot).
+
+3. Halving check
+----------------
+
+Each bench was run at its binding corner on the extracted core, once as
+committed and once with every cap halved::
+
+    signoff sim signoff/boglet.toml BENCH --corner CORNER --samples 0 -j 1
+    signoff sim signoff/boglet.toml BENCH --corner CORNER --samples 0 -j 1 \
+        --at grid=0.9n --at coarse=HALF
+
+HALF is half of the deck's ``coarse`` (25n, 10n or 1u). Dropout was halved
+with ``--at cap=0.5n``. The startup bench binds at ss_hot for its settling
+and peak and at ss_cold for its reference, so it was checked at both. The
+committed figures agree with the sign-off run below wherever it ran the same
+corner, and the committed CPU at ss_cold is that run's analysis time. Each
+figure must move by less than 2 mV, or 1 % for a settling time. The
+following table gives both sets of figures and the CPU seconds of each run.
+The former deck's figure is given where it was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 12 12 14 12
+
+   * - Bench, corner, figure
+     - Former deck
+     - Committed
+     - Halved
+     - Moved
+     - CPU
+     - Verdict
+   * - regulation, ff_hot 1.75 V, error
+     -
+     - 0.44294 %
+     - 0.44294 %
+     - 0
+     - 49, 90 s
+     - converged
+   * - regulation, ff_hot 1.85 V, error
+     -
+     - 0.4204 %
+     - 0.4204 %
+     - 0
+     - 49, 90 s
+     - converged
+   * - regulation, ff_hot 1.95 V, error
+     - 0.39995 %
+     - 0.39994 %
+     - 0.39994 %
+     - 0
+     - 49, 90 s
+     - converged
+   * - regulation, ff_hot 1.75 V, reference gain
+     -
+     - 1.6632
+     - 1.6632
+     - 0
+     -
+     - converged
+   * - quiescent, ff_hot, supply current
+     -
+     - 9.3382 uA
+     - 9.3382 uA
+     - 0
+     - 22, 43 s
+     - converged
+   * - quiescent, ff_hot, output error
+     -
+     - 0.17123 %
+     - 0.17123 %
+     - 0
+     -
+     - converged
+   * - dropout, ss_cold, dropout
+     - 61.014 mV
+     - 61.014 mV
+     - 61.014 mV
+     - 0
+     - 119, 227 s
+     - converged
+   * - load_step, ss_hot, undershoot
+     - 177.2 mV
+     - 193.65 mV
+     - 193.96 mV
+     - 0.31 mV
+     - 50, 90 s
+     - converged
+   * - load_step, ss_hot, overshoot
+     - 229.96 mV
+     - 227.81 mV
+     - 227.82 mV
+     - 0.01 mV
+     -
+     - converged
+   * - load_step, ss_hot, settling
+     - 1.9981 us
+     - 1.9899 us
+     - 1.9900 us
+     - 0.01 %
+     -
+     - converged
+   * - load_mid, ss_hot, undershoot
+     - 117.85 mV
+     - 123.19 mV
+     - 123.23 mV
+     - 0.04 mV
+     - 59, 110 s
+     - converged
+   * - load_mid, ss_hot, settling
+     - 2.6452 us
+     - 2.6360 us
+     - 2.6362 us
+     - 0.01 %
+     -
+     - converged
+   * - load_mid, ss_hot, dip
+     - 6.790 mV
+     - 6.929 mV
+     - 6.940 mV
+     - 0.01 mV
+     -
+     - converged
+   * - startup, ss_hot, settling
+     - 9.8625 us
+     - 9.8591 us
+     - 9.8590 us
+     - 0.001 %
+     - 69, 136 s
+     - converged
+   * - startup, ss_hot, peak
+     - 1.6002 V
+     - 1.6003 V
+     - 1.6003 V
+     - 0
+     -
+     - converged
+   * - startup, ss_hot, reference
+     -
+     - 59.794 mV
+     - 59.794 mV
+     - 0
+     -
+     - converged
+   * - startup, ss_cold, reference
+     -
+     - 46.419 mV
+     - 46.419 mV
+     - 0
+     - 67, 136 s
+     - converged
+   * - startup, ss_cold, settling
+     -
+     - 9.5814 us
+     - 9.5814 us
+     - 0
+     -
+     - converged
+   * - startup, ss_cold, peak
+     -
+     - 1.5594 V
+     - 1.5594 V
+     - 0
+     -
+     - converged
+   * - startup_slow, ss_cold, error
+     -
+     - 0.26921 %
+     - 0.26921 %
+     - 0
+     - 34, 63 s
+     - converged
+   * - startup_slow, ss_cold, reference
+     -
+     - 46.469 mV
+     - 46.469 mV
+     - 0
+     -
+     - converged
+   * - startup_slow, ff_hot, error
+     -
+     - 0.17113 %
+     - 0.17113 %
+     - 0
+     - 34, 63 s
+     - converged
+   * - startup_slow, ff_hot, reference
+     -
+     - 64.021 mV
+     - 64.021 mV
+     - 0
+     -
+     - converged
+
+Every bench converged. Only the benches with load edges moved from their
+former decks: the undershoot by 16.5 mV in load_step and 5.3 mV in
+load_mid. With the converged deck the load-step mismatch row reads 209.1 mV
+at ss_hot sample 7, and five of its 60 samples lie above the 200 mV limit
+(the sign-off run below), against 190.0 mV with the former deck.
+
+4. Cost in the sign-off
+-----------------------
+
+The run ``signoff run signoff/boglet.toml --only spec -j 2`` on 7ea85f7,
+with the core extracted, took 9416 s of CPU and 4715 s of wall time. The
+following table sums ngspice's analysis time over each bench's runs in that
+run's folders. ngspice 45 as installed prints elapsed time only. The load
+average stayed under four on the eight cores while it ran, so these sums
+stand for CPU time. The former column multiplies the former decks' analysis
+time at the binding corner by the same number of runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 20 20
+
+   * - Bench
+     - Runs
+     - Analysis time
+     - Former decks
+   * - regulation
+     - 102
+     - 4669 s
+     - about 230 s
+   * - load_step
+     - 64
+     - 2404 s
+     - about 180 s
+   * - quiescent
+     - 31
+     - 674 s
+     - about 45 s
+   * - startup
+     - 8
+     - 527 s
+     - about 60 s
+   * - dropout
+     - 4
+     - 459 s
+     - about 5 s
+   * - load_mid
+     - 4
+     - 230 s
+     - about 12 s
+   * - startup_slow
+     - 2
+     - 62 s
+     - about 5 s
+
+The mismatch rows carry most of it, with 90 regulation runs at ss_cold and
+60 load-step runs at ss_hot and ff_hot.
+
