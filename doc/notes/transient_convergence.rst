@@ -51,7 +51,7 @@ analysis time line.
      - about 80 s (steps)
    * - dropout
      - the whole run
-     - 
+     -
      - 4.2 s
      - 119 s
      - 119 s
