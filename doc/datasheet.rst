@@ -14,14 +14,17 @@ simulation of the whole regulator in which the drawn core is its Magic
 extraction (capacitance only) and the pass array, divider and output
 capacitor are schematics with estimated wire loads. *Model* is the
 Verilog-A model. *Records* are runs that CI does not make. The extracted
-and model figures are those of ``signoff run signoff/boglet.toml`` on the
-revision that carries this datasheet, which CI runs on a fresh clone at
-every landing (``bash .ci/run``, ending in SIGNOFF PASS). The curves and
-the model table were drawn (``make plots model-table``) from a run of
-``signoff run signoff/boglet.toml --only spec`` on the same sources. The
+and model figures are those of ``signoff run signoff/boglet.toml`` in the
+closing run of this edition, ``bash .ci/run`` on a fresh clone of 79098ca
+(ending in SIGNOFF PASS); later revisions that carry this datasheet keep
+its circuits, benches and measurements. The curves and the model table
+were drawn (``make plots model-table``) from a run of ``signoff run
+signoff/boglet.toml --only spec`` on the same sources, whose figures
+equal the closing run's. The
 records come from ``make records`` on revision d69aa4d, as given in the
-record of rejection, regulation and noise (``doc/records.rst``), which
-holds the same circuits and layout.
+record of rejection, regulation and noise (``doc/records.rst``). Its boost
+differs from this revision's in the droop detector's bias (125 nA against
+0.5 uA) and the gate pull-down's gain, and the records were not rerun.
 
 1. Pins
 -------
@@ -195,7 +198,7 @@ specification's where the row has one.
      - ff_hot, 1.95 V, 10 uA, 30 samples
      - 0.01 (sample 13)
      -
-     - 0.60 (sample 26)
+     - 0.61 (sample 26)
      - %
      - ≤ 2
      - extracted
@@ -210,16 +213,16 @@ specification's where the row has one.
    * - Quiescent current
      - 10 uA load, tt
      -
-     - 7.7
+     - 9.6
      -
      - uA
      - ≤ 30
      - extracted
    * - Supply current at idle
      - ff_hot, 1.95 V, 10 uA, 30 samples
-     - 8.9 (sample 18)
+     - 11.1 (sample 18)
      -
-     - 9.6 (sample 8)
+     - 12.4 (sample 8)
      - uA
      - ≤ 30
      - extracted
@@ -257,51 +260,99 @@ specification's where the row has one.
      - records
    * - Undershoot
      - 10 uA to 10 mA in 1 us
-     - 146 (ff_hot)
-     - 159
-     - 177 (ss_hot)
+     - 144 (ss_cold)
+     - 149
+     - 161 (ss_hot)
      - mV
      - ≤ 200
      - extracted
    * - Undershoot, mismatch
      - as above, ss_hot and ff_hot, 30 samples each
-     - 132 (ff_hot sample 8)
+     - 140 (ff_hot sample 8)
      -
-     - 190 (ss_hot sample 27)
+     - 172 (ss_hot sample 27)
      - mV
      - ≤ 200
      - extracted
+   * - Peak after the rising edge
+     - 10 uA to 10 mA in 1 us, highest vout before the release
+     - 1.563 (ss_cold)
+     - 1.579
+     - 1.589 (ss_hot)
+     - V
+     -
+     - extracted
+   * - Peak after the rising edge, mismatch
+     - as above, ss_hot and ff_hot, 30 samples each
+     - 1.557 (ff_hot sample 27)
+     -
+     - 1.615 (ss_hot sample 28)
+     - V
+     -
+     - extracted
    * - Overshoot
      - 10 mA to 10 uA in 1 us
-     - 190 (ss_cold)
-     - 219
-     - 267 (ff_hot)
+     - 206 (ss_cold)
+     - 244
+     - 290 (ff_hot)
      - mV
+     -
+     - extracted
+   * - Peak after the release
+     - 10 mA to 10 uA in 1 us
+     - 1.701 (ss_cold)
+     - 1.740
+     - 1.787 (ff_hot)
+     - V
+     -
+     - extracted
+   * - Peak after the release, mismatch
+     - as above, ss_hot and ff_hot, 30 samples each
+     - 1.730 (ss_hot sample 21)
+     -
+     - 1.800 (ff_hot sample 25)
+     - V
      -
      - extracted
    * - Settling to 1 %
      - after either load edge
-     - 1.52 (ff_hot)
-     - 1.60
-     - 2.00 (ss_hot)
+     - 1.69 (tt)
+     - 1.69
+     - 2.11 (ss_hot)
      - us
      - ≤ 3
      - extracted
    * - Settling to 1 %, mismatch
      - ss_hot and ff_hot, 30 samples each
-     - 1.44 (ff_hot sample 17)
+     - 1.59 (ff_hot sample 29)
      -
-     - 2.51 (ss_hot sample 25)
+     - 2.60 (ss_hot sample 25)
      - us
      - ≤ 3
      - extracted
    * - Undershoot through 1 mA
      - 10 uA to 1 mA to 10 mA and back, 1 us edges
-     - 88 (ff_hot)
-     - 100
-     - 118 (ss_hot)
+     - 86 (ss_cold)
+     - 87
+     - 95 (ss_hot)
      - mV
      - ≤ 200
+     - extracted
+   * - Settling through 1 mA
+     - as above, each edge, to 1 % of the final value
+     - 2.21 (tt)
+     - 2.21
+     - 2.68 (ss_hot)
+     - us
+     - ≤ 3
+     - extracted
+   * - Peak through 1 mA
+     - as above, highest vout after any edge (after the release to 10 uA)
+     - 1.658 (ss_cold)
+     - 1.689
+     - 1.722 (ff_hot)
+     - V
+     -
      - extracted
    * - Load regulation
      - 10 uA to 10 mA, 1.75 V
@@ -392,9 +443,18 @@ divider's thermal noise, raised by 5/3, makes most of the output noise
 above a few kilohertz, and the amplifier's input pair its flicker noise.
 Both kinds of poly resistor were checked to make their full thermal noise.
 
-The overshoot after the load's release has no limit in the specification.
-It peaks at 1.76 V at ff_hot and decays with the release bleeder within
-the settling time.
+Neither peak after a load edge has a limit in the specification. After
+the rising edge the gate pull-down overdrives the pass briefly, and the
+output peaks at 1.615 V at most, under the start-up ceiling of 1.65 V.
+After the release the pass cannot sink, and the output peaks at up to
+1.800 V at ff_hot before the release bleeder brings it back within the
+settling time.
+
+Every transient figure comes from a bench that holds ngspice's time step
+under 1 ns through start-up and each load edge, and every measurement
+refuses a record whose step is coarser there. Halving the step moved no
+figure by more than 0.31 mV (the note on the transient benches' time
+step). Each load edge is timed from the end of the plateau before it.
 
 5. Typical curves
 -----------------
@@ -557,4 +617,9 @@ The following were not run or not checked.
   compared at lighter loads, on load steps or on start-up.
 - The stretch goal of 36 dB rejection at 50 kHz is not met (33.6 dB at
   ss_hot).
-- Undershoot with mismatch keeps 5 % margin to its limit.
+- The peaks after the load edges have no limit. After the release they
+  reach 1.800 V at ff_hot over mismatch.
+- The start-up bench on the 10 ms input ramp (``startup_slow``) runs its
+  ramp at a 2 us step and holds 1 ns only over the last 20 us that its
+  figures read, since the ramp has no feature shorter than tens of
+  microseconds. A run with the ramp at 100 ns gave the same figures.

@@ -2,37 +2,94 @@
 
 Boglet is a capacitor-less low-dropout regulator, hard IP for SKY130. It
 turns a rippling 1.75 to 1.95 V buck rail into a quiet 1.5 V supply for the
-ADC and clock of a wearable biosignal chip, at loads from 10 uA to 10 mA.
-The error amplifier's bias is set from a sensed copy of the pass device's
-current, taken by a cascoded replica that sees the pass gate, so the loop
-keeps its phase margin from idle to full load with a 198 pF output
-capacitor on chip.
+ADC and clock of a wearable biosignal chip, at loads from 10 uA to 10 mA,
+with a 198 pF MIM output capacitor on chip. A cascoded replica of the pass
+device sees the pass gate and sets the error amplifier's tail from the
+sensed current, so the loop keeps its phase margin from idle to full load.
 
-The datasheet, `doc/datasheet.rst`, gives the pins, the blocks, the
-electrical characteristics over the corners, the curves, the layout and
-the Verilog-A model (`model/boglet.va`) with its agreement with the
-transistors.
+```
+ vin ──┬────────────┬───────────────────┬─────────────────────┐
+       │            │                   │                     │
+ ┌─────┴─────┐ ┌────┴────────┐ tail ┌───┴─────────┐  gate ┌───┴────────┐
+ │ startup   ├─┤ bias        ├─────►│ error_amp   ├──────►│ pass       │
+ │ injector  │ │ beta-mult.  │◄─────┤ inp = fb    │       │ 2.5 mm     │
+ └───────────┘ │ gate sensor │ gate │ inn = vref  │◄─┐ Cc │ pfet_01v8  │
+               └─────────────┘      └──┬──────┬───┘  │    └───┬────────┘
+               ┌─────────────┐  tail   │      │ fb   └─ vout ─┼──────► vout
+               │ boost       ├────────►│      │               │
+               │ droop pull, │◄── vout ┼──────┼───────────────┤
+               │ bleeder     │         │  ┌───┴──────┐   ┌────┴─────┐
+               └─────────────┘         │  │ divider  │   │ cap      │
+ vref ─────────────────────────────────┘  │ 3/5 tap  │   │ 198 pF   │
+                                          └───┬──────┘   └────┬─────┘
+ vss ─────────────────────────────────────────┴───────────────┘
+```
+
+The core (`boglet_core`: amplifier with Cc, bias and sensor, boost,
+start-up) is drawn in Magic and every row runs on its extraction. The pass
+array, divider and output capacitor are schematics with estimated wire
+loads.
+
+## Results
+
+The following table gives the worst figure of each row over the four
+corners (tt, ss_cold, ss_hot, ff_hot) and, where the row says so, over 30
+mismatch samples. Every figure is from the closing run, `bash .ci/run` on a
+fresh clone of 79098ca, with the core extracted. Every transient bench
+holds the time step under 1 ns through start-up and each load edge.
+
+| Row | Limit | Worst | Where |
+|-----|-------|-------|-------|
+| Output error, every input and load | ≤ 2 % | 0.44 % | ff_hot, 1.75 V |
+| Output error, mismatch | ≤ 2 % | 0.89 % | ss_cold, sample 26 |
+| Dropout at 10 mA | ≤ 200 mV | 61.0 mV | ss_cold |
+| Phase margin, 10 uA to 10 mA | ≥ 45° | 64.4° | ss_cold, 10 mA, 1.95 V |
+| Supply rejection, 50 kHz, 10 mA | ≥ 26 dB (36 stretch) | 33.6 dB | ss_hot, 1.75 V |
+| Undershoot, 10 uA to 10 mA in 1 us | ≤ 200 mV | 160.8 mV | ss_hot |
+| Undershoot, mismatch | ≤ 200 mV | 172.4 mV | ss_hot, sample 27 |
+| Settling to 1 % after either edge | ≤ 3 us | 2.11 us | ss_hot |
+| Settling, mismatch | ≤ 3 us | 2.60 us | ss_hot, sample 25 |
+| Peak after the rising edge, mismatch | none (aim 1.65 V) | 1.615 V | ss_hot, sample 28 |
+| Peak after the release, mismatch | none | 1.800 V | ff_hot, sample 25 |
+| Undershoot through 1 mA | ≤ 200 mV | 95.4 mV | ss_hot |
+| Settling through 1 mA | ≤ 3 us | 2.68 us | ss_hot |
+| Start-up time to 2 % | ≤ 50 us | 9.86 us | ss_hot |
+| Start-up peak | ≤ 1.65 V | 1.600 V | ss_hot |
+| Quiescent current at 10 uA | ≤ 30 uA (15 stretch) | 9.6 uA | tt |
+| Supply current at idle, mismatch | ≤ 30 uA | 12.4 uA | ff_hot, sample 8 |
+| Model against transistors, rejection | ≤ 3 dB | 0.04 dB | ff_hot |
+
+Both configurations end in SIGNOFF PASS in that run. Only a run whose last
+line is SIGNOFF PASS is signed off. The datasheet, `doc/datasheet.rst`,
+gives every characteristic with its least, typical and greatest figure,
+the curves, the layout and the Verilog-A model. The stretch goal on supply
+rejection is missed and stays in `signoff/pending`, which CI prints.
+
+Run the measurement tests, the layout and the whole sign-off (the test
+command that CI runs, through `.ci/run`):
+
+    make check
+
+Run the main benches at the typical corner while working:
+
+    make typical
 
 Sign-off uses `signoff`, the tool that this project needs and that is
-installed on its machines (`signoff help`). Only a run whose last line is
-SIGNOFF PASS is signed off. Both configurations, the drawn core's and the
-whole regulator's, end in SIGNOFF PASS. The stretch goal on supply
-rejection that is missed, and one check that no bench makes yet, are
-listed with their reasons in `signoff/pending`, which CI prints.
-
-Other documents: the design review's findings and their covers
-(`doc/design_review.rst`), the block benches at the crossings of the
-ranges (`doc/crossings.rst`), the records of supply rejection, regulation
-and noise that CI does not run (`doc/records.rst`), and one note for each
-design failure with its cause and fix (`doc/notes/`).
+installed on its machines (`signoff help`). Other documents: the design
+review's findings and their covers (`doc/design_review.rst`), the block
+benches at the crossings of the ranges (`doc/crossings.rst`), the records
+of supply rejection, regulation and noise that CI does not run
+(`doc/records.rst`), and one note for each design failure with its cause
+and fix (`doc/notes/`).
 
 ## 1. Setting up and running
 
 The machine must have ngspice 45, OpenVAF, Magic, the SKY130 PDK under
 `$PDK_ROOT` (with its Magic and KLayout set-up), Python 3 and `signoff`,
 which runs netgen and KLayout itself. The Python packages are numpy,
-scipy and pytest (`python3 -m pip install numpy scipy pytest`), matplotlib for the plots,
-and KLayout's Python module (in `$PYTHON_EXE`) for the layout picture.
+scipy and pytest, which `.ci/run` installs into a virtual environment in
+`build/venv` and puts first on PATH; matplotlib draws the plots, and
+KLayout's Python module (in `$PYTHON_EXE`) the layout picture.
 
 Build the core's layout (`build/layout/boglet_core.gds`) from its script:
 
@@ -50,9 +107,10 @@ command that CI runs, through `.ci/run`):
 `make check` builds the layout, signs off the drawn core
 (`signoff/boglet_core.toml`: DRC, LVS, extraction and core_dropout) and
 then the whole regulator on the extracted core (`signoff/boglet.toml`).
-It takes about ten minutes on 8 cores, most of it in the planted faults,
-each of which rebuilds the layout and reruns its row in a copy of the
-project. Its last line is the verdict. Each bench's decks, logs and data
+It took CI_MINUTES minutes on 8 cores in the closing run, most of it in the
+transient benches, whose step is held under 1 ns through start-up and
+every load edge, and in their mismatch runs. Its last line is the
+verdict. Each bench's decks, logs and data
 stay in `build/signoff/boglet/spec/`.
 
 Run the same rows on the core's schematic in place of its extraction:
