@@ -227,12 +227,15 @@ from idle to full load, is listed in the following table.
      - 17.38
 
 Above the floor the tail follows the pass current at a ratio of 495 to
-525 at 1 mA and 558 to 581 at 10 mA, against the replica's 1/594. The curve
-is drawn in ``doc/plots/sensor.png``, from ``make crossings BLOCKS=bias``
-run again on revision 644e769, whose circuits and benches are those of
-a40ce6e. The floor is read with the gate at
-vin, where the pass array itself still leaks up to 31 nA
-(ff_passives_high).
+525 at 1 mA and 558 to 581 at 10 mA, against the replica's 1/594. The floor
+is read with the gate at vin, where the pass array itself still leaks up to
+31 nA (ff_passives_high).
+
+The curve at the four crossings was last drawn in ``doc/plots/sensor.png``
+from the bias bench's run of section 6, ``make crossings BLOCKS="bias boost"``
+on revision 2013988. Since revision 31f68d9 that file holds the datasheet's
+curve instead, drawn by ``make plots`` from the sensor bench at the four
+corners of the sign-off run that the datasheet names.
 
 4. Boost
 --------

@@ -5,10 +5,21 @@ The plan was reviewed before the first circuit by reviewers who saw only
 the requirements and the plan, and once more after it was written. The
 first landing was then read as a designer would, with the load-step bench
 rerun and its inner nodes saved, and the boost that replaced its release
-path was reviewed before it was built. Each finding is a concrete failing
-case. The tables give the case, its severity, what was done, and the bench
-or run that now covers it. Figures name their run. ``signoff sim`` stands
-for ``signoff sim signoff/boglet.toml`` on the schematic.
+path was reviewed before it was built. After the core was drawn, the drawn
+core and then the landed release 355cc47 were reviewed again. Each finding
+is a concrete failing case. The tables give the case, its severity, what
+was done, and the bench or run that now covers it. Figures name their run.
+``signoff sim`` stands for ``signoff sim signoff/boglet.toml``, with the
+schematic core in sections 1 to 5 and the extracted core from section 6 on.
+
+Sections 1 to 5 were written before the core was drawn. A figure there that
+names no run comes from the runs of the review that its section records.
+Every figure of the regulator's transient benches in sections 1 to 7 was
+read with the former step caps, 20 ns on the load edges, which read the
+undershoot low (N1). Where the converged benches or a later circuit changed
+a figure, the current one follows it, from the sign-off run on 79098ca
+(``signoff run signoff/boglet.toml --only spec`` on the circuits, benches
+and measurements of revision 79098ca, with the core extracted).
 
 1. Review of the plan
 ---------------------
@@ -45,20 +56,26 @@ second. Their cover is listed in the following table.
      - A pfet cascode under the replica holds its drain near vout, biased
        one Vsg below vout.
      - phase_margin at ff_hot, 10 uA and 100 uA, and the planted fault
-       ``no_cascode``, which is not caught. With the cascode left out the
-       light-load margin at ff_hot is 65.6 degrees against 68.8 intact, so
-       the estimate's mechanism does not show in these models. From 1 mA
-       up the opened loop's phase at 10 Hz is near -180 degrees: the
-       saturated replica closes an inner positive loop (a larger tail
-       raises the mirror's Vsg, which pulls the gate down and the replica
-       current up) with gain above 1, so the opened loop has a
-       right-half-plane pole near 300 Hz at tt, 1 mA. The closed loop
-       stays stable and every transient row passes. phase_margin gives no
-       value there and its row is not met, but the fault check counts
-       only a pass turned to a fail, so the fault stays listed in
-       ``signoff/pending`` (``signoff run signoff/boglet.toml --only spec``
-       on commit 644e769 and on a copy of it with the patch applied, and
-       ``signoff sim stability --corner tt`` on that copy)
+       ``no_cascode``, caught by the row ``sensor_ratio``. On revision
+       644e769, before that row existed, no row caught it. With the
+       cascode left out the light-load margin at ff_hot was 65.6 degrees
+       against 68.8 intact, so the estimate's mechanism does not show in
+       these models. From 1 mA up the opened loop's phase at 10 Hz was
+       near -180 degrees: the saturated replica closes an inner positive
+       loop (a larger tail raises the mirror's Vsg, which pulls the gate
+       down and the replica current up) with gain above 1, so the opened
+       loop has a right-half-plane pole near 300 Hz at tt, 1 mA. The
+       closed loop stayed stable and every transient row passed, and
+       phase_margin gave no value there (``signoff run
+       signoff/boglet.toml --only spec`` on commit 644e769 and on a copy
+       of it with the patch applied, and ``signoff sim stability --corner
+       tt`` on that copy). The row ``sensor_ratio`` now holds the pass
+       current over the sensed tail within 20 % of 600. Without the
+       cascode the ratio is 378 to 398 at the four corners (``signoff sim
+       sensor`` on a patched copy with the schematic core, in the note on
+       the sensor that kept its phase margin without its cascode), against
+       566 to 589 intact (the sign-off run on 79098ca), and the sign-off
+       has caught the fault by that row since 355cc47
    * - 3
      - A 10 uA to 10 mA step in 1 us: the light-load tail slews the gate
        far too slowly, so only the Miller coupling acts in the first few
@@ -66,10 +83,13 @@ second. Their cover is listed in the following table.
      - serious
      - boglet_boost: a capacitively coupled common-gate detector takes
        Cb dv/dt of a droop, and the part above a dead zone is mirrored with
-       a gain of 48 onto the pass gate. Nothing flows at idle.
+       a gain of 48 onto the pass gate. Nothing flowed at idle in this
+       first form. The gain and the detector's idle current were changed
+       later (E1, N1).
      - undershoot at every corner and load_step_mismatch_undershoot at
        ff_hot and ss_hot, met (172 mV at ss_hot, 187 mV in the worst of
-       30 samples at ss_hot)
+       30 samples at ss_hot). In the sign-off run on 79098ca, 160.8 mV at
+       ss_hot and 172.4 mV in the worst of 60 samples, ss_hot sample 27
    * - 4
      - On the release edge the pass cannot sink, the tail has collapsed,
        and load plus divider discharge the output cap too slowly to settle
@@ -80,7 +100,9 @@ second. Their cover is listed in the following table.
        decays (section 3).
      - settling at every corner, with ``overshoot_mv`` printed, met
        (1.46 to 1.75 us); load_step_mismatch_settling, met (1.92 us in the
-       worst of 30 samples at ss_hot)
+       worst of 30 samples at ss_hot). In the sign-off run on 79098ca,
+       1.69 to 2.11 us, and 2.60 us in the worst of 60 samples, ss_hot
+       sample 25
    * - 5
      - A standard-threshold pfet mirror needs 1.15 to 1.3 V at ss_cold,
        leaving the input pair no headroom near dropout, so the loop closes
@@ -140,11 +162,14 @@ second. Their cover is listed in the following table.
        state (all nodes at 0 V) and requires the reference voltage and
        vout to reach their normal values.
      - the project rows ``startup_slow_ref`` and ``startup_slow_error`` at
-       ss_cold and ff_hot, and the planted fault ``no_injector``. With the
-       injector left out the reference stays off at ss_cold (0.001 mV
-       against 46.8 mV) and leakage starts it at ff_hot (63.8 mV)
-       (``signoff sim startup_slow`` on a patched copy), so the injector,
-       not leakage, starts it at ss_cold.
+       ss_cold and ff_hot, ``startup_ref``, and the planted fault
+       ``no_injector``. With the injector left out of the schematic core
+       the reference stayed off at ss_cold (0.001 mV against 46.8 mV) and
+       leakage started it at ff_hot (63.8 mV) (``signoff sim startup_slow``
+       on a patched copy), so the injector, not leakage, starts it at
+       ss_cold, and ``startup_slow_ref`` caught the fault. On the extracted
+       core the wiring starts the reference during the 10 ms ramp, and the
+       fault is caught by ``startup_ref`` at ss_cold instead (E2).
 
 2. Review of the first landing
 ------------------------------
@@ -172,7 +197,8 @@ come from its own CI run, the new ones from the runs named.
      - The clamp and the comparator are gone. A decaying bleeder at vout
        carries the excess while the loop itself moves the gate (section 3).
      - settling at every corner, met at 1.46 to 1.75 us
-       (``signoff sim load_step`` at each corner)
+       (``signoff sim load_step`` at each corner); now 1.69 to 2.11 us
+       (the sign-off run on 79098ca)
    * - L2
      - The comparator trips at 39 to 42 mV of vout, 2.7 times the 1 %
        band, and leaves the rest to a light-load loop with a time constant
@@ -183,7 +209,7 @@ come from its own CI run, the new ones from the runs named.
        millivolts of the rise.
      - settling at every corner; ``mid_settling`` for the 1 mA to 10 uA
        release, met at 1.79 to 2.14 us (``signoff sim load_mid`` at each
-       corner)
+       corner); now 2.21 to 2.68 us (the sign-off run on 79098ca)
    * - L3
      - The clamp's inverter idles 36 mV from its trip at ff_hot on a
        0.42 um2 device, and no mismatch run covers the boost.
@@ -194,7 +220,8 @@ come from its own CI run, the new ones from the runs named.
        1.95 V: 9.11 to 9.76 uA and 0.02 to 0.67 %;
        ``load_step_mismatch_settling``, 30 samples at ff_hot: 1.41 to
        1.65 us (``signoff sim quiescent`` and ``load_step`` with
-       ``--samples 30``)
+       ``--samples 30``). Now 11.10 to 12.39 uA, 0.004 to 0.61 % and 1.59
+       to 2.29 us (the sign-off run on 79098ca)
    * - L4
      - A release from 10 mA to 1 mA at ff, 85 C and 1.75 V starts a 2 us
        limit cycle between the sink and clamp and the droop pull-down, with
@@ -209,7 +236,10 @@ come from its own CI run, the new ones from the runs named.
        At ff_hot with 1.75 V, the finding's own case, the dip is 0 mV
        after the 10 mA to 1 mA release and 5.06 mV after the 1 mA to
        10 uA release, and the last release settles in 2.21 us
-       (``signoff sim load_mid --corner ff_hot --at vdd=1.75``)
+       (``signoff sim load_mid --corner ff_hot --at vdd=1.75``). That
+       reading took the static step of load regulation for a dip (N7).
+       Read after the overshoot's peak, ``mid_dip`` is now 0 mV after both
+       releases at every corner (the sign-off run on 79098ca)
    * - L5
      - On the rising edge at ff_hot the droop pull-down fires twice, and
        vout falls to 1.31 V at 60.09 us and again at 60.28 us.
@@ -219,10 +249,12 @@ come from its own CI run, the new ones from the runs named.
        through xn61 while it runs, so the droop side answers the edge
        once.
      - undershoot and ``load_step_mismatch_undershoot``. At ff_hot vout
-       now leaves 1.45 V once, from 60.05 to 60.10 us, with its minimum
+       then left 1.45 V once, from 60.05 to 60.10 us, with its minimum
        of 1.346 V (``signoff sim load_step --corner ff_hot``); the boost
        bench counts one pulse for each step of vout at every crossing
-       (section 4)
+       (section 4). In the ff_hot record of the sign-off run on 79098ca,
+       vout leaves 1.45 V once, from 60.04 to 60.09 us, with its minimum
+       of 1.347 V
    * - L6
      - The sensor's cascode is biased from 0.2 uA and carries up to 17 uA,
        so at ss_hot, 10 mA and vin 1.745 V the replica's drain sits at
@@ -233,7 +265,8 @@ come from its own CI run, the new ones from the runs named.
        replica's drain is now 1.491 V against vout 1.497 V at the same
        point.
      - the bias bench's tail against pass current at each crossing
-       (section 4); psr_50k at ss_hot, 33.75 dB against 28.95 dB before
+       (section 4); psr_50k at ss_hot, 33.75 dB against 28.95 dB before,
+       and 33.62 dB in the sign-off run on 79098ca
 
 3. Review of the decaying release bleeder
 -----------------------------------------
@@ -262,7 +295,8 @@ The cases that failed and their cover are listed in the following table.
      - A charge ceiling (xp43, 12 reference branches) limits what can flow
        into the hold node.
      - startup_peak at every corner: 1.602 V at ss_hot
-       (``signoff sim startup --corner ss_hot``)
+       (``signoff sim startup --corner ss_hot``), and 1.600 V in the
+       sign-off run on 79098ca
    * - R2
      - A release from 1 mA to 10 uA at ss_hot: the fall of vout that the
        bleeder itself makes fires the droop side, which pulls the gate
@@ -272,7 +306,7 @@ The cases that failed and their cover are listed in the following table.
        bleeder runs, and 0.8 pF from vout to the hold node fires the
        bleeder on the first millivolts of the rise.
      - ``mid_settling``: 2.14 us at ss_hot (``signoff sim load_mid
-       --corner ss_hot``)
+       --corner ss_hot``), and 2.68 us in the sign-off run on 79098ca
    * - R3
      - After a release from 10 mA to 10 uA the output dips 22 to 27 mV
        below its final value while the bleeder decays faster than the
@@ -281,7 +315,8 @@ The cases that failed and their cover are listed in the following table.
      - A 1.5 pF hold capacitor slows the decay to what the loop can
        track.
      - settling at every corner on the 1 % band; ``mid_dip``, 5.0 to
-       6.9 mV
+       6.9 mV, read then from the edge's start (N7), and 0 mV at every
+       corner in the sign-off run on 79098ca
    * - R4
      - Load step at ff_hot with mismatch: 6 of 30 samples settle later
        than 3 us, because the bleeder's tail share and the trigger's dead
@@ -290,14 +325,15 @@ The cases that failed and their cover are listed in the following table.
      - The changes for R1 to R3 together. No change was aimed at this case
        alone.
      - ``load_step_mismatch_settling`` at ff_hot: 1.41 to 1.65 us over 30
-       samples
+       samples, and 1.59 to 2.29 us in the sign-off run on 79098ca
    * - R5
      - Load step at ss_hot with mismatch: undershoot up to 207 mV.
      - moderate
      - Pull-down gain raised from 32 to 48, with the droop mirror on lvt
        devices 1 um long for lower offset.
      - ``load_step_mismatch_undershoot`` at ss_hot: 157.6 to 186.6 mV over
-       30 samples, a margin of 6.7 %, short of the 10 % aim
+       30 samples, a margin of 6.7 %, short of the 10 % aim. Now 150.2 to
+       172.4 mV, a margin of 13.8 % (the sign-off run on 79098ca)
 
 The reviewer also ran cases that did not fail: 50 kHz ripple on vin at
 10 uA, where no helper fired; the tail share of the bleeder at about 1/60,
@@ -342,7 +378,8 @@ table.
      - None needed. At the slow crossings the injector starts the
        reference during the ramp, at 1.35 V.
      - the planted fault ``no_injector``, caught by startup_slow_ref at
-       ss_cold
+       ss_cold on the schematic core and by startup_ref at ss_cold on the
+       extracted core (E2)
    * - C3
      - The bleeder's peak spreads from 306 uA (fast and hot at 1.75 V) to
        2040 uA (slow and cold), a factor of seven.
@@ -383,7 +420,8 @@ following table.
        reaches, with undershoot on both rises and a dip on both releases.
        ``mid_undershoot`` rises to 103.3 mV at ss_hot and stays met;
        ``mid_settling`` is unchanged, as the first edge settles in 0.99
-       to 1.11 us.
+       to 1.11 us. In the sign-off run on 79098ca the first edge gives
+       86.1 to 95.4 mV and settles in 1.19 to 1.35 us.
      - ``mid_undershoot`` and ``mid_settling`` at every corner; the
        measurement's tests give a known answer for the first edge and
        both orders of the deeper trough
@@ -482,7 +520,10 @@ the subjects of two notes.
        turned over to share the droop island's rails, the droop mirror
        shortened to L = 0.7 um with a pull-down gain of 68 instead of 48,
        the dead-zone devices made four times larger and the inhibit
-       doubled; now 177 mV, and 190 mV with mismatch (closing run).
+       doubled; now 177 mV, and 190 mV with mismatch (closing run). At
+       converged steps that circuit read 193.65 mV, and 209.1 mV with
+       mismatch (the sign-off run on 7ea85f7), and after the boost was
+       resized (N1) 160.8 mV and 172.4 mV (the sign-off run on 79098ca).
      - undershoot, load_step_mismatch_undershoot
    * - E2
      - The reference starts by itself on the 10 ms ramp at ss_cold once
@@ -520,7 +561,9 @@ come from the closing run unless another run is named.
      - The pfet island is turned over to share the droop island's rails,
        with supply rails beside x_droop; the droop mirror is shorter, the
        dead zone's devices larger and the inhibit stronger (the note on the
-       undershoot lost on the extracted core); 190.0 mV with mismatch.
+       undershoot lost on the extracted core); 190.0 mV with mismatch,
+       and 172.4 mV at converged steps after N1 (the sign-off run on
+       79098ca).
      - undershoot, load_step_mismatch_undershoot
    * - D2
      - Each guard ring was bare local interconnect tied at one corner, an
@@ -554,7 +597,7 @@ come from the closing run unless another run is named.
        end of the capacitor row, with 69.5 fF of wiring.
      - minor
      - Not changed; the reference starts at every corner (startup_ref
-       46.4 mV at ss_cold).
+       46.4 mV at ss_cold, the same in the sign-off run on 79098ca).
      - startup_ref
    * - D6
      - nbias runs beside tail in two bands (9.2 fF) and beside pbias on
@@ -581,3 +624,159 @@ come from the closing run unless another run is named.
      - Stated with the results; the load step moves by 0.16 mV without it
        (the reviewer's run).
      - none
+
+8. Review of the second landing
+-------------------------------
+
+The landed release 355cc47 was read once more as a designer would: its
+netlists, the load-step waveforms with the gate, hold and pull-down nodes,
+the drawn core in its GDS and extraction, the benches and measurements,
+and the documents against the sign-off run. Findings N2 to N5 (supply
+rejection at 50 kHz below 10 mA, the bleeder's current through single via
+cuts and shared vss and vout tracks, the coupling between the bias lines
+and between the pin lines, and a layout script grown into a generic placer
+and router) are open and planned for later work, N2 with rejection rows
+across the load range and N3 to N5 with a redrawn core. The other findings
+and their cover are listed in the following table, with one case of the
+load-edge measurements (N11) that the review did not raise and that was
+fixed in the same work. Figures of 355cc47 at converged steps come from
+the sign-off run on 7ea85f7 (``signoff run signoff/boglet.toml --only
+spec`` on revision 7ea85f7, whose circuits are those of 355cc47, with the
+core extracted), figures of the new circuit from the sign-off run on
+79098ca, and figures of a failing case that names no run from the review's
+reading of 355cc47.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The transient decks capped the step at 20 ns, and the droop's
+       trough after the 10 mA edge, a V about 6 ns wide some 100 ns into
+       the edge, fell between steps. At ss_hot the undershoot read
+       177.2 mV with that cap (the former deck, in the note on the time
+       step of the transient benches) and 193.65 mV at converged steps.
+       The worst mismatch sample read 209.1 mV (ss_hot sample 7, five of
+       60 samples above 200 mV), so load_step_mismatch_undershoot was not
+       met (the sign-off run on 7ea85f7).
+     - serious
+     - Every transient deck holds the step under 1 ns through start-up,
+       each load edge and the stretch of record that each figure reads,
+       and each transient measurement refuses a record whose step exceeds
+       1 ns there. The boost's droop detector idles at 0.5 uA instead of
+       125 nA, so it fires earlier, and the pull-down's gain onto the gate
+       is 4.3 instead of 17 (the note on the undershoot at converged
+       steps).
+     - the halving check at each bench's binding corner on the circuit of
+       355cc47, where every figure moved by less than 2 mV or 1 % (the
+       note on the time step of the transient benches); the step guard's
+       tests in ``tests/test_step_cap.py``; undershoot, 160.8 mV at
+       ss_hot, load_step_mismatch_undershoot, 172.4 mV at ss_hot sample 27
+       (13.8 % of margin), and mid_undershoot, 95.4 mV at ss_hot (the
+       sign-off run on 79098ca)
+   * - N6
+     - The stability bench read the phase margin at the first 0 dB
+       crossing only. A loop with a resonance near 10 MHz that crosses
+       0 dB again would read 90 degrees, although its gain margin is
+       -9.5 dB, and no row judges ``gm_db``.
+     - moderate
+     - The phase margin is the least over every 0 dB crossing, and the
+       gain margin the least over every crossing of -180 degrees.
+     - ``tests/test_stability.py``:
+       ``test_resonance_past_crossover_sets_both_margins`` (three
+       crossings, the least margin -74.55 degrees at the third, and a gain
+       margin of -9.485 dB),
+       ``test_resonance_past_crossover_on_the_bench_sweep``,
+       ``test_notch_before_crossover_least_margin_first`` and
+       ``test_gain_margin_is_the_least_of_every_phase_crossing``;
+       phase_margin at every corner, least 64.35 degrees at ss_cold,
+       10 mA and 1.95 V (the sign-off run on 79098ca). ``gm_db`` is
+       printed, least 18.8 dB at the same point in that run, and no row
+       judges it.
+   * - N7
+     - ``load_mid`` read the dip from the edge's start, so after the 1 mA
+       to 10 uA release it reported the static step of load regulation
+       (6.79 mV at ss_hot with the former deck, in the note on the time
+       step of the transient benches), although the output never fell
+       below its final value.
+     - moderate
+     - The dip is read after the release's overshoot peak.
+     - ``tests/test_load_mid.py``:
+       ``test_no_dip_when_vout_rises_to_final_without_overshoot``,
+       ``test_no_dip_when_vout_stays_above_final`` and
+       ``test_dip_is_the_trough_below_final_after_the_overshoot``;
+       mid_dip, 0 mV after both releases at every corner (the sign-off
+       run on 79098ca)
+   * - N8
+     - On the rising edge the pull-down drove the pass to about 4.5 mA
+       while the load was near 1 mA, and vout went from 1.32 V to 1.71 to
+       1.74 V within 150 ns. At ff_hot the pull-down fired three more
+       times, with 40 mV of ringing. Only the overshoot after the release
+       was printed.
+     - moderate
+     - The lower gain of N1 holds the peak after the rising edge under
+       the aim of 1.65 V. ``load_step`` prints the peak of vout after each
+       edge (``rise_peak_v``, ``release_peak_v``), and ``load_mid`` prints
+       one for each edge (``peak_<edge>_v``) and the highest
+       (``peak_v``).
+     - ``tests/test_load_step.py``: ``test_peaks_after_both_edges``,
+       ``test_peaks_without_overshoot`` and
+       ``test_ring_higher_than_the_release_overshoot``;
+       ``tests/test_load_mid.py``: ``test_peak_v_is_the_highest_edge``
+       and ``test_peak_ends_at_the_next_edge``. In the sign-off run on
+       79098ca the peak after the rise is 1.563 to 1.589 V over the
+       corners and at most 1.615 V with mismatch (ss_hot sample 28). At
+       ff_hot vout peaks once at 1.585 V and dips once to 1.465 V, and no
+       later swing passes 5 mV (read from that run's ff_hot record). The
+       peak after the release is 1.701 to 1.787 V and at most 1.800 V
+       with mismatch (ff_hot sample 25), above the aim. The specification
+       sets no limit on either peak, and no row judges them.
+   * - N9
+     - This document said that ``no_cascode`` was not caught and stood in
+       ``signoff/pending``, although the sign-off catches it by
+       sensor_ratio, and that ``no_injector`` was caught by
+       startup_slow_ref, where it is startup_ref. Several figures named no
+       run and differed from the sign-off run that the review read
+       (1.92 us of settling under mismatch against 2.51 us). The README
+       had lost its block diagram and results table and gave ten minutes
+       for a 3-minute check.
+     - minor
+     - Rows 2, 11 and C2 now name the row that catches each fault. Each
+       figure here names its run or takes its section's, and each figure
+       that the converged benches or the resized boost changed is
+       followed by its value in the sign-off run on 79098ca.
+     - this document, read against the sign-off run on 79098ca; the
+       README's part is not covered here
+   * - N10
+     - ``.ci/run`` installed its Python packages with pip into the system
+       Python, which stops at once where python3 is a distribution's
+       externally managed one.
+     - minor
+     - ``.ci/run`` installs numpy, scipy and pytest into a virtual
+       environment, ``build/venv``, and puts it first on PATH for make and
+       the sign-off's post commands. A failed install stops CI.
+     - ``.ci/run`` stops unless python3 is the environment's and imports
+       the three packages. No CI run on a clean clone since the change is
+       recorded here.
+   * - N11
+     - ``load_step`` and ``load_mid`` timed each load edge from its 1 %
+       point, about 10 ns into the 1 us ramp, where vout had already
+       fallen by a few mV, and took the reading before the edge there. On
+       the ss_hot load-step record of 355cc47 with the 20 ns cap, the
+       undershoot read 177.2 mV from the 1 % point and about 181.7 mV from
+       the plateau.
+     - moderate
+     - Each edge is timed from the last sample of the plateau before it.
+       The measurement still checks that the load leaves the plateau.
+     - ``tests/test_load_step.py``:
+       ``test_undershoot_overshoot_and_rise_slower`` and
+       ``test_deck_stimulus_with_start_up_at_no_load`` (the full 100 mV of
+       a droop that starts at the ramp's corner);
+       ``tests/test_load_mid.py``: ``test_first_rise_known_figures`` and
+       ``test_unsettled_before_first_edge``; undershoot and mid_undershoot
+       in the sign-off run on 79098ca

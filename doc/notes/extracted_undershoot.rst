@@ -89,3 +89,10 @@ output peaked at 1.90 V after the droop with a gain of 144, against
 and held the output at 1.57 V. The design keeps the last row of the table
 (the closing run), with 11 % of margin on undershoot and 5.0 % on the
 mismatch row.
+
+These margins were read with the step capped at 20 ns. At converged steps
+the same circuit read 193.65 mV at ss_hot and 209.1 mV in the worst
+mismatch sample (ss_hot sample 7), so the mismatch row failed
+(``signoff run signoff/boglet.toml --only spec`` on 7ea85f7, core
+extracted). The note on the undershoot at converged steps takes it from
+there.
