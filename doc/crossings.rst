@@ -467,3 +467,70 @@ the following table.
 The pull-down peak rises by 37 to 49 % over section 4, and the droop side
 still fires exactly once on each falling edge at every crossing. The
 bleeder is within 2 % of section 4.
+
+7. Boost after the detector's resize
+------------------------------------
+
+The droop detector now idles at 0.5 uA instead of 125 nA, and the gate
+pull-down's gain is 4.3 instead of 17 (the note on the undershoot at
+converged steps). The boost bench was run again at the four crossings with
+``make crossings BLOCKS=boost`` on the circuits of revision 8010425, and no
+run failed. The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Pull-down peak (uA)
+     - Pulses, droop
+     - Pulses, return
+     - Bleeder peak (uA)
+     - Bleeder decay to 1/e (us)
+     - Idle from vin (uA)
+     - Idle at vout (nA)
+   * - slow_cold
+     - 9.0
+     - 1
+     - 1
+     - 1998
+     - 4.40
+     - 2.39
+     - 0.006
+   * - fast_hot_low
+     - 1.5
+     - 1
+     - 1
+     - 310
+     - 2.89
+     - 4.01
+     - 12.0
+   * - ss_passives_low
+     - 0.5
+     - 0
+     - 0
+     - 1942
+     - 3.10
+     - 3.19
+     - 0.006
+   * - ff_passives_high
+     - 5.6
+     - 1
+     - 1
+     - 567
+     - 4.00
+     - 3.22
+     - 12.0
+
+The dead zone is four times the detector's idle current, so it now opens
+at about 0.33 V/us of falling vout instead of about 0.08 V/us. The bench's
+150 mV edge in 1 us (0.15 V/us) lies between the two, so the pull-down
+barely fires here and not at all at ss_passives_low. A load edge in the
+whole regulator makes vout fall far faster than that, and there the
+earlier firing is what brought the undershoot down. A slower load edge
+was checked once: 10 uA to 10 mA in 5 us at ss_hot on the extracted core
+gave 106.3 mV of undershoot, against 129.5 mV with the former boost
+(``signoff sim signoff/boglet.toml load_step --corner ss_hot`` in copies
+whose load edge was stretched to 5 us, with the 1 ns step windows). The
+bleeder is unchanged. The idle current from vin rose by 1.5 to 2.5 uA,
+as the detector, its bias stack and the dead-zone copy each carry four
+times their former current.

@@ -751,7 +751,9 @@ reading of 355cc47.
        that the converged benches or the resized boost changed is
        followed by its value in the sign-off run on 79098ca.
      - this document, read against the sign-off run on 79098ca; the
-       README's part is not covered here
+       README, which now opens with the IP, its block diagram and its
+       results table from the closing run (``bash .ci/run`` on a fresh
+       clone of 79098ca), and gives that run's 27 minutes
    * - N10
      - ``.ci/run`` installed its Python packages with pip into the system
        Python, which stops at once where python3 is a distribution's
@@ -761,8 +763,12 @@ reading of 355cc47.
        environment, ``build/venv``, and puts it first on PATH for make and
        the sign-off's post commands. A failed install stops CI.
      - ``.ci/run`` stops unless python3 is the environment's and imports
-       the three packages. No CI run on a clean clone since the change is
-       recorded here.
+       the three packages. ``bash .ci/run`` on a fresh clone of 79098ca
+       with an empty HOME passed (350 tests, both configurations SIGNOFF
+       PASS). Its install steps and the tests were also run in a scratch
+       clone with /usr/bin/python3, the distribution's externally managed
+       Python, first on PATH, on the branch of the measurement changes
+       (313 tests passed).
    * - N11
      - ``load_step`` and ``load_mid`` timed each load edge from its 1 %
        point, about 10 ns into the 1 us ramp, where vout had already

@@ -107,7 +107,7 @@ command that CI runs, through `.ci/run`):
 `make check` builds the layout, signs off the drawn core
 (`signoff/boglet_core.toml`: DRC, LVS, extraction and core_dropout) and
 then the whole regulator on the extracted core (`signoff/boglet.toml`).
-It took CI_MINUTES minutes on 8 cores in the closing run, most of it in the
+It took 27 minutes on 8 cores (184 minutes of CPU) in the closing run, most of it in the
 transient benches, whose step is held under 1 ns through start-up and
 every load edge, and in their mismatch runs. Its last line is the
 verdict. Each bench's decks, logs and data
