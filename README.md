@@ -63,7 +63,9 @@ Both configurations end in SIGNOFF PASS in that run. Only a run whose last
 line is SIGNOFF PASS is signed off. The datasheet, `doc/datasheet.rst`,
 gives every characteristic with its least, typical and greatest figure,
 the curves, the layout and the Verilog-A model. The stretch goal on supply
-rejection is missed and stays in `signoff/pending`, which CI prints.
+rejection is missed, and one check is made by no bench yet (that the
+reference runs at the operating point of the rejection and stability
+benches); both stay in `signoff/pending`, which CI prints.
 
 Run the measurement tests, the layout and the whole sign-off (the test
 command that CI runs, through `.ci/run`):
