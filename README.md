@@ -6,6 +6,8 @@ ADC and clock of a wearable biosignal chip, at loads from 10 uA to 10 mA,
 with a 198 pF MIM output capacitor on chip. A cascoded replica of the pass
 device sees the pass gate and sets the error amplifier's tail from the
 sensed current, so the loop keeps its phase margin from idle to full load.
+It is signed off by `signoff`, a tool that this project needs (see
+`signoff help`); only a run whose last line is SIGNOFF PASS is signed off.
 
 ```
  vin ──┬────────────┬───────────────────┬─────────────────────┐
