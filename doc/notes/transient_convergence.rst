@@ -387,3 +387,45 @@ time at the binding corner by the same number of runs.
 The mismatch rows carry most of it, with 90 regulation runs at ss_cold and
 60 load-step runs at ss_hot and ff_hot.
 
+
+Block and record benches
+------------------------
+
+The block benches at the crossings and the regulation record are outside
+the sign-off and keep their coarse steps: 10 ns for the boost bench, 2 us
+for the two start-up benches on their slow input ramps, 100 ns for the
+regulation record. Each was run once as committed and once with its cap
+halved, at the crossing or corner named below, on the circuits of 7a99ae1
+(``signoff sim bench/crossings.toml BENCH --corner CROSSING --samples 0``,
+and ``signoff sim bench/records.toml regulation --corner ss_hot --samples
+0`` on the extracted core). The figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, where
+     - Figure
+     - As committed
+     - Halved
+   * - boost, slow_cold
+     - pull-down peak, bleeder peak, bleeder decay
+     - 9.0418 uA, 1997.8 uA, 4.4019 us
+     - 9.044 uA, 1998.1 uA, 4.4039 us
+   * - boost, fast_hot_low
+     - pull-down peak, bleeder peak, bleeder decay
+     - 1.5017 uA, 309.96 uA, 2.8916 us
+     - 1.5019 uA, 309.97 uA, 2.889 us
+   * - startup, slow_cold
+     - reference, start voltage, start time
+     - 0.42425 uA, 1.3477 V, 770.13 us
+     - the same to the printed digit
+   * - startup_off, fast_hot_low
+     - reference, start voltage, start time
+     - 0.69378 uA, 1.1545 V, 659.72 us
+     - the same to the printed digit
+   * - regulation record, ss_hot
+     - load regulation at 1.75 V, line regulation at 10 mA
+     - -1.6933 mV, 2.5114 mV/V
+     - the same to the printed digit
+
+No figure moved by more than 0.1 %, so these benches keep their caps.
