@@ -24,10 +24,7 @@ xdut vin 0 vref vout boglet
 * 57 s of CPU at ss_hot against 64 s for a uniform 1 ns cap.
 .param grid=1.8n coarse=20n
 .csparam coarse={coarse}
-.subckt step_window from=0 span=1u
-vtick tick 0 pulse(0 1 {from} {grid} {grid} {grid} {4*grid} {ceil(span/(4*grid))+1})
-rtick tick 0 1meg
-.ends step_window
+.include step_window.inc
 xstart        step_window from=0    span=14u
 xrise_1m      step_window from=28u  span=7u
 xrise_10m     step_window from=48u  span=7u

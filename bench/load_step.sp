@@ -23,10 +23,7 @@ xdut vin 0 vref vout boglet
 * of CPU at ss_hot against 53 s for a uniform 1 ns cap.
 .param grid=1.8n coarse=20n
 .csparam coarse={coarse}
-.subckt step_window from=0 span=1u
-vtick tick 0 pulse(0 1 {from} {grid} {grid} {grid} {4*grid} {ceil(span/(4*grid))+1})
-rtick tick 0 1meg
-.ends step_window
+.include step_window.inc
 xstart  step_window from=0    span=14u
 xrise   step_window from=58u  span=7u
 xfall   step_window from=69u  span=7u

@@ -22,10 +22,7 @@ rload vout 0 150
 * reading lie: a third of the steps of a uniform 1 ns cap over 300 us.
 .param grid=1.8n coarse=20n
 .csparam coarse={coarse}
-.subckt step_window from=0 span=1u
-vtick tick 0 pulse(0 1 {from} {grid} {grid} {grid} {4*grid} {ceil(span/(4*grid))+1})
-rtick tick 0 1meg
-.ends step_window
+.include step_window.inc
 xstart  step_window from=0    span=50u
 
 .control

@@ -26,10 +26,7 @@ rload vout 0 150k
 * last 20 us, which the figures read.
 .param grid=1.8n coarse=2u
 .csparam coarse={coarse}
-.subckt step_window from=0 span=1u
-vtick tick 0 pulse(0 1 {from} {grid} {grid} {grid} {4*grid} {ceil(span/(4*grid))+1})
-rtick tick 0 1meg
-.ends step_window
+.include step_window.inc
 xend step_window from=10.18m span=20u
 
 .control
