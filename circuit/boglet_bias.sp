@@ -6,7 +6,7 @@
 * current over the whole load range. That current, plus a floor from the
 * reference, is the amplifier's tail.
 
-.subckt boglet_bias vin vss gate vout tail nbias pbias
+.subckt boglet_bias vin vss gate vout tail nbias pbias sense
 
 * constant-gm reference, 0.5 uA a branch
 * K = 4 in weak inversion: I = n UT ln(4) / R, about 0.5 uA with 100 kOhm
@@ -22,8 +22,9 @@ xr1f r5    vss   vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=35
 xp1 nbias pbias vin   vin sky130_fd_pr__pfet_01v8_lvt w=4  l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp2 pbias pbias vin   vin sky130_fd_pr__pfet_01v8_lvt w=4  l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tail floor, 0.15 uA
-xn3 tail  nbias vss   vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* tail floor, 0.5 uA: the light-load loop settles a release to 10 uA in time
+* and rejects ripple from the gate sensor alone
+xn3 tail  nbias vss   vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * cascode bias, vcas one Vsg below vout
 * 0.2 uA from the reference plus half the sensed current, so xp3 runs at

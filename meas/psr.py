@@ -13,6 +13,7 @@ from meas.waveform import interpolate, log_scale
 
 FREQUENCY = 50e3     # Hz
 FREQUENCY_LOW = 1e3  # Hz
+FREQUENCY_MID = 10e3  # Hz
 
 
 def measure(frequency, vout, vin):
@@ -25,9 +26,10 @@ def measure(frequency, vout, vin):
                          f"{frequency[0]:.6g} to {frequency[-1]:.6g} Hz")
     figures = {"psr_db": interpolate(log_frequency, rejection_db,
                                      math.log10(FREQUENCY), "psr")}
-    if frequency[0] <= FREQUENCY_LOW <= frequency[-1]:
-        figures["psr_1k_db"] = interpolate(log_frequency, rejection_db,
-                                           math.log10(FREQUENCY_LOW), "psr")
+    for name, point in (("psr_1k_db", FREQUENCY_LOW), ("psr_10k_db", FREQUENCY_MID)):
+        if frequency[0] <= point <= frequency[-1]:
+            figures[name] = interpolate(log_frequency, rejection_db,
+                                        math.log10(point), "psr")
     return figures
 
 
