@@ -89,17 +89,20 @@ RECORD_CORNERS := tt ss_cold ss_hot ff_hot
 RECORD_JOBS    ?= 3
 RECORDS        := psr regulation noise resistor_noise
 
-RECORD_CASES_psr            := 1v75 supply
+RECORD_CASES_psr            := 1v75 supply 10u_1v75 100u_1v75 1m_1v75
 RECORD_CASES_regulation     := sweep
 RECORD_CASES_noise          := 10m 10u
 RECORD_CASES_resistor_noise := lone
 
-RECORD_AT_1v75   := --at vdd=1.75
-RECORD_AT_supply :=
-RECORD_AT_sweep  :=
-RECORD_AT_10m    := --at iload=10m
-RECORD_AT_10u    := --at iload=10u
-RECORD_AT_lone   :=
+RECORD_AT_1v75      := --at vdd=1.75
+RECORD_AT_supply    :=
+RECORD_AT_10u_1v75  := --at vdd=1.75 --at iload=10u
+RECORD_AT_100u_1v75 := --at vdd=1.75 --at iload=100u
+RECORD_AT_1m_1v75   := --at vdd=1.75 --at iload=1m
+RECORD_AT_sweep     :=
+RECORD_AT_10m       := --at iload=10m
+RECORD_AT_10u       := --at iload=10u
+RECORD_AT_lone      :=
 
 record_runs = $(foreach corner,$(RECORD_CORNERS),$(foreach case,$(RECORD_CASES_$(1)),build/records/$(1)/$(corner)/$(case)/status))
 record_word = $(word $(1),$(subst /, ,$(2)))

@@ -59,8 +59,9 @@ TABLES = {
         ("segment_ratio",             "res_high_po_0p69 / 4kTR",      3, 1),
     ),),
 }
-CASES = {"1v75": "1.75 V", "10m": "10 mA", "10u": "10 uA",
-         "sweep": "1.75 to 1.95 V"}
+CASES = {"1v75": "10 mA, 1.75 V", "1m_1v75": "1 mA, 1.75 V",
+         "100u_1v75": "100 uA, 1.75 V", "10u_1v75": "10 uA, 1.75 V",
+         "10m": "10 mA", "10u": "10 uA", "sweep": "1.75 to 1.95 V"}
 
 
 class SummaryError(Exception):

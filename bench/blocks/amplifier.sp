@@ -19,14 +19,21 @@ vpassmeter drain vout  0
 xpass      vin   out   drain boglet_pass
 cgate      out   0     200f
 
-xamp vin 0 inp inn out vout tail boglet_error_amp
+xamp vin 0 inp inn out vout tail pbias sense boglet_error_amp
+
+* buffer bias as the bias block gives it: 0.5 uA into a pbias diode, and
+* the sensed share of the tail into a copy of the sense diode
+xpbias pbias pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ipbias pbias 0     0.5u
+xsense sense sense 0   0   sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+isense vin   sense 0.03u
 
 * tail sink
 * rtail is the output resistance of the bias cell's tail pin, read at
 * slow_cold: 8 MOhm near 0.3 uA and 350 kOhm near 17 uA. itail makes up the
-* rest at the tail's own voltage, 0.43 V and 0.30 V.
+* rest at the tail's own voltage, 0.43 V and 0.30 V. The tail floor is 0.5 uA.
 vtailmeter tail sink 0
-itail      sink 0    0.25u
+itail      sink 0    0.6u
 rtail      sink 0    8meg
 
 * output hold for gm, open until rhold is altered
@@ -52,7 +59,8 @@ wrdata amplifier_light_held.dat v(inp) v(inn) v(out) i(vhold) i(vtailmeter)
 
 * full-load tail, 10 mA of pass current
 alter rhold = 1e15
-alter itail dc = 16.15u
+alter itail dc = 16.5u
+alter isense dc = 16.5u
 alter rtail = 350k
 dc vfb 0.86 0.94 20u
 wrdata amplifier_full.dat v(inp) v(inn) v(out) i(vpassmeter) i(vtailmeter)

@@ -1,9 +1,11 @@
-* psr: supply rejection at 10 mA, 10 Hz to 10 MHz
+* psr: supply rejection at one load, 10 Hz to 10 MHz
 * ============================================================================
-* psr.sp  Supply rejection at 10 mA, 10 Hz to 10 MHz
+* psr.sp  Supply rejection at one load, 10 Hz to 10 MHz
 * ============================================================================
 .include ../../circuit/boglet_core.sp
 .include ../../circuit/boglet.sp
+
+.param iload=10m
 
 * supply with AC, and reference
 vsupply vbuck 0 dc {vdd} ac 1
@@ -13,7 +15,7 @@ rref    vrefsrc vref 10k
 
 * load sink
 vload vout nload 0
-iload nload 0 10m
+iload nload 0 {iload}
 
 .include ../regulator.inc
 
