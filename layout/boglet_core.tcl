@@ -292,8 +292,9 @@ proc route {} {
     # swing at start-up coupled into nbias and started the reference
     # without its injector.
     set first {x_droop vss x_pull vin x_dzd x_coupled x_rise x_hold x_trig
-               x_ceil x_rgate x_gbias x_rbias x_rrep gate a_diode tail fb
-               vref vout b_rdrain b_sense b_vcas s_hold b_src nbias pbias}
+               x_ceil x_rgate x_gbias x_rbias x_rrep gate a_diode a_buf
+               a_bufd a_buf2 a_bufd2 a_rep a_vcn a_share tail fb vref vout
+               b_rdrain b_sense b_vcas s_hold b_src nbias pbias}
     set rest {}
     foreach net [lsort $spine] {if {[lsearch -exact $first $net] < 0} {lappend rest $net}}
     set spine {}
@@ -412,14 +413,16 @@ proc mim {name w l n top bot x y} {
 # prefix (a_ amplifier, b_ bias, x_ boost, s_ start-up).
 
 # ------------------------------------------------------------- capacitors
-# Bottom plates, the larger parasitic, on the low-impedance node: vout,
-# or vss for the hold capacitors.
+# Bottom plates, the larger parasitic, on the low-impedance node: vout or
+# vin, or vss for the hold capacitors.
 set cx $XI
 set ch -1e9
 foreach {name w l n top bot what} {
     x_cb 27 28 4 x_coupled vout "Cb, 4 x 1.51 pF, droop detector"
     x_cr 27 28 4 x_rise    vout "Cr, 4 x 1.51 pF, rise detector"
-    a_cc 27 28 3 gate      vout "Cc, 3 x 1.51 pF, Miller capacitor"
+    a_cc 27 28 2 gate      vout "Cc1, 2 x 1.51 pF, Miller capacitor"
+    a_cb 27 28 2 a_buf     vout "Cc2, 2 x 1.51 pF, into the loop buffer"
+    a_cf 27 28 4 a_buf2    vin  "Cff, 4 x 1.51 pF, from vin"
     x_ch 27 28 1 x_hold    vss  "Ch, 1.5 pF, the bleeder's hold capacitor"
     x_cv 20 20 1 x_hold    vout "0.8 pF from vout into hold"
     s_ch 8  8  1 s_hold    vss  "130 fF, the start-up's hold capacitor"
@@ -429,7 +432,7 @@ foreach {name w l n top bot what} {
     set ch [expr {max($ch,$cy)}]
 }
 set k 0
-foreach n {gate vout vss x_coupled x_rise x_hold s_hold} {
+foreach n {gate a_buf a_buf2 vout vin vss x_coupled x_rise x_hold s_hold} {
     dict set bandy caps.hi $n [expr {$ch + 2.0 + $k * $RAILP}]
     incr k
 }
@@ -508,28 +511,51 @@ island a_pair n [list \
     [list a_xn1b {*}$A] [list a_xn1c {*}$A] [list a_xn2c {*}$B] [list a_xn2d {*}$B] \
     [list a_xn1d {*}$A] [list a_dn2 {*}$D]]
 
-# Mirror, 2 + 2 units of 9/4.5 in ABBA, dummies at the ends.
+# Buffers, each beside its diode-side copy in mirrored order, dummies at
+# the ends. The loop buffer's island also holds the bias stack, drawn as
+# the buffer is.
+set N {sky130_fd_pr__nfet_01v8_lvt 32 2 4}
+set D {sky130_fd_pr__nfet_01v8_lvt 8 2 1 vss vss vss}
+island a_loop n [list \
+    [list a_dn3 {*}$D] \
+    [list a_xn4 {*}$N a_buf a_buf vss] [list a_xn3 {*}$N gate a_vcn a_buf] \
+    [list a_xn5 {*}$N a_diode a_vcn a_bufd] [list a_xn6 {*}$N a_bufd a_bufd vss] \
+    [list a_xn11 {*}$N a_vcn a_vcn a_rep] [list a_xn12 {*}$N a_rep a_rep vss] \
+    [list a_dn4 {*}$D]]
+island a_supply n [list \
+    [list a_dn5 {*}$D] \
+    [list a_xn8 {*}$N a_buf2 a_buf2 vss] [list a_xn7 {*}$N gate a_vcn a_buf2] \
+    [list a_xn9 {*}$N a_diode a_vcn a_bufd2] [list a_xn10 {*}$N a_bufd2 a_bufd2 vss] \
+    [list a_dn6 {*}$D]]
+
+# Mirror, 2 + 2 units of 9/4.5 in ABBA, dummies at the ends; then the
+# buffers' bias sources.
 set A {sky130_fd_pr__pfet_01v8_lvt 9 4.5 1 a_diode a_diode vin}
 set B {sky130_fd_pr__pfet_01v8_lvt 9 4.5 1 gate a_diode vin}
 set D {sky130_fd_pr__pfet_01v8_lvt 9 4.5 1 vin vin vin}
 island a_mirror p [list \
     [list a_dp1 {*}$D] [list a_xp1a {*}$A] [list a_xp2a {*}$B] [list a_xp2b {*}$B] \
-    [list a_xp1b {*}$A] [list a_dp2 {*}$D]]
+    [list a_xp1b {*}$A] [list a_dp2 {*}$D] \
+    {a_xp3 sky130_fd_pr__pfet_01v8_lvt 2.4 6 1 a_vcn pbias vin} \
+    {a_xp4 sky130_fd_pr__pfet_01v8_lvt 8 2 1 a_share a_share vin} \
+    {a_xp5 sky130_fd_pr__pfet_01v8_lvt 8 2 1 a_vcn a_share vin}]
 
 # ------------------------------------------------------------------ bias
 # Reference K = 4 pair, units of 8/2: BBABB about the diode, dummies at the
-# ends; then the tail floor, the cascode bias and the sensor mirror.
+# ends; then the tail floor, the cascode bias and the sensor mirror, whose
+# last output is the amplifier's share of the sensed current.
 set A {sky130_fd_pr__nfet_01v8_lvt 8 2 1 nbias nbias vss}
 set B {sky130_fd_pr__nfet_01v8_lvt 8 2 1 pbias nbias b_src}
 set D {sky130_fd_pr__nfet_01v8_lvt 8 2 1 vss vss vss}
 island b_nmos n [list \
     [list b_dn1 {*}$D] [list b_xn2a {*}$B] [list b_xn2b {*}$B] [list b_xn1 {*}$A] \
     [list b_xn2c {*}$B] [list b_xn2d {*}$B] [list b_dn2 {*}$D] \
-    {b_xn3 sky130_fd_pr__nfet_01v8_lvt 2.4 2 1 tail nbias vss} \
+    {b_xn3 sky130_fd_pr__nfet_01v8_lvt 8 2 1 tail nbias vss} \
     {b_xn4 sky130_fd_pr__nfet_01v8_lvt 3.2 2 1 b_vcas nbias vss} \
     {b_xn7 sky130_fd_pr__nfet_01v8_lvt 2 1 1 b_vcas b_sense vss} \
     {b_xn5 sky130_fd_pr__nfet_01v8_lvt 4 1 1 b_sense b_sense vss} \
-    {b_xn6 sky130_fd_pr__nfet_01v8_lvt 4 1 1 tail b_sense vss}]
+    {b_xn6 sky130_fd_pr__nfet_01v8_lvt 4 1 1 tail b_sense vss} \
+    {a_xn13 sky130_fd_pr__nfet_01v8_lvt 1 1 1 a_share b_sense vss}]
 
 # Reference resistor, 6 x 35 um of 0.69 um high-resistance poly.
 island b_res n {{b_xr1 res 0 35 6 b_src 0 vss}}
