@@ -18,6 +18,7 @@ from model import fit
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model" / "boglet.va"
 PSR_DECK = ROOT / "bench" / "psr.sp"
+PSR_LOAD_DECK = ROOT / "bench" / "psr_load.sp"
 OPERATING_DECK = ROOT / "bench" / "model" / "operating.sp"
 BLOCKS_DECK = ROOT / "bench" / "model" / "blocks.sp"
 TOP = ROOT / "circuit" / "boglet.sp"
@@ -29,6 +30,9 @@ OMEGA = 2 * math.pi * FREQUENCY
 GATE_PROBE = "v(xdut.xloop.gate)"
 FB_PROBE = "v(xdut.fb)"
 AC_SOURCES = ("vin", "vout", "vgate", "vfb")
+SWEEP = "ac dec 10 10k 10meg"
+POLE_LIMIT = 3e6          # Hz, top of the loop buffer's single-pole fits
+SUPPLY_POLE_LIMIT = 0.5e6  # Hz, and of the supply buffer's, below the mirror's pole
 TIMEOUT = 600
 
 
@@ -106,10 +110,10 @@ def read(env, name, **options):
 
 
 # ------------------------------------------------------------ transistors
-def supply_rejection(env, name, title, preamble):
+def supply_rejection(env, name, title, preamble, source=PSR_DECK):
     # The sign-off's own supply rejection bench, after this preamble; its
     # data is kept as NAME.dat
-    deck = write_deck(env, f"{name}.sp", title, [preamble, body(PSR_DECK)])
+    deck = write_deck(env, f"{name}.sp", title, [preamble, body(source)])
     ngspice(env, deck)
     op.read_vout(env["dir"])
     record = read(env, "psr.dat", scale="frequency")
@@ -122,6 +126,12 @@ def supply_rejection(env, name, title, preamble):
 def transistor_psr(env):
     return supply_rejection(env, "psr_transistors", "supply rejection, transistors",
                             circuit_includes(env))
+
+
+def transistor_psr_at(env, load):
+    return supply_rejection(env, f"psr_transistors_{load}",
+                            f"supply rejection at {load}, transistors",
+                            circuit_includes(env) + f".param iload={load}\n", PSR_LOAD_DECK)
 
 
 def operating_points(env):
@@ -160,7 +170,14 @@ def blocks_control(points):
         point = points[load]
         lines += [f"alter vin dc = {point['vin']:.7g}", f"alter vout dc = {point['vout']:.7g}",
                   f"alter vgate dc = {point['gate']:.7g}", f"alter vfb dc = {point['fb']:.7g}",
-                  "ac lin 3 49k 51k", f"wrdata gm_{load}.dat i(vcore_gate)"]
+                  "op", f"wrdata supply_{load}.dat i(vcore_in)",
+                  "ac lin 3 49k 51k", f"wrdata gm_{load}.dat i(vcore_gate)",
+                  "alter @vfb[acmag] = 0", "alter @vout[acmag] = 1", SWEEP,
+                  f"wrdata sweep_vout_{load}.dat i(vcore_gate)", "alter @vout[acmag] = 0"]
+        if load == LOADS[0]:
+            lines += ["alter @vin[acmag] = 1", SWEEP, f"wrdata sweep_vin_{load}.dat i(vcore_gate)",
+                      "alter @vin[acmag] = 0"]
+        lines += ["alter @vfb[acmag] = 1"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -240,10 +257,11 @@ def parameters(env, points):
     gms = [-at_frequency(read(env, f"gm_{load}.dat", scale="frequency"), "i(vcore_gate)")
            for load in LOADS]
     params.update(fit.fit_transconductance(tails, [gm.real for gm in gms], temp))
+    params.update(compensation(env, params, tails, temp))
 
     gm_pass, gds_pass = fit.pass_slopes(params, vsg_op, vsd_op)
     ratio = params["sensor_ratio"]
-    gm_sense, gds_sense = gm_pass / ratio, gds_pass / ratio
+    gm_sense = gm_pass / ratio
     tail_op = tails[LOADS.index(FULL_LOAD)]
     # the fb wire's coupling to the gate, seen from both pins
     params["c_fb_gate"] = -y("vgate", "i(vcore_fb)").imag / OMEGA
@@ -252,16 +270,10 @@ def parameters(env, points):
             for net, source in (("gate", "vgate"), ("vout", "vout"), ("vin", "vin"))}
     params.update(fit.fit_output(params, full, pins, gm_full, temp, OMEGA))
     share = params.pop("share")
-    lag = params["mirror_tau"] * share
     loads = wire_loads()
 
-    # capacitances at 50 kHz; each pin's lagged share of the sensor's
-    # current is the model's own and comes off the measured susceptance
-    cc = -y("vout", "i(vcore_gate)").imag / OMEGA - lag * gds_sense
-    params["cc"] = cc
-    params["c_gate_vin"] = lag * (gm_sense + gds_sense) - y("vin", "i(vcore_gate)").imag / OMEGA
-    params["c_gate"] = (y("vgate", "i(vcore_gate)").imag / OMEGA - cc - params["c_gate_vin"]
-                        - params["c_fb_gate"] + lag * gm_sense + loads["gate"])
+    # capacitances at 50 kHz; the gate's own, its coupling to vin and the
+    # detectors' on vout are set later against the compiled model
     params["c_fb_vin"] = -y("vin", "i(vcore_fb)").imag / OMEGA
     params["c_fb_vout"] = -y("vout", "i(vcore_fb)").imag / OMEGA
     params["c_fb"] = (y("vfb", "i(vcore_fb)").imag / OMEGA - params["c_fb_vin"]
@@ -269,21 +281,25 @@ def parameters(env, points):
     params["pass_cgs"] = -y("vin", "i(vpass_gate)").imag / OMEGA
     params["pass_cgd"] = -y("vout", "i(vpass_gate)").imag / OMEGA
     params["pass_cdb"] = y("vout", "i(vpass_out)").imag / OMEGA - params["pass_cgd"]
-    params["c_detector"] = y("vout", "i(vcore_out)").imag / OMEGA - cc
     cap = read(env, "ac_cap.dat", scale="frequency")
     params["c_out"] = -at_frequency(cap, "i(vcap)").imag / OMEGA + loads["vout"]
+    for name in REMAINDERS:
+        params[name] = 0.0
 
     # currents at full load
     i_sense = float(fit.pass_current(params, vsg_op, vsd_op)) / ratio
+    i_buf = fit.buffer_current(params, i_sense)
     params["cascode_share"] = -y("vgate", "i(vcore_out)").real / gm_sense
     params["cascode_bias"] = current("i(vcore_out)") - params["cascode_share"] * i_sense
-    params["bias_current"] = current("i(vcore_in)") - i_sense - 2 * share * tail_op
+    params["bias_current"] = (current("i(vcore_in)") - i_sense - 2 * share * tail_op
+                              - 5 * i_buf - params["buf_share"] * i_sense)
     divider = current("i(vdiv_out)")
     params["div_bottom"] = current("v(div_tap)") / divider
     params["div_top"] = full["vout"] / divider - params["div_bottom"]
 
-    for name in ("cc", "c_gate", "c_fb", "pass_cgs",
-                 "pass_cgd", "pass_cdb", "c_detector", "c_out", "cascode_share",
+    params["supply_node"] = params["cff"] + params["c_buf2"]
+    for name in ("cc1", "cc2", "cff", "c_buf", "supply_node", "c_fb", "pass_cgs",
+                 "pass_cgd", "pass_cdb", "c_out", "cascode_share",
                  "cascode_bias", "bias_current", "div_top", "div_bottom"):
         if not params[name] >= 0:
             raise fit.FitError(f"{name} fits to {params[name]:g}, below zero")
@@ -297,13 +313,80 @@ def parameters(env, points):
     return params
 
 
+def compensation(env, params, tails, temp):
+    # Cc1 from the gate's coupling to vout at 10 MHz and the lightest load,
+    # where both buffers pass only a real current. Each load's vout sweep
+    # then gives the loop buffer's conveyed capacitance and time constant,
+    # and the lightest load's vin sweep those of the supply buffer.
+    i_sense = np.array(tails) - params["tail_floor"]
+    supply = [float(read(env, f"supply_{load}.dat", single_row=True)
+                    .real_column("i(vcore_in)")[0]) for load in LOADS]
+    share = fit.fit_buffer_share(i_sense, np.array(supply) - i_sense - np.array(tails))
+    # A buffer conveys gms / (gms + gm) = n / (1 + n) of its node's current.
+    # Its devices are lvt nfets in weak inversion like the input pair, so n
+    # is the pair's slope factor.
+    slope = params["amp_slope"]
+    conveyed = slope / (1 + slope)
+
+    light = read(env, f"sweep_vout_{LOADS[0]}.dat", scale="frequency")
+    omega = 2 * math.pi * light["frequency"]
+    if light["frequency"][-1] < 5e6:
+        raise BenchError(f"vout sweep ends at {light['frequency'][-1]:g} Hz, below 5 MHz")
+    cc1 = -light.complex_column("i(vcore_gate)")[-1].imag / omega[-1]
+    poles = []
+    for load in LOADS:
+        record = read(env, f"sweep_vout_{load}.dat", scale="frequency")
+        keep = record["frequency"] <= POLE_LIMIT
+        poles.append(fit.fit_single_pole(2 * math.pi * record["frequency"][keep],
+                                         record.complex_column("i(vcore_gate)")[keep], cc1))
+    law = fit.fit_buffer_law(i_sense, [pole["tau"] for pole in poles], share, slope, temp)
+    cc2 = poles[0]["size"] / conveyed
+
+    record = read(env, f"sweep_vin_{LOADS[0]}.dat", scale="frequency")
+    keep = record["frequency"] <= SUPPLY_POLE_LIMIT
+    supply_pole = fit.fit_single_pole(2 * math.pi * record["frequency"][keep],
+                                      record.complex_column("i(vcore_gate)")[keep])
+    cff = supply_pole["size"] / conveyed
+    g_light = fit.buffer_conductance(law["buf_floor"] + share * i_sense[0], slope,
+                                     law["buf_ispec"], temp)
+    return {"cc1": cc1, "cc2": cc2, "c_buf": law["buffer_capacitance"] - cc2,
+            "cff": cff, "c_buf2": supply_pole["tau"] * float(g_light) - cff,
+            "buf_share": share, "buf_slope": slope, "buf_floor": law["buf_floor"],
+            "buf_ispec": law["buf_ispec"], "buf_fit_error_pct": law["buf_fit_error_pct"],
+            "pole_fit_error_pct": 100 * max([pole["miss"] for pole in poles]
+                                            + [supply_pole["miss"]])}
+
+
+# The gate's own capacitance, its coupling to vin, the detectors' on vout
+# and the charge that a change of vsg draws from vout through the sensor's
+# cascode and the buffers' bias: what the blocks show beyond the compiled
+# model with these at zero
+REMAINDERS = ("c_gate", "c_gate_vin", "c_detector", "c_sense_out")
+
+
+def remainders(measured, modelled):
+    def extra(row, net):
+        return (measured[row][net] - modelled[row][net]).imag / OMEGA
+
+    c_gate_vin = -extra("gate", "vin")
+    fitted = {"c_gate": extra("gate", "gate") - c_gate_vin, "c_gate_vin": c_gate_vin,
+              "c_detector": extra("vout", "vout"),
+              "c_sense_out": (extra("vout", "vin") - extra("vout", "gate")) / 2}
+    for name in ("c_gate", "c_detector"):
+        if not fitted[name] >= 0:
+            raise fit.FitError(f"{name} fits to {fitted[name]:g}, below zero")
+    return fitted
+
+
 # ------------------------------------------------------------------- model
 MODEL_PARAMETERS = (
     "pass_k", "pass_vt", "pass_alpha", "pass_knee", "pass_lambda", "pass_vdsat",
     "pass_cgs", "pass_cgd", "pass_cdb", "sensor_ratio", "tail_floor",
     "cascode_bias", "cascode_share", "bias_current", "amp_slope", "amp_ispec",
-    "amp_va", "amp_va_vss", "mirror_vt", "mirror_beta", "mirror_tau", "cc", "c_gate",
-    "c_gate_vin", "c_fb", "c_fb_vin", "c_fb_gate", "c_fb_vout", "div_top", "div_bottom", "c_out", "c_detector")
+    "amp_va", "amp_va_vss", "mirror_vt", "mirror_beta", "mirror_tau", "cc1", "c_gate",
+    "c_gate_vin", "buf_floor", "buf_share", "buf_slope", "buf_ispec", "cc2", "c_buf",
+    "cff", "c_buf2", "c_fb", "c_fb_vin", "c_fb_gate", "c_fb_vout", "div_top", "div_bottom",
+    "c_out", "c_detector", "c_sense_out")
 
 
 def compile_model(env):
@@ -323,7 +406,7 @@ def model_card(params):
     return f".model boglet_model boglet {values}\n"
 
 
-def model_psr(env, params, osdi, point):
+def model_psr(env, params, osdi, point, load=FULL_LOAD):
     wrapper = (f".control\npre_osdi {osdi}\n.endc\n"
                f".include {env['header']}\n"
                ".subckt boglet vin vss vref vout\n"
@@ -332,7 +415,10 @@ def model_psr(env, params, osdi, point):
                # the model's loop starts from the transistors' operating point
                + f".nodeset v(vout)={point['vout']:.6g} v(xdut.gate)={point['gate']:.6g} "
                f"v(xdut.fb)={point['fb']:.6g}\n")
-    return supply_rejection(env, "psr_model", "supply rejection, model", wrapper)
+    if load == FULL_LOAD:
+        return supply_rejection(env, "psr_model", "supply rejection, model", wrapper)
+    return supply_rejection(env, f"psr_model_{load}", f"supply rejection at {load}, model",
+                            wrapper + f".param iload={load}\n", PSR_LOAD_DECK)
 
 
 # ------------------------------------------------------- pin admittances
@@ -405,7 +491,9 @@ def pin_error_pct(measured, modelled, floor=0.05):
 
 # -------------------------------------------------------------------- main
 REPORTED = ("sensor_ratio", "tail_floor", "sensor_fit_error_pct", "pass_fit_error_pct",
-            "amp_fit_error_pct", "gm_amp", "gm_pass", "gds_pass", "tail_full", "cc",
+            "amp_fit_error_pct", "gm_amp", "gm_pass", "gds_pass", "tail_full", "cc1",
+            "cc2", "cff", "c_buf", "c_buf2", "buf_floor", "buf_share", "buf_ispec",
+            "buf_fit_error_pct", "pole_fit_error_pct", "c_gate", "c_gate_vin",
             "amp_va", "mirror_tau")
 
 
@@ -419,16 +507,30 @@ def run():
     points = operating_points(env)
     characterise(env, points)
     params = parameters(env, points)
-    (env["dir"] / "model.params").write_text(model_card(params))
     osdi = compile_model(env)
-    pin_error, where = pin_error_pct(transistor_pins(env, params),
-                                     model_pins(env, params, osdi, points[FULL_LOAD]))
+
+    # remainders against the model, then the pin check
+    measured = transistor_pins(env, params)
+    params.update(remainders(measured, model_pins(env, params, osdi, points[FULL_LOAD])))
+    (env["dir"] / "model.params").write_text(model_card(params))
+    pin_error, where = pin_error_pct(measured, model_pins(env, params, osdi, points[FULL_LOAD]))
     if pin_error > PIN_TOLERANCE:
         raise BenchError(f"the model's admittance from {where[1]} into {where[0]} "
                          f"is {pin_error:.3g} % off the blocks'")
+
+    # rejection at 50 kHz, full load and each lighter load
     psr_model = model_psr(env, params, osdi, points[FULL_LOAD])
     figures = {"psr_model_db": psr_model, "psr_transistor_db": psr_transistors,
                "psr_error_db": agreement(psr_model, psr_transistors),
                "pin_error_pct": pin_error}
+    for load in LOADS:
+        if load == FULL_LOAD:
+            model_db, transistor_db = psr_model, psr_transistors
+        else:
+            model_db = model_psr(env, params, osdi, points[load], load)
+            transistor_db = transistor_psr_at(env, load)
+        figures.update({f"psr_model_{load}_db": model_db,
+                        f"psr_transistor_{load}_db": transistor_db,
+                        f"psr_error_{load}_db": agreement(model_db, transistor_db)})
     figures.update({name: params[name] for name in REPORTED})
     return figures

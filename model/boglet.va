@@ -13,7 +13,7 @@
 module boglet(vin, vss, vref, vout, gate, fb);
     inout vin, vss, vref, vout, gate, fb;
     electrical vin, vss, vref, vout, gate, fb;
-    electrical mirror;
+    electrical mirror, loop_buffer, supply_buffer, loop_copy, supply_copy;
 
     // ------------------------------------------------------------ pass array
     parameter real pass_k       = 0.3      from (0:inf);    // A/V^alpha
@@ -28,7 +28,7 @@ module boglet(vin, vss, vref, vout, gate, fb);
 
     // -------------------------------------------------------- sensor and bias
     parameter real sensor_ratio = 594      from (0:inf);
-    parameter real tail_floor   = 0.15e-6  from [0:inf);    // A
+    parameter real tail_floor   = 0.5e-6   from [0:inf);    // A
     parameter real cascode_bias = 0.2e-6   from [0:inf);    // A, from vout
     parameter real cascode_share = 0.5     from [0:inf);
     parameter real bias_current = 2e-6     from [0:inf);    // A, from vin
@@ -41,7 +41,7 @@ module boglet(vin, vss, vref, vout, gate, fb);
     parameter real mirror_vt    = 0.4;                      // V
     parameter real mirror_beta  = 2e-4     from (0:inf);    // A/V^2
     parameter real mirror_tau   = 1.7e-8   from [0:inf);    // s
-    parameter real cc           = 5.5e-12  from [0:inf);
+    parameter real cc1          = 3e-12    from [0:inf);
     parameter real c_gate       = 0.2e-12  from [0:inf);
     parameter real c_gate_vin   = 0.2e-12;
     parameter real c_fb         = 0.1e-12  from [0:inf);
@@ -49,17 +49,29 @@ module boglet(vin, vss, vref, vout, gate, fb);
     parameter real c_fb_gate    = 0.05e-12;
     parameter real c_fb_vout    = 0.005e-12;
 
+    // ------------------------------------------------ compensation buffers
+    parameter real buf_floor    = 0.15e-6  from (0:inf);    // A
+    parameter real buf_share    = 0.25     from [0:inf);
+    parameter real buf_slope    = 1.35     from (0:inf);
+    parameter real buf_ispec    = 1.5e-6   from (0:inf);    // A
+    parameter real cc2          = 3e-12    from [0:inf);
+    parameter real c_buf        = 0.3e-12  from [0:inf);
+    parameter real cff          = 6e-12    from [0:inf);
+    parameter real c_buf2       = 0.3e-12;
+
     // ----------------------------------------------------- divider and output
     parameter real div_top      = 140e3    from (0:inf);
     parameter real div_bottom   = 210e3    from (0:inf);
     parameter real c_out        = 200e-12  from [0:inf);
     parameter real c_detector   = 8e-12;
+    parameter real c_sense_out  = 0;
 
     // mirror current carried as a voltage across this resistance
     localparam real r_scale = 1e5;
 
     real vsg, vsd, drive, i_pass, i_sense, i_tail;
     real v_eff, share, i_mirror, vsg_mirror, skew;
+    real i_buf, level, v_diode, v_drive, i_loop_copy, i_supply_copy;
 
     analog begin
         vsg = V(vin, gate);
@@ -80,13 +92,44 @@ module boglet(vin, vss, vref, vout, gate, fb);
         I(vin, vss)  <+ i_sense;
         I(vin, vss)  <+ bias_current;
 
+        // buffer idle current, a floor plus a share of the sensed current
+        i_buf   = buf_floor + buf_share * max(i_sense, 0);
+        I(vin, vss) <+ i_buf + buf_share * i_sense;
+
         // input pair
         v_eff = amp_slope * $vt * (1 + sqrt(1 + i_tail / amp_ispec)) / 2;
         share = 1 / (1 + exp(-V(fb, vref) / v_eff));
         I(vin, vss) <+ i_tail * share;
 
+        // current buffers: a diode below each node and a common-gate device
+        // from the gate, both at the idle current when the node rests
+        level   = 2 * ln(exp(sqrt(i_buf / buf_ispec)) - 1);
+        v_diode = buf_slope * $vt * level;
+        v_drive = v_diode + $vt * level;
+        I(loop_buffer, vss)   <+ buf_ispec * pow(ln(1 + exp(V(loop_buffer, vss) / (2 * buf_slope * $vt))), 2);
+        I(gate, loop_buffer)  <+ buf_ispec * pow(ln(1 + exp((v_drive - V(loop_buffer, vss)) / (2 * $vt))), 2);
+        I(vout, loop_buffer)  <+ cc2 * ddt(V(vout, loop_buffer));
+        I(loop_buffer, vss)   <+ c_buf * ddt(V(loop_buffer, vss));
+        I(supply_buffer, vss) <+ buf_ispec * pow(ln(1 + exp(V(supply_buffer, vss) / (2 * buf_slope * $vt))), 2);
+        I(gate, supply_buffer) <+ buf_ispec * pow(ln(1 + exp((v_drive - V(supply_buffer, vss)) / (2 * $vt))), 2);
+        I(vin, supply_buffer) <+ cff * ddt(V(vin, supply_buffer));
+        I(supply_buffer, vss) <+ c_buf2 * ddt(V(supply_buffer, vss));
+
+        // Copies on the diode side. The fitted node capacitance holds the
+        // lag of the shared bias node too, so each copy has its buffer's
+        // whole capacitance to vss; a change of the sensed current then
+        // reaches both sides of the mirror together, as in the blocks.
+        i_loop_copy   = buf_ispec * pow(ln(1 + exp((v_drive - V(loop_copy, vss)) / (2 * $vt))), 2);
+        i_supply_copy = buf_ispec * pow(ln(1 + exp((v_drive - V(supply_copy, vss)) / (2 * $vt))), 2);
+        I(loop_copy, vss)   <+ buf_ispec * pow(ln(1 + exp(V(loop_copy, vss) / (2 * buf_slope * $vt))), 2);
+        I(loop_copy, vss)   <+ (cc2 + c_buf) * ddt(V(loop_copy, vss));
+        I(vin, loop_copy)   <+ i_loop_copy;
+        I(supply_copy, vss) <+ buf_ispec * pow(ln(1 + exp(V(supply_copy, vss) / (2 * buf_slope * $vt))), 2);
+        I(supply_copy, vss) <+ (cff + c_buf2) * ddt(V(supply_copy, vss));
+        I(vin, supply_copy) <+ i_supply_copy;
+
         // mirror: pole at its diode, output referenced to vin
-        I(mirror, vss) <+ V(mirror, vss) / r_scale - i_tail * share;
+        I(mirror, vss) <+ V(mirror, vss) / r_scale - i_tail * share - i_loop_copy - i_supply_copy;
         I(mirror, vss) <+ ddt(mirror_tau / r_scale * V(mirror, vss));
         i_mirror   = V(mirror, vss) / r_scale;
         vsg_mirror = mirror_vt + sqrt((i_mirror + sqrt(i_mirror * i_mirror + 1e-16)) / mirror_beta);
@@ -95,8 +138,8 @@ module boglet(vin, vss, vref, vout, gate, fb);
         I(gate, vss) <+ i_tail * (1 - share) * (1 - skew);
         I(gate, vss) <+ i_tail * V(gate, vss) / amp_va_vss;
 
-        // compensation and node capacitances
-        I(gate, vout) <+ cc * ddt(V(gate, vout));
+        // Miller capacitor and node capacitances
+        I(gate, vout) <+ cc1 * ddt(V(gate, vout));
         I(gate, vss)  <+ c_gate * ddt(V(gate, vss));
         I(gate, vin)  <+ c_gate_vin * ddt(V(gate, vin));
         I(fb, vss)    <+ c_fb * ddt(V(fb, vss));
@@ -109,5 +152,6 @@ module boglet(vin, vss, vref, vout, gate, fb);
         I(fb, vss)   <+ V(fb, vss) / div_bottom;
         I(vout, vss) <+ c_out * ddt(V(vout, vss));
         I(vout, vss) <+ c_detector * ddt(V(vout, vss));
+        I(vout, vss) <+ c_sense_out * ddt(V(vin, gate));
     end
 endmodule

@@ -169,16 +169,24 @@ def effective_voltage(params, i_tail, temp_c):
             * (1 + math.sqrt(1 + i_tail / params["amp_ispec"])) / 2)
 
 
+def buffer_current(params, i_sense):
+    return params["buf_floor"] + params["buf_share"] * max(i_sense, 0.0)
+
+
 def amplifier_current(params, point, temp_c):
-    # Current from the amplifier into the gate at DC, as the model has it
+    # Current from the amplifier into the gate at DC, as the model has it;
+    # each buffer sinks its idle current from the gate, and its copy on the
+    # diode side adds the same to the mirror
     vsg = point["vin"] - point["gate"]
     vsd = point["vin"] - point["vout"]
-    i_tail = params["tail_floor"] + float(pass_current(params, vsg, vsd)) / params["sensor_ratio"]
+    i_sense = float(pass_current(params, vsg, vsd)) / params["sensor_ratio"]
+    i_tail = params["tail_floor"] + i_sense
+    i_buf = buffer_current(params, i_sense)
     share = logistic((point["fb"] - point["vref"]) / effective_voltage(params, i_tail, temp_c))
-    i_mirror = i_tail * share
+    i_mirror = i_tail * share + 2 * i_buf
     vsg_mirror = params["mirror_vt"] + math.sqrt(2 * i_mirror / params["mirror_beta"])
     skew = (vsg - vsg_mirror) / params["amp_va"]
-    return (i_mirror * (1 + skew) - i_tail * (1 - share) * (1 - skew)
+    return (i_mirror * (1 + skew) - i_tail * (1 - share) * (1 - skew) - 2 * i_buf
             - i_tail * point["gate"] / params["amp_va_vss"])
 
 
@@ -205,11 +213,14 @@ def fit_output(params, point, y, gm, temp_c, omega):
 
     def solve(x):
         trial["amp_va"], trial["mirror_beta"], trial["amp_ispec"], trial["amp_va_vss"] = np.exp(x)
-        i_tail = trial["tail_floor"] + float(pass_current(trial, vsg, vsd)) / trial["sensor_ratio"]
+        i_sense = float(pass_current(trial, vsg, vsd)) / trial["sensor_ratio"]
+        i_tail = trial["tail_floor"] + i_sense
+        i_buf = buffer_current(trial, i_sense)
         share = logistic((point["fb"] - point["vref"]) / effective_voltage(trial, i_tail, temp_c))
-        skew = 1 - 2 * share + point["gate"] / trial["amp_va_vss"]
+        i_mirror = i_tail * share + 2 * i_buf
+        skew = i_tail * (1 - 2 * share + point["gate"] / trial["amp_va_vss"]) / (i_tail + 2 * i_buf)
         trial["mirror_vt"] = (vsg - trial["amp_va"] * skew
-                              - math.sqrt(2 * i_tail * share / trial["mirror_beta"]))
+                              - math.sqrt(2 * i_mirror / trial["mirror_beta"]))
         return pin_slopes(trial, point, temp_c), share
 
     scale = sum(abs(y[net].real) for net in ("gate", "vout", "vin"))
@@ -234,3 +245,83 @@ def fit_output(params, point, y, gm, temp_c, omega):
               ("amp_va", "mirror_beta", "amp_ispec", "amp_va_vss", "mirror_vt")}
     fitted.update({"mirror_tau": float(tau), "share": float(share)})
     return fitted
+
+
+# ------------------------------------------------------ compensation buffers
+def fit_single_pole(omega, y, c_direct=None):
+    # y = G0 - j omega c_direct - j omega K / (1 + j omega tau): the current
+    # that a buffer conveys into the gate behind a direct coupling; c_direct
+    # is fitted too when it is not given
+    omega = np.asarray(omega, float)
+    y = np.asarray(y, complex)
+    scale = np.max(np.abs(y))
+
+    def response(x):
+        size, log_tau, conductance = x[:3]
+        direct = x[3] if c_direct is None else c_direct * 1e12
+        return (conductance * 1e-6 - 1j * omega * direct * 1e-12
+                - 1j * omega * size * 1e-12 / (1 + 1j * omega * math.exp(log_tau)))
+
+    def residual(x):
+        error = (response(x) - y) / scale
+        return np.concatenate([error.real, error.imag])
+
+    start = [1.0, math.log(1 / np.median(omega)), 0.0] + ([0.0] if c_direct is None else [])
+    result = least_squares(residual, start)
+    miss = float(np.max(np.abs(result.fun)))
+    if not result.success or miss > 0.1:
+        raise FitError(f"buffer response fits to within {100 * miss:.3g} % only")
+    size, log_tau, conductance = result.x[:3]
+    if size <= 0:
+        raise FitError(f"buffer conveys {size:g} pF, not a positive capacitance")
+    return {"size": float(size * 1e-12), "tau": float(math.exp(log_tau)),
+            "conductance": float(conductance * 1e-6),
+            "direct": float(result.x[3] * 1e-12) if c_direct is None else c_direct,
+            "miss": miss}
+
+
+def buffer_conductance(i_buf, slope, ispec, temp_c):
+    # The node's conductance, diode plus common-gate source: (1 + n) gm,
+    # gm = sqrt(i Is) (1 - exp(-sqrt(i / Is))) / (n UT)
+    level = np.sqrt(np.asarray(i_buf, float) / ispec)
+    gm = ispec * level * (1 - np.exp(-level)) / (slope * thermal_voltage(temp_c))
+    return (1 + slope) * gm
+
+
+def fit_buffer_share(i_sense, i_rest):
+    # i_rest is the supply current without the replica and the pair. The
+    # bias stack, the share branch, both copies and the mirror's output to
+    # the gate-side buffers each carry buf_share of the sensed current, six
+    # in all. The slope is taken between the two heaviest loads, where the
+    # sensed current outweighs the rest of the core's drift.
+    i_sense = np.asarray(i_sense, float)
+    i_rest = np.asarray(i_rest, float)
+    if len(i_sense) < 2 or i_sense[-1] <= i_sense[-2]:
+        raise FitError("buffer share needs two loads of rising sensed current")
+    share = (i_rest[-1] - i_rest[-2]) / (i_sense[-1] - i_sense[-2]) / 6
+    if not 0 < share < 1:
+        raise FitError(f"buffer current share fits to {share:g}")
+    return float(share)
+
+
+def fit_buffer_law(i_sense, tau, share, slope, temp_c):
+    # Floor, specific current and node capacitance so that C / g(i_buf)
+    # meets each load's buffer time constant
+    i_sense = np.asarray(i_sense, float)
+    tau = np.asarray(tau, float)
+    if len(tau) < 3 or np.any(tau <= 0):
+        raise FitError("buffer law needs three or more positive time constants")
+
+    def residual(x):
+        floor, ispec, capacitance = np.exp(x)
+        g = buffer_conductance(floor + share * i_sense, slope, ispec, temp_c)
+        return np.log(tau) - np.log(capacitance / g)
+
+    result = least_squares(residual, np.log([0.2e-6, 2e-6, 3e-12]),
+                           bounds=(np.log([1e-9, 1e-9, 1e-14]), np.log([1e-4, 1e-3, 1e-10])))
+    miss = float(np.max(np.abs(np.expm1(result.fun))))
+    if not result.success or miss > 0.1:
+        raise FitError(f"buffer law misses a time constant by {100 * miss:.3g} %")
+    floor, ispec, capacitance = np.exp(result.x)
+    return {"buf_floor": float(floor), "buf_ispec": float(ispec),
+            "buffer_capacitance": float(capacitance), "buf_fit_error_pct": 100 * miss}

@@ -128,3 +128,24 @@ def test_tiny_part_is_judged_against_its_row():
     modelled["fb"]["fb"] = 1.4e-5 + 2e-12j
     # 1e-12 against a twentieth of the row's largest capacitive part, 6.5e-10
     assert bench.pin_error_pct(measured, modelled)[0] == pytest.approx(100 * 1e-12 / 6.5e-10)
+
+
+def test_remainders_recover_the_missing_capacitances():
+    omega = bench.OMEGA
+    modelled = {"gate": {"vin": 1e-6 - 2e-6j, "gate": 3e-6 + 4e-6j},
+                "vout": {"vout": 1e-2 + 6e-5j, "vin": -0.1 - 1e-6j, "gate": 0.1 - 1e-6j}}
+    measured = {"gate": {"vin": modelled["gate"]["vin"] - 1j * omega * 1.5e-12,
+                         "gate": modelled["gate"]["gate"] + 1j * omega * (0.4e-12 + 1.5e-12)},
+                "vout": {"vout": modelled["vout"]["vout"] + 1j * omega * 7e-12,
+                         "vin": modelled["vout"]["vin"] + 1j * omega * 0.9e-12,
+                         "gate": modelled["vout"]["gate"] - 1j * omega * 0.9e-12}}
+    fitted = bench.remainders(measured, modelled)
+    assert fitted == pytest.approx({"c_gate": 0.4e-12, "c_gate_vin": 1.5e-12,
+                                    "c_detector": 7e-12, "c_sense_out": 0.9e-12})
+
+
+def test_negative_gate_capacitance_fails():
+    modelled = {"gate": {"vin": 0j, "gate": 1e-5j}, "vout": {"vout": 0j, "vin": 0j, "gate": 0j}}
+    measured = {"gate": {"vin": 0j, "gate": 0j}, "vout": {"vout": 0j, "vin": 0j, "gate": 0j}}
+    with pytest.raises(bench.fit.FitError, match="c_gate"):
+        bench.remainders(measured, modelled)

@@ -17,7 +17,8 @@ def amplifier():
     params = dict(PASS)
     params.update({"sensor_ratio": 580, "tail_floor": 0.15e-6, "amp_slope": 1.35,
                    "amp_ispec": 9e-6, "amp_va": 7.5, "mirror_beta": 1.2e-4,
-                   "mirror_vt": 0.5, "amp_va_vss": 60})
+                   "mirror_vt": 0.5, "amp_va_vss": 60, "buf_floor": 0.15e-6,
+                   "buf_share": 0.25})
     return params
 
 
@@ -143,7 +144,10 @@ def test_output_fit_recovers_the_amplifier():
     y, gm = measured(params, point, 85)
     start = dict(params, amp_va=3, mirror_beta=4e-4, amp_ispec=3e-6, mirror_vt=0.3, amp_va_vss=10)
     omega = 2 * math.pi * 5e4
-    result = fit.fit_output(start, point, y, complex(gm, -gm * 0.5 * omega * 2e-8), 85, omega)
+    tail = params["tail_floor"] + float(fit.pass_current(
+        params, point["vin"] - point["gate"], point["vin"] - point["vout"])) / params["sensor_ratio"]
+    share = fit.logistic((point["fb"] - point["vref"]) / fit.effective_voltage(params, tail, 85))
+    result = fit.fit_output(start, point, y, complex(gm, -gm * share * omega * 2e-8), 85, omega)
     assert result["amp_va"] == pytest.approx(7.5, rel=1e-3)
     assert result["mirror_beta"] == pytest.approx(1.2e-4, rel=1e-3)
     assert result["amp_ispec"] == pytest.approx(9e-6, rel=1e-3)
@@ -158,3 +162,74 @@ def test_output_fit_with_the_wrong_sign_of_gm_fails():
     y, gm = measured(params, point, 85)
     with pytest.raises(fit.FitError):
         fit.fit_output(params, point, y, complex(-gm, 0), 85, 3e5)
+
+
+def test_buffer_idle_currents_cancel_without_skew():
+    params = amplifier()
+    point = balanced_point(params, 27)
+    plain = dict(params, amp_va=1e12)
+    heavy = dict(plain, buf_floor=2e-6, buf_share=1.0)
+    assert fit.amplifier_current(heavy, point, 27) == pytest.approx(
+        fit.amplifier_current(plain, point, 27), abs=1e-15)
+
+
+# ---------------------------------------------------- compensation buffers
+OMEGA = 2 * np.pi * np.logspace(4, 6.5, 26)
+
+
+def conveyed(size, tau, conductance, direct):
+    return (conductance - 1j * OMEGA * direct
+            - 1j * OMEGA * size / (1 + 1j * OMEGA * tau))
+
+
+def test_single_pole_recovered_behind_a_known_coupling():
+    y = conveyed(2e-12, 4e-7, 4e-8, 3e-12)
+    pole = fit.fit_single_pole(OMEGA, y, 3e-12)
+    assert pole["size"] == pytest.approx(2e-12, rel=1e-4)
+    assert pole["tau"] == pytest.approx(4e-7, rel=1e-4)
+    assert pole["conductance"] == pytest.approx(4e-8, rel=1e-3)
+
+
+def test_single_pole_recovered_with_its_coupling():
+    y = conveyed(3.5e-12, 6e-7, -1e-7, -0.2e-12)
+    pole = fit.fit_single_pole(OMEGA, y)
+    assert pole["size"] == pytest.approx(3.5e-12, rel=1e-4)
+    assert pole["tau"] == pytest.approx(6e-7, rel=1e-4)
+    assert pole["direct"] == pytest.approx(-0.2e-12, rel=1e-3)
+
+
+def test_two_poles_fail_the_single_pole_fit():
+    y = (-1j * OMEGA * 2e-12 / (1 + 1j * OMEGA * 4e-7)
+         - 1j * OMEGA * 2e-12 / (1 + 1j * OMEGA * 4e-9) ** 3)
+    with pytest.raises(fit.FitError, match="within"):
+        fit.fit_single_pole(OMEGA[-8:] * 30, y[-8:], 0.0)
+
+
+def test_buffer_conductance_in_weak_inversion():
+    g = fit.buffer_conductance(1e-13, 1.4, 1e-5, 27)
+    assert g == pytest.approx(2.4 * 1e-13 / (1.4 * fit.thermal_voltage(27)), rel=1e-3)
+
+
+def test_buffer_law_recovered():
+    i_sense = np.array([0.04e-6, 0.22e-6, 2e-6, 17.5e-6])
+    i_buf = 0.17e-6 + 0.23 * i_sense
+    tau = 4.5e-12 / fit.buffer_conductance(i_buf, 1.4, 8e-6, 27)
+    law = fit.fit_buffer_law(i_sense, tau, 0.23, 1.4, 27)
+    assert law["buf_floor"] == pytest.approx(0.17e-6, rel=1e-3)
+    assert law["buf_ispec"] == pytest.approx(8e-6, rel=1e-2)
+    assert law["buffer_capacitance"] == pytest.approx(4.5e-12, rel=1e-3)
+
+
+def test_buffer_law_with_a_rising_time_constant_fails():
+    with pytest.raises(fit.FitError, match="misses"):
+        fit.fit_buffer_law([0.04e-6, 2e-6, 17.5e-6], [1e-7, 4e-7, 2e-6], 0.23, 1.4, 27)
+
+
+def test_buffer_share_from_the_supply_slope():
+    i_sense = np.array([0.04e-6, 0.22e-6, 2e-6, 17.5e-6])
+    assert fit.fit_buffer_share(i_sense, 5e-6 + 6 * 0.23 * i_sense) == pytest.approx(0.23)
+
+
+def test_buffer_share_out_of_range_fails():
+    with pytest.raises(fit.FitError, match="share"):
+        fit.fit_buffer_share([1e-6, 2e-6], [5e-6, 4e-6])
