@@ -45,3 +45,95 @@ within 10 %. That check showed a 5 fF coupling from vout into fb, now a
 model line too, and Cc no longer counts the sensor's lagged share twice.
 The model now agrees within 0.04 dB at 50 kHz and 0.01 dB at 1 kHz at
 every corner.
+
+Current-buffer compensation
+---------------------------
+
+**Design.** The single Miller capacitor became three paths: Cc1 from the
+gate to vout, Cc2 from vout into the loop buffer and Cff from vin into the
+supply buffer. Each buffer is a node with a diode to vss and a common-gate
+device from the gate, so it conveys n/(1 + n) of its node's current into
+the gate, n being the slope factor. Both idle at a floor plus a share of
+the sensed current, and a copy of each on the diode side carries the same
+idle current through the mirror. The model writes each device as a
+weak-to-strong inversion law of that idle current, gives each node its own
+capacitance to vss, and raises the tail floor to 0.5 uA.
+
+**Fit.** Cc1 is read at 10 MHz and 10 uA, where both buffers pass only a
+real current. A sweep of vout at each load gives the loop buffer's
+conveyed capacitance and time constant, and a sweep of vin at 10 uA those
+of the supply buffer, up to 500 kHz because the mirror's pole lies above.
+The buffers' share of the sensed current comes from the slope of the
+core's supply current between 1 mA and 10 mA, which counts it six times.
+Their floor, specific current and node capacitance then follow from the
+four time constants, within 1.2 %. The gate's own capacitance, its
+coupling to vin, the detectors' capacitance on vout and a charge that
+vout supplies per volt of vsg are no longer computed by hand. They are
+what the blocks show at 10 mA beyond the compiled model with those four
+set to zero.
+
+**Trouble.** Three problems were seen on the way.
+
+- A smooth clamp of the sensed current, sqrt(x² + ε) in the buffer's idle
+  current, gave the compiled model a gate conductance from vin of 92 uS
+  in AC against 3.6 uS from a DC sweep of the same model. The clamp is now
+  max(x, 0), and both agree.
+- The fitted node capacitance is 0.7 to 2.6 pF above Cc2, because the
+  measured time constant also holds the lag of the buffers' shared bias
+  node. With instant copies on the diode side, a change of the sensed
+  current reached the gate's two sides at different times, and the
+  model's admittance from vout into the gate was 11.4 % above the
+  blocks' at ff_hot. Each copy now has its buffer's whole node
+  capacitance, and the worst pin error is 4.2 %.
+- At ff_hot the supply buffer's node fits below Cff (c_buf2 is -0.78 pF).
+  Its time constant at 10 uA (391 ns) times the conductance that the loop
+  buffer's law gives there is 4.55 pF, less than the 5.33 pF of Cff, so
+  the two buffers do not follow one law exactly at that corner. The
+  node's total capacitance is checked instead and stays positive.
+
+**Result.** The model's rejection at 50 kHz and 1.75 V against the
+transistors' is listed in the following table (``signoff sim
+signoff/boglet.toml model --corner C --samples 0 -D core_layout=`` on
+0b7da22, core schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 uA
+     - 100 uA
+     - 1 mA
+     - 10 mA
+     - Pin error
+   * - tt
+     - 24.60 / 25.11
+     - 27.90 / 29.32
+     - 39.32 / 40.73
+     - 45.58 / 45.43
+     - 2.9 %
+   * - ss_cold
+     - 21.84 / 22.19
+     - 25.86 / 27.23
+     - 39.57 / 41.65
+     - 40.90 / 40.79
+     - 4.2 %
+   * - ss_hot
+     - 20.83 / 21.67
+     - 24.54 / 26.36
+     - 37.14 / 40.26
+     - 46.57 / 46.32
+     - 2.3 %
+   * - ff_hot
+     - 26.54 / 27.02
+     - 29.05 / 29.91
+     - 38.21 / 39.13
+     - 47.19 / 47.02
+     - 3.6 %
+
+Each cell gives the model's figure and the transistors' in dB. The row
+model_psr (10 mA) agrees within 0.25 dB at every corner. Below full load
+the model reads low, by up to 3.13 dB at 1 mA and ss_hot, which misses
+the 3 dB aimed at. The coupling from vin into the gate is fitted at 10 mA
+only. At 1 mA and tt the model's core shows -1.28 pF there against
+-0.34 pF in the blocks, so a part of that coupling that follows the
+sensed current is not yet in the model's equations.
