@@ -110,7 +110,7 @@ EXPECTED = {
     "dropout": {"dropout_mv": 285.0, "vout_195_v": 1.5},
     "stability": {"op_vout_v": 1.501, "dc_gain_db": 60.0, "ft_hz": 78615.1,
                   "pm_deg": 51.90},
-    "psr": {"op_vout_v": 1.501, "psr_db": 45.85, "psr_1k_db": 59.957},
+    "psr": {"op_vout_v": 1.501, "psr_db": 45.85, "psr_1k_db": 59.957, "psr_10k_db": 56.99},
     "load_step": {
         "undershoot_mv": (0.1 - test_load_step.before(
             test_load_step.DECK_RISE, 0.1, 0.5e-6)) * 1e3,

@@ -20,11 +20,13 @@ def sweep(start, stop):
 
 def test_known_rejection():
     figures = psr.measure(*sweep(0, 8))
-    assert list(figures) == ["psr_db", "psr_1k_db"]
+    assert list(figures) == ["psr_db", "psr_1k_db", "psr_10k_db"]
     assert figures["psr_db"] == pytest.approx(
         60 - 10 * math.log10(1 + 25), abs=0.05)
     assert figures["psr_1k_db"] == pytest.approx(
         60 - 10 * math.log10(1.01), abs=0.01)
+    assert figures["psr_10k_db"] == pytest.approx(
+        60 - 10 * math.log10(2), abs=0.05)
 
 
 def test_rejection_is_output_over_input():
@@ -39,7 +41,11 @@ def test_50k_outside_sweep():
 
 
 def test_1k_absent_below_sweep():
-    assert list(psr.measure(*sweep(3.5, 8))) == ["psr_db"]
+    assert list(psr.measure(*sweep(3.5, 8))) == ["psr_db", "psr_10k_db"]
+
+
+def test_1k_and_10k_absent_below_sweep():
+    assert list(psr.measure(*sweep(4.5, 8))) == ["psr_db"]
 
 
 def test_operating_point_check():
