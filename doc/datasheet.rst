@@ -7,7 +7,10 @@ for the ADC and clock of a wearable biosignal chip, at loads from 10 uA to
 10 mA, with a MIM output capacitor of 198 pF on chip. A cascoded replica of the
 pass device senses the pass gate's voltage and sets the error amplifier's
 tail from it, so the amplifier's bandwidth follows the load and the loop
-keeps its phase margin from idle to full load.
+keeps its phase margin from idle to full load. Most of the compensation
+reaches the gate through common-gate current buffers, and a feed-forward
+capacitor from vin makes the gate follow the input's ripple, so the output
+stays quiet at every load, not only at full load.
 
 Every figure in this datasheet is marked with its source. *Extracted* is a
 simulation of the whole regulator in which the drawn core is its Magic
@@ -70,8 +73,9 @@ The blocks and their connections are shown below.
     ┌─────┴─────┐ ┌────┴────────┐ tail ┌───┴─────────┐  gate ┌───┴────────┐
     │ startup   ├─┤ bias        ├─────►│ error_amp   ├──────►│ pass       │
     │ injector  │ │ beta-mult.  │◄─────┤ inp = fb    │       │ 2.5 mm     │
-    └───────────┘ │ gate sensor │ gate │ inn = vref  │◄─┐ Cc │ pfet_01v8  │
-                  └─────────────┘      └──┬──────┬───┘  │    └───┬────────┘
+    └───────────┘ │ gate sensor │ gate │ inn = vref  │◄─┐Cc1 │ pfet_01v8  │
+                  │             ├─────►│ Cc2, Cff    │  │Cc2 │            │
+                  └─────────────┘sense └──┬──────┬───┘  │    └───┬────────┘
                   ┌─────────────┐  tail   │      │ fb   └─ vout ─┼──────► vout
                   │ boost       ├────────►│      │               │
                   │ droop pull, │◄── vout ┼──────┼───────────────┤
@@ -91,12 +95,15 @@ SPICE file in ``circuit/``.
      - Topology
    * - boglet_error_amp
      - five-transistor OTA, lvt nfet pair on fb and vref, lvt pfet mirror,
-       Miller capacitor of 3 x 1.51 pF from the gate to vout
+       with current-buffer compensation: Cc1 of 2 x 1.51 pF from the gate to
+       vout (Miller), Cc2 of 2 x 1.51 pF from vout into a common-gate nfet
+       onto the gate, and Cff of 4 x 1.51 pF from vin into a second one;
+       each buffer has a copy on the mirror's diode side
    * - boglet_bias
      - beta-multiplier reference of 0.5 uA a branch, and the gate sensor: a
        pfet replica of 1/594 of the pass array under a pfet cascode that
        holds its drain at vout, mirrored into the tail above a floor of
-       0.15 uA
+       0.5 uA, and a quarter of it into the buffers' bias
    * - boglet_boost
      - droop side, a capacitive common-gate detector that pulls the gate
        down once for each falling edge of vout; release side, a rise
@@ -116,6 +123,19 @@ mirror and vref its output side. The tail is the floor plus the pass
 current over the replica's ratio, so the amplifier's transconductance, and
 with it the loop's crossover, rises with the load while the output pole
 moves out with the pass device's transconductance.
+
+A Miller capacitor alone would hold the gate to vout at the ripple
+frequency, so that the pass's Vsg carries the ripple and only loop gain
+removes it. Here Cc2's current reaches the gate through a common-gate
+buffer whose source sits near vss, which splits the poles without tying
+the gate to vout, and Cff injects the input's ripple into the gate through
+a second buffer, cancelling the coupling of Cc1 and the pass's own Cgd, so
+the gate follows vin. The Miller part Cc1 remains because a current buffer
+must stay faster than the inner loop through Cc2, the gate and the pass,
+whose crossover grows with the pass's transconductance at heavy load. The
+buffers idle at 0.15 uA plus a quarter of the sensed current, and their
+copies on the diode side make the mirror carry that current on both sides,
+so the pair sees no offset from it.
 
 3. Operating conditions
 -----------------------
@@ -528,10 +548,16 @@ cascode's bias draws a share of the sensed current from vout. The input
 pair's transconductance follows its tail through an inversion-coefficient
 law. The mirror has a pole and a diode whose vsg rises with current, and
 the output has a conductance to vin (the mirror's supply reference) and
-one to vss, both in proportion to the tail. Cc, the capacitances of the
-gate and fb nodes with the wiring's couplings between fb, the gate and
-vout, the divider, the output capacitor and the boost's detector
-capacitors on vout complete it.
+one to vss, both in proportion to the tail. Cc1 from the gate to vout and
+two current-buffer nodes carry the compensation. Each buffer node has its
+own capacitance to vss, a diode and a common-gate device whose current
+follows an inversion law of its idle current (a floor plus a share of the
+sensed current), and conveys n/(1+n) of the node's current into the gate.
+Cc2 feeds one node from vout and Cff the other from vin, and the buffers'
+copies on the diode side reach the gate through the mirror. The
+capacitances of the gate and fb nodes with the wiring's couplings between
+fb, the gate and vout, the divider, the output capacitor and the boost's
+detector capacitors on vout complete it.
 
 The model leaves out the boost's pull-down and bleeder, which act only on
 fast edges through thresholds, the start-up circuit and the reference's own
@@ -566,12 +592,18 @@ as the comparison below shows for tt and ss_hot.
 
 .. image:: plots/model_psr.png
 
-Building Cc from one unit instead of three (the planted fault
-``cc_one_unit``) moves the model's cc from 5.36 to 1.79 pF and its
-rejection at 50 kHz from 33.64 to 41.29 dB at ss_hot, against 33.61 and
-41.22 dB on the transistors, while the phase margin falls to 33 degrees at
-ss_cold (``signoff sim signoff/boglet.toml model --corner ss_hot`` and
-``stability --corner ss_cold`` in a patched copy with its layout rebuilt).
+The command also prints the model's rejection at 50 kHz against the
+transistors' at 10 uA, 100 uA and 1 mA (``psr_model_10u_db``,
+``psr_transistor_10u_db``, ``psr_error_10u_db`` and the same at 100u, 1m
+and 10m). The aim is 3 dB at each load, and the figures are given in
+section 4.
+
+Building Cff from one unit instead of four (the planted fault
+``cff_one_unit``) moves the model's cff from 6.53 to 2.65 pF and its
+rejection at 50 kHz and 1 mA from 37.14 to 23.47 dB at ss_hot, against
+40.26 and 24.28 dB on the transistors (``signoff sim signoff/boglet.toml
+model --corner ss_hot -D core_layout=`` on the schematic core, in a
+patched copy and on 0b7da22).
 
 8. Verification
 ---------------
@@ -587,7 +619,7 @@ the verdict of ``signoff``; only SIGNOFF PASS is signed off.
   30-sample mismatch runs where matching matters, and three planted
   faults. Leaving out the sensor's cascode is caught by the sensor's
   ratio, leaving out the start-up injector by the reference's state after
-  start-up, and building Cc from one unit by the phase margin. A fourth
+  start-up, and building Cff from one unit by the rejection at 1 mA. A fourth
   fault, two pair drains swapped in the layout, is caught by LVS in the
   core's configuration.
 
@@ -612,11 +644,9 @@ The following were not run or not checked.
 - The supply rejection and stability benches check vout at their operating
   point but not that the reference runs. The records' runs read its drop at
   46 to 64 mV at every corner.
-- The model is compared with the transistors at 50 kHz and full load in
-  CI, and over frequency at tt and ss_hot in the curve above. It is not
-  compared at lighter loads, on load steps or on start-up.
-- The stretch goal of 36 dB rejection at 50 kHz is not met (33.6 dB at
-  ss_hot).
+- The model is compared with the transistors at 50 kHz at the four loads
+  in CI, and over frequency at tt and ss_hot in the curve above. It is not
+  compared on load steps or on start-up.
 - The peaks after the load edges have no limit. After the release they
   reach 1.800 V at ff_hot over mismatch.
 - The start-up bench on the 10 ms input ramp (``startup_slow``) runs its

@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from meas import sensor as sensor_reading, stability, wrdata  # noqa: E402
+from meas import psr, sensor as sensor_reading, stability, wrdata  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "signoff" / "boglet" / "spec"
@@ -22,7 +22,8 @@ def record(bench, run, name):
     path = RUNS / bench / run / name
     if not path.exists():
         sys.exit(f"plots: {path} is missing; run make signoff first")
-    scale = {"stability": "frequency", "model": "frequency", "sensor": None}.get(bench, "time")
+    scale = {"stability": "frequency", "model": "frequency", "psr": "frequency",
+             "sensor": None}.get(bench, "time")
     return wrdata.read(str(path), scale=scale)
 
 
@@ -126,6 +127,26 @@ def model_psr(axis):
     axis.set_title("Supply rejection at 10 mA, 1.75 V: model and transistors", fontsize=9)
 
 
+# supply rejection at 50 kHz against load, with the rows' limits
+LOADS = (("10u", 10e-6, 10), ("100u", 100e-6, 16), ("1m", 1e-3, 26), ("10m", 10e-3, 26))
+
+
+def psr_load(axis):
+    for corner in CORNERS:
+        rejection = []
+        for name, _, _ in LOADS:
+            run = f"{corner}_vdd_1.75" if name == "10m" else f"{corner}_iload_{name}_vdd_1.75"
+            data = record("psr", run, "psr.dat")
+            rejection.append(psr.measure(data["frequency"], data.complex_column("v(vout)"),
+                                         data.complex_column("v(vin)"))["psr_db"])
+        axis.semilogx([load for _, load, _ in LOADS], rejection, "o-", label=corner)
+    axis.semilogx([load for _, load, _ in LOADS], [limit for _, _, limit in LOADS], "k_",
+                  markersize=14, label="limit")
+    axis.set_xlabel("load (A)")
+    axis.set_ylabel("rejection (dB)")
+    axis.set_title("Supply rejection at 50 kHz, 1.75 V, against load", fontsize=9)
+
+
 OUT.mkdir(exist_ok=True)
 figure("load_step.png", load_step)
 figure("loop_gain.png", loop_gain, twin=True)
@@ -133,3 +154,4 @@ figure("startup.png", startup)
 figure("sensor.png", sensor)
 figure("dropout.png", dropout)
 figure("model_psr.png", model_psr)
+figure("psr_load.png", psr_load)
