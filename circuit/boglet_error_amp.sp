@@ -39,14 +39,15 @@ xn9  diode vcn   bufd2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 ad=5.8 as=5
 xn10 bufd2 bufd2 vss   vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 ad=5.8 as=5.8 pd=41.4 ps=41.4
 
 * buffer bias, vcn from a stack matched to xn3 and xn4
-* 0.15 uA from pbias plus a quarter of the sensed current, so the buffers
-* stay faster than the loop at 10 mA
+* 0.15 uA from pbias plus a sixteenth of the sensed current. A larger share
+* keeps buf and buf2 high, so a gate pulled low drags both capacitors up
+* again and vout overshoots after start-up.
 xn11 vcn   vcn   rep   vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 ad=5.8 as=5.8 pd=41.4 ps=41.4
 xn12 rep   rep   vss   vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 ad=5.8 as=5.8 pd=41.4 ps=41.4
 xp3  vcn   pbias vin   vin sky130_fd_pr__pfet_01v8_lvt w=2.4 l=6 nf=1 ad=0.7 as=0.7 pd=5.38 ps=5.38
 xp4  share share vin   vin sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xp5  vcn   share vin   vin sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xn13 share sense vss   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp5  vcn   share vin   vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn13 share sense vss   vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * compensation: 3 pF Miller, 3 pF into the loop buffer, 6 pF from vin
 * Cff is about Cc1 plus the pass array's Cgd and the gate wiring, so the

@@ -538,7 +538,7 @@ island a_mirror p [list \
     [list a_xp1b {*}$A] [list a_dp2 {*}$D] \
     {a_xp3 sky130_fd_pr__pfet_01v8_lvt 2.4 6 1 a_vcn pbias vin} \
     {a_xp4 sky130_fd_pr__pfet_01v8_lvt 8 2 1 a_share a_share vin} \
-    {a_xp5 sky130_fd_pr__pfet_01v8_lvt 8 2 1 a_vcn a_share vin}]
+    {a_xp5 sky130_fd_pr__pfet_01v8_lvt 4 2 1 a_vcn a_share vin}]
 
 # ------------------------------------------------------------------ bias
 # Reference K = 4 pair, units of 8/2: BBABB about the diode, dummies at the
@@ -555,7 +555,7 @@ island b_nmos n [list \
     {b_xn7 sky130_fd_pr__nfet_01v8_lvt 2 1 1 b_vcas b_sense vss} \
     {b_xn5 sky130_fd_pr__nfet_01v8_lvt 4 1 1 b_sense b_sense vss} \
     {b_xn6 sky130_fd_pr__nfet_01v8_lvt 4 1 1 tail b_sense vss} \
-    {a_xn13 sky130_fd_pr__nfet_01v8_lvt 1 1 1 a_share b_sense vss}]
+    {a_xn13 sky130_fd_pr__nfet_01v8_lvt 0.5 1 1 a_share b_sense vss}]
 
 # Reference resistor, 6 x 35 um of 0.69 um high-resistance poly.
 island b_res n {{b_xr1 res 0 35 6 b_src 0 vss}}
