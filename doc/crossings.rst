@@ -534,3 +534,70 @@ whose load edge was stretched to 5 us, with the 1 ns step windows). The
 bleeder is unchanged. The idle current from vin rose by 1.5 to 2.5 uA,
 as the detector, its bias stack and the dead-zone copy each carry four
 times their former current.
+
+8. Amplifier with the current buffers
+-------------------------------------
+
+The amplifier now carries the current-buffer compensation, and its tail
+floor is 0.5 uA instead of 0.15 uA (the note on supply rejection at light
+load). Its bench now also gives the buffers' bias as the bias block does,
+with 0.5 uA into a pfet diode on pbias and the sensed current (0.03 uA
+light, 16.5 uA full) into an nfet diode on sense. It was
+run again at the four crossings with ``make crossings BLOCKS=amplifier``
+on revision 6252471, and no run failed. The results are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain, light (dB)
+     - Offset, light (mV)
+     - gm, light (uS)
+     - Tail, light (uA)
+     - Gain, full (dB)
+     - Offset, full (mV)
+     - gm, full (uS)
+     - Tail, full (uA)
+   * - slow_cold
+     - 33.38
+     - -0.84
+     - 10.12
+     - 0.651
+     - 33.35
+     - -2.41
+     - 192.4
+     - 17.35
+   * - fast_hot_low
+     - 31.98
+     - 0.26
+     - 7.87
+     - 0.666
+     - 34.55
+     - -1.17
+     - 160.5
+     - 17.62
+   * - ss_passives_low
+     - 33.38
+     - -0.84
+     - 10.12
+     - 0.651
+     - 33.35
+     - -2.41
+     - 192.4
+     - 17.35
+   * - ff_passives_high
+     - 31.85
+     - 0.70
+     - 7.88
+     - 0.666
+     - 34.92
+     - -0.65
+     - 160.1
+     - 17.63
+
+The open-loop gain fell by 2 to 4 dB, to 31.9 to 34.9 dB, because the
+buffers' common-gate devices load the output node. The systematic offset
+is smaller than before, at most 2.41 mV at fb, since the copies on the
+diode side make the mirror carry the buffers' current on both sides. The
+gm at light load doubled with the higher tail floor.

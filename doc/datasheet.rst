@@ -103,7 +103,7 @@ SPICE file in ``circuit/``.
      - beta-multiplier reference of 0.5 uA a branch, and the gate sensor: a
        pfet replica of 1/594 of the pass array under a pfet cascode that
        holds its drain at vout, mirrored into the tail above a floor of
-       0.5 uA, and a quarter of it into the buffers' bias
+       0.5 uA, and a sixteenth of it into the buffers' bias
    * - boglet_boost
      - droop side, a capacitive common-gate detector that pulls the gate
        down once for each falling edge of vout; release side, a rise
@@ -133,7 +133,7 @@ a second buffer, cancelling the coupling of Cc1 and the pass's own Cgd, so
 the gate follows vin. The Miller part Cc1 remains because a current buffer
 must stay faster than the inner loop through Cc2, the gate and the pass,
 whose crossover grows with the pass's transconductance at heavy load. The
-buffers idle at 0.15 uA plus a quarter of the sensed current, and their
+buffers idle at 0.15 uA plus a sixteenth of the sensed current, and their
 copies on the diode side make the mirror carry that current on both sides,
 so the pair sees no offset from it.
 
@@ -521,7 +521,10 @@ from a floor of 0.11 to 0.22 uA to about 17 uA at 10 mA.
 ---------
 
 The core is drawn by ``layout/boglet_core.tcl`` in Magic from the kit's
-device generators and measures 185 x 406 um (75,239 um²). Magic's full
+device generators and measures 255.5 x 459.2 um (117,320 um²). It was
+185 x 406 um before the current-buffer compensation, whose eight MIM
+units (five more than the former Cc) widen the capacitor band and whose
+buffer devices add rows of transistors above it. Magic's full
 rules and the kit's KLayout deck report no error and netgen matches it to
 the schematic (``signoff run signoff/boglet_core.toml``). The input pair
 is 4 + 4 units in ABBA ABBA with dummies, the mirror 2 + 2 in ABBA and the

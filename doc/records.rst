@@ -6,16 +6,17 @@ its output noise are recorded here at the four corners of the
 specification, on transistors, with the core extracted from its layout and
 the pass array, divider and output capacitor as schematics. These are
 records and not rows, so no limit applies to them and CI does not run
-them. Every figure below comes from one run of
+them. Every figure below comes from the four record targets, run one
+after another on revision 6252471 (25 December 2026, no mismatch):
 
 .. code-block:: sh
 
-   make records
+   make records-psr records-noise records-resistor-noise records-regulation
+   make records-plot
 
-on revision d69aa4d (25 December 2026, no mismatch), which ended with
-``records: 0 failed of 4 records and the plot``. Each record has its own
-target (``make records-psr``, ``records-regulation``, ``records-noise`` and
-``records-resistor-noise``), and every run of the 24 passed.
+Each ended with no failed run (``psr: 0 of 20 runs failed``, ``noise: 0
+of 8``, ``resistor_noise: 0 of 4`` and ``regulation: 0 of 4``). ``make
+records`` runs the same targets and the plot in one command.
 
 The configuration is ``bench/records.toml``, kept outside ``signoff/`` so
 that CI does not run it. Its library and core are those of
@@ -78,18 +79,22 @@ listed in the following table.
 The testbench ``bench/records/psr.sp`` is ``bench/psr.sp`` with its AC
 sweep ending at 10 MHz (20 points a decade from 10 Hz) and the reference's
 PTAT drop saved with the operating point. The input is driven through
-0.5 Ohm, the load is 10 mA and the reference is 0.9 V behind 10 kOhm.
-Rejection is -20 log10 of vout over vin, where vin is the regulator's own
-input pin. Each corner runs at 1.75 V and at its own supply. At ss_cold
-and ss_hot the two are the same case, and the two runs agree exactly.
+0.5 Ohm and the reference is 0.9 V behind 10 kOhm. Rejection is
+-20 log10 of vout over vin, where vin is the regulator's own input pin.
+Each corner runs at 1.75 V with loads of 10 uA, 100 uA, 1 mA and 10 mA,
+and at 10 mA at its own supply. At ss_cold and ss_hot the case at 10 mA
+and the corner's own supply are the same, and the two runs agree exactly.
 
 The sweep is linearised about an operating point from ``op``. A failed
 operating point can fall back to a transient one that leaves the beta
 multiplier at zero current while the output still regulates, so the
 measurement fails when the reference's drop is below 20 mV or vout is more
-than 2 % from 1.5 V. Every run read 46 to 64 mV. The rejection at each
-corner is listed in the following table, with its least value over
-10 Hz to 10 MHz and the frequency of that value.
+than 2 % from 1.5 V. Every run read 46 to 64 mV, with vout from 1.4931 to
+1.5025 V. The rejection at each corner and load is listed in the
+following table, with its least value over 10 Hz to 10 MHz and the
+frequency of that value. These runs are ``make records-psr`` on revision
+6252471, with the current-buffer compensation, and they replace the runs
+on revision d69aa4d.
 
 .. list-table::
    :header-rows: 1
@@ -105,91 +110,218 @@ corner is listed in the following table, with its least value over
      - Least (dB)
      - At (MHz)
    * - tt
-     - 1.75 V
-     - 48.1
-     - 48.1
-     - 45.7
-     - 29.5
-     - 9.5
-     - -2.1
-     - -2.8
-     - 6.31
+     - 10 mA, 1.75 V
+     - 45.9
+     - 45.9
+     - 45.9
+     - 44.7
+     - 24.3
+     - -2.5
+     - -2.5
+     - 10.00
    * - tt
      - 1.85 V
-     - 50.9
-     - 50.8
+     - 48.7
+     - 48.7
+     - 48.6
+     - 47.5
+     - 25.2
+     - -2.6
+     - -2.6
+     - 10.00
+   * - tt
+     - 10 uA, 1.75 V
+     - 49.8
+     - 49.6
+     - 42.7
+     - 12.7
+     - 16.4
+     - 35.1
+     - 5.3
+     - 0.22
+   * - tt
+     - 100 uA, 1.75 V
      - 47.3
-     - 29.8
-     - 9.8
-     - -2.2
-     - -2.9
-     - 6.31
-   * - ss_cold
-     - 1.75 V
-     - 46.9
-     - 46.9
-     - 44.9
-     - 29.3
-     - 9.3
-     - -2.0
-     - -2.8
-     - 6.31
-   * - ss_cold
-     - 1.75 V
-     - 46.9
-     - 46.9
-     - 44.9
-     - 29.3
-     - 9.3
-     - -2.0
-     - -2.8
-     - 6.31
-   * - ss_hot
-     - 1.75 V
-     - 49.0
-     - 49.0
-     - 45.3
-     - 27.7
-     - 7.8
-     - -1.6
-     - -2.6
-     - 5.62
-   * - ss_hot
-     - 1.75 V
-     - 49.0
-     - 49.0
-     - 45.3
-     - 27.7
-     - 7.8
-     - -1.6
-     - -2.6
-     - 5.62
-   * - ff_hot
-     - 1.75 V
-     - 49.8
-     - 49.8
+     - 47.3
+     - 43.7
+     - 18.3
+     - 1.5
+     - 20.8
+     - 0.4
+     - 0.71
+   * - tt
+     - 1 mA, 1.75 V
+     - 47.0
+     - 47.0
      - 46.5
-     - 29.2
-     - 9.3
-     - -2.1
-     - -2.7
-     - 6.31
+     - 32.9
+     - 4.1
+     - 2.9
+     - -1.8
+     - 3.55
+   * - ss_cold
+     - 10 mA, 1.75 V
+     - 40.8
+     - 40.8
+     - 40.8
+     - 40.9
+     - 23.6
+     - -2.9
+     - -2.9
+     - 10.00
+   * - ss_cold
+     - 1.75 V
+     - 40.8
+     - 40.8
+     - 40.8
+     - 40.9
+     - 23.6
+     - -2.9
+     - -2.9
+     - 10.00
+   * - ss_cold
+     - 10 uA, 1.75 V
+     - 49.9
+     - 49.8
+     - 43.0
+     - 10.0
+     - 16.8
+     - 35.6
+     - 4.5
+     - 0.20
+   * - ss_cold
+     - 100 uA, 1.75 V
+     - 47.3
+     - 47.2
+     - 44.5
+     - 15.7
+     - 1.3
+     - 20.4
+     - 0.0
+     - 0.63
+   * - ss_cold
+     - 1 mA, 1.75 V
+     - 46.3
+     - 46.3
+     - 46.1
+     - 32.3
+     - 3.2
+     - 2.7
+     - -1.8
+     - 3.16
+   * - ss_hot
+     - 10 mA, 1.75 V
+     - 47.2
+     - 47.2
+     - 47.2
+     - 45.0
+     - 21.2
+     - -2.6
+     - -2.6
+     - 10.00
+   * - ss_hot
+     - 1.75 V
+     - 47.2
+     - 47.2
+     - 47.2
+     - 45.0
+     - 21.2
+     - -2.6
+     - -2.6
+     - 10.00
+   * - ss_hot
+     - 10 uA, 1.75 V
+     - 54.2
+     - 53.8
+     - 42.9
+     - 9.6
+     - 17.4
+     - 36.0
+     - 4.8
+     - 0.18
+   * - ss_hot
+     - 100 uA, 1.75 V
+     - 50.3
+     - 50.2
+     - 44.5
+     - 15.0
+     - 2.7
+     - 22.4
+     - 0.4
+     - 0.56
+   * - ss_hot
+     - 1 mA, 1.75 V
+     - 49.0
+     - 49.0
+     - 48.2
+     - 30.5
+     - 2.6
+     - 4.6
+     - -1.6
+     - 2.82
+   * - ff_hot
+     - 10 mA, 1.75 V
+     - 48.4
+     - 48.4
+     - 48.4
+     - 44.8
+     - 23.6
+     - -2.2
+     - -2.2
+     - 10.00
    * - ff_hot
      - 1.95 V
-     - 54.1
-     - 53.9
-     - 48.1
-     - 29.4
-     - 9.4
-     - -2.1
-     - -2.8
-     - 6.31
+     - 51.9
+     - 51.9
+     - 51.9
+     - 48.2
+     - 24.9
+     - -2.3
+     - -2.3
+     - 10.00
+   * - ff_hot
+     - 10 uA, 1.75 V
+     - 47.0
+     - 46.9
+     - 41.4
+     - 15.6
+     - 15.3
+     - 34.1
+     - 5.8
+     - 0.25
+   * - ff_hot
+     - 100 uA, 1.75 V
+     - 46.4
+     - 46.4
+     - 42.4
+     - 20.2
+     - 1.6
+     - 20.8
+     - 0.9
+     - 0.79
+   * - ff_hot
+     - 1 mA, 1.75 V
+     - 47.5
+     - 47.5
+     - 46.5
+     - 32.0
+     - 4.7
+     - 3.1
+     - -1.7
+     - 3.55
 
-The rejection is flat at 47 to 54 dB up to about 10 kHz and then falls by
-about 20 dB a decade. It passes 0 dB near 3 MHz at every corner, and from
-there to 10 MHz the supply's ripple reaches the output amplified, by at
-most 2.9 dB near 6 MHz. The curves at 1.75 V are drawn in
-``doc/plots/psr.png`` (``make records-plot``, from ``doc/plots_records.py``).
+The rejection is flat at 41 to 54 dB up to the loop's corner, 3 dB down
+at 3.5 to 6.3 kHz at 10 uA, 20 to 40 kHz at 1 mA and 90 to 400 kHz at
+10 mA, and then falls by about 20 dB a decade. The corner moves out with
+the load because the amplifier's tail and the buffers' idle current follow
+the sensed current. At 10 mA the rejection passes 0 dB at 5.6 to 7.1 MHz,
+and at 10 MHz, the sweep's end, the supply's ripple reaches the output
+raised by at most 2.9 dB. At light load the rejection has a notch where
+the loop has no gain left and the output capacitor does not yet short the
+ripple, 4.5 to 5.8 dB near 200 kHz at 10 uA and 0.0 to 0.9 dB near 700 kHz
+at 100 uA. At 1 mA it passes 0 dB at 1.6 to 2.0 MHz and raises the ripple
+by up to 1.8 dB near 3 MHz. The curves are drawn in ``doc/plots/psr.png``
+(``make records-plot``, from ``doc/plots_records.py``).
 
 .. image:: plots/psr.png
 
@@ -228,40 +360,42 @@ results at each corner are listed in the following table.
      - Line, 10 mA (mV/V)
    * - tt
      - 1.75 to 1.95 V
-     - -1.063
-     - -0.1064
-     - -1.010
-     - -0.1011
-     - 2.69
-     - 2.95
+     - -1.902
+     - -0.1904
+     - -1.728
+     - -0.1729
+     - 2.94
+     - 3.82
    * - ss_cold
      - 1.75 to 1.95 V
-     - -0.906
-     - -0.0907
-     - -0.802
-     - -0.0803
-     - 2.74
-     - 3.26
+     - -1.993
+     - -0.1995
+     - -1.561
+     - -0.1563
+     - 2.85
+     - 5.01
    * - ss_hot
      - 1.75 to 1.95 V
-     - -1.710
-     - -0.1711
-     - -1.551
-     - -0.1552
-     - 1.72
-     - 2.51
+     - -3.185
+     - -0.3188
+     - -2.895
+     - -0.2898
+     - 1.77
+     - 3.22
    * - ff_hot
      - 1.75 to 1.95 V
-     - -1.223
-     - -0.1224
-     - -1.344
-     - -0.1345
-     - 3.05
-     - 2.44
+     - -2.526
+     - -0.2528
+     - -2.780
+     - -0.2783
+     - 4.26
+     - 2.99
 
-The output falls by 0.8 to 1.7 mV from 10 uA to 10 mA and rises by
-1.7 to 3.3 mV/V with the input. The sixteen readings lie between 1.495 V
-and 1.499 V.
+The output falls by 1.6 to 3.2 mV from 10 uA to 10 mA and rises by
+1.8 to 5.0 mV/V with the input. The sixteen readings lie between 1.4960 V
+and 1.5029 V. Against the runs on revision d69aa4d, load regulation is
+about twice as steep, because the amplifier's gain fell by 2 to 4 dB with
+the current buffers (the crossings' record of the amplifier).
 
 4. Output noise
 ---------------
@@ -303,68 +437,68 @@ noise at each corner and load is listed in the following table.
      - Transistors, to 100 kHz (%)
    * - tt
      - 10 mA
-     - 134
-     - 75
-     - 69
-     - 24.7
-     - 69.4
-     - 38
+     - 145
+     - 79
+     - 72
+     - 26.0
+     - 72.4
+     - 44
    * - tt
      - 10 uA
-     - 269
-     - 250
-     - 115
-     - 64.3
-     - 68.9
-     - 94
+     - 230
+     - 194
+     - 210
+     - 63.7
+     - 99.5
+     - 90
    * - ss_cold
      - 10 mA
-     - 127
-     - 70
-     - 65
-     - 23.3
-     - 65.4
-     - 36
-   * - ss_cold
-     - 10 uA
-     - 259
-     - 240
-     - 82
-     - 55.9
-     - 58.5
-     - 94
-   * - ss_hot
-     - 10 mA
-     - 150
-     - 87
-     - 81
-     - 28.5
-     - 81.0
-     - 37
-   * - ss_hot
-     - 10 uA
-     - 323
-     - 301
-     - 102
-     - 70.4
-     - 73.5
-     - 95
-   * - ff_hot
-     - 10 mA
-     - 143
-     - 80
-     - 74
-     - 26.3
-     - 74.2
+     - 135
+     - 73
+     - 67
+     - 24.2
+     - 67.2
      - 41
+   * - ss_cold
+     - 10 uA
+     - 218
+     - 183
+     - 188
+     - 59.4
+     - 85.1
+     - 90
+   * - ss_hot
+     - 10 mA
+     - 160
+     - 91
+     - 84
+     - 29.8
+     - 84.1
+     - 42
+   * - ss_hot
+     - 10 uA
+     - 273
+     - 236
+     - 243
+     - 76.6
+     - 106.6
+     - 91
+   * - ff_hot
+     - 10 mA
+     - 157
+     - 85
+     - 78
+     - 28.2
+     - 78.7
+     - 49
    * - ff_hot
      - 10 uA
-     - 279
-     - 260
-     - 156
-     - 72.4
-     - 80.5
-     - 94
+     - 240
+     - 203
+     - 220
+     - 66.5
+     - 114.7
+     - 90
 
 The shares of the main sources at 1 kHz are listed in the following
 table. Core resistors are the reference's poly resistors in the core.
@@ -384,74 +518,73 @@ table. Core resistors are the reference's poly resistors in the core.
      - 10 mA
      - 21.4
      - 0.998
-     - 57.6
-     - 0.02
-     - 119.5
-     - 0.13
+     - 57.5
+     - 0.16
+     - 131.1
+     - 0.27
    * - tt
      - 10 uA
      - 21.4
      - 0.998
      - 57.5
-     - 0.82
-     - 261.9
+     - 1.77
+     - 221.2
      - 0.57
    * - ss_cold
      - 10 mA
-     - 19.7
+     - 19.6
      - 0.997
-     - 55.5
-     - 0.02
-     - 112.7
-     - 0.10
+     - 55.4
+     - 0.13
+     - 121.6
+     - 0.16
    * - ss_cold
      - 10 uA
      - 19.7
      - 0.998
      - 55.5
-     - 0.81
-     - 252.6
-     - 0.66
+     - 1.73
+     - 210.2
+     - 0.58
    * - ss_hot
      - 10 mA
      - 23.4
-     - 0.998
-     - 67.8
-     - 0.03
-     - 131.2
-     - 0.09
+     - 0.997
+     - 67.7
+     - 0.18
+     - 143.1
+     - 0.22
    * - ss_hot
      - 10 uA
      - 23.4
      - 0.998
      - 67.8
-     - 0.95
-     - 315.4
-     - 0.64
+     - 2.07
+     - 263.5
+     - 0.57
    * - ff_hot
      - 10 mA
      - 23.4
      - 0.999
      - 59.4
-     - 0.04
-     - 128.1
-     - 0.15
+     - 0.21
+     - 142.9
+     - 0.31
    * - ff_hot
      - 10 uA
-     - 23.4
-     - 0.998
-     - 59.3
-     - 0.96
-     - 272.1
-     - 0.50
+     - 23.3
+     - 0.996
+     - 59.2
+     - 2.16
+     - 231.5
+     - 0.69
 
-At 10 mA the output density at 100 kHz is 65 to 81 nV/rtHz. Most of it
+At 10 mA the output density at 100 kHz is 67 to 84 nV/rtHz. Most of it
 is the divider's thermal noise (its 72 kOhm at the tap, through the gain
 of 5/3) with rref's, and the rest is the core's transistors. At 1 kHz and
-below the core's flicker noise dominates. In the tt runs' ``noise.dat``
-the largest single shares at 1 kHz come from the error amplifier's eight
-input devices, four on vref and four on fb. At 10 uA the transistors make
-94 to 95 % of the power to 100 kHz. At 10 mA the density is still flat at
+below the core's flicker noise dominates. At 10 uA the transistors make
+90 to 91 % of the power to 100 kHz, and the output carries 59 to 77 uV rms
+from 10 Hz to 100 kHz. At 10 mA the density is still flat at
 1 MHz, so the 10 Hz to 1 MHz figure is set by the floor and noise beyond
 1 MHz is not counted.
 
@@ -520,6 +653,6 @@ so the poly resistors add only white noise to the regulator.
 ---------------
 
 The records hold no mismatch (``--samples 0``) and no corner beyond the
-four above. Supply rejection was run at 10 mA only. The noise figures
+four above. The noise figures
 exclude the reference's own noise, and no noise was taken from a
 transient.

@@ -6,6 +6,9 @@ ADC and clock of a wearable biosignal chip, at loads from 10 uA to 10 mA,
 with a 198 pF MIM output capacitor on chip. A cascoded replica of the pass
 device sees the pass gate and sets the error amplifier's tail from the
 sensed current, so the loop keeps its phase margin from idle to full load.
+Its compensation reaches the gate through common-gate current buffers, and
+a feed-forward capacitor from vin makes the gate follow the input's ripple,
+so the output stays quiet at light load as well as at full load.
 It is signed off by `signoff`, a tool that this project needs (see
 `signoff help`); only a run whose last line is SIGNOFF PASS is signed off.
 
@@ -15,8 +18,9 @@ It is signed off by `signoff`, a tool that this project needs (see
  ┌─────┴─────┐ ┌────┴────────┐ tail ┌───┴─────────┐  gate ┌───┴────────┐
  │ startup   ├─┤ bias        ├─────►│ error_amp   ├──────►│ pass       │
  │ injector  │ │ beta-mult.  │◄─────┤ inp = fb    │       │ 2.5 mm     │
- └───────────┘ │ gate sensor │ gate │ inn = vref  │◄─┐ Cc │ pfet_01v8  │
-               └─────────────┘      └──┬──────┬───┘  │    └───┬────────┘
+ └───────────┘ │ gate sensor │ gate │ inn = vref  │◄─┐Cc1 │ pfet_01v8  │
+               │             ├─────►│ Cc2, Cff    │  │Cc2 │            │
+               └─────────────┘sense └──┬──────┬───┘  │    └───┬────────┘
                ┌─────────────┐  tail   │      │ fb   └─ vout ─┼──────► vout
                │ boost       ├────────►│      │               │
                │ droop pull, │◄── vout ┼──────┼───────────────┤
@@ -27,7 +31,7 @@ It is signed off by `signoff`, a tool that this project needs (see
  vss ─────────────────────────────────────────┴───────────────┘
 ```
 
-The core (`boglet_core`: amplifier with Cc, bias and sensor, boost,
+The core (`boglet_core`: amplifier with its compensation, bias and sensor, boost,
 start-up) is drawn in Magic and every row runs on its extraction. The pass
 array, divider and output capacitor are schematics with estimated wire
 loads.
