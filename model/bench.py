@@ -18,7 +18,6 @@ from model import fit
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model" / "boglet.va"
 PSR_DECK = ROOT / "bench" / "psr.sp"
-PSR_LOAD_DECK = ROOT / "bench" / "psr_load.sp"
 OPERATING_DECK = ROOT / "bench" / "model" / "operating.sp"
 BLOCKS_DECK = ROOT / "bench" / "model" / "blocks.sp"
 TOP = ROOT / "circuit" / "boglet.sp"
@@ -110,10 +109,15 @@ def read(env, name, **options):
 
 
 # ------------------------------------------------------------ transistors
-def supply_rejection(env, name, title, preamble, source=PSR_DECK):
+def supply_rejection(env, name, title, preamble, load=FULL_LOAD):
     # The sign-off's own supply rejection bench, after this preamble; its
-    # data is kept as NAME.dat
-    deck = write_deck(env, f"{name}.sp", title, [preamble, body(source)])
+    # data is kept as NAME.dat. The load's .param goes last before .end,
+    # because the bench's own .param iload comes earlier and the last wins.
+    lines = body(PSR_DECK).splitlines()
+    if not lines or not re.match(r"\s*\.end\s*$", lines[-1], re.I):
+        raise BenchError(f"{PSR_DECK.name} does not end in .end")
+    bench_text = "\n".join(lines[:-1] + [f".param iload={load}", lines[-1]]) + "\n"
+    deck = write_deck(env, f"{name}.sp", title, [preamble, bench_text])
     ngspice(env, deck)
     op.read_vout(env["dir"])
     record = read(env, "psr.dat", scale="frequency")
@@ -131,7 +135,7 @@ def transistor_psr(env):
 def transistor_psr_at(env, load):
     return supply_rejection(env, f"psr_transistors_{load}",
                             f"supply rejection at {load}, transistors",
-                            circuit_includes(env) + f".param iload={load}\n", PSR_LOAD_DECK)
+                            circuit_includes(env), load)
 
 
 def operating_points(env):
@@ -292,7 +296,7 @@ def parameters(env, points):
     params["cascode_share"] = -y("vgate", "i(vcore_out)").real / gm_sense
     params["cascode_bias"] = current("i(vcore_out)") - params["cascode_share"] * i_sense
     params["bias_current"] = (current("i(vcore_in)") - i_sense - 2 * share * tail_op
-                              - 5 * i_buf - params["buf_share"] * i_sense)
+                              - 5 * i_buf - fit.SHARE_BRANCH * params["buf_share"] * i_sense)
     divider = current("i(vdiv_out)")
     params["div_bottom"] = current("v(div_tap)") / divider
     params["div_top"] = full["vout"] / divider - params["div_bottom"]
@@ -339,8 +343,8 @@ def compensation(env, params, tails, temp):
         keep = record["frequency"] <= POLE_LIMIT
         poles.append(fit.fit_single_pole(2 * math.pi * record["frequency"][keep],
                                          record.complex_column("i(vcore_gate)")[keep], cc1))
-    law = fit.fit_buffer_law(i_sense, [pole["tau"] for pole in poles], share, slope, temp)
     cc2 = poles[0]["size"] / conveyed
+    law = fit.fit_buffer_law(i_sense, [pole["tau"] for pole in poles], share, slope, temp, cc2)
 
     record = read(env, f"sweep_vin_{LOADS[0]}.dat", scale="frequency")
     keep = record["frequency"] <= SUPPLY_POLE_LIMIT
@@ -418,7 +422,7 @@ def model_psr(env, params, osdi, point, load=FULL_LOAD):
     if load == FULL_LOAD:
         return supply_rejection(env, "psr_model", "supply rejection, model", wrapper)
     return supply_rejection(env, f"psr_model_{load}", f"supply rejection at {load}, model",
-                            wrapper + f".param iload={load}\n", PSR_LOAD_DECK)
+                            wrapper, load)
 
 
 # ------------------------------------------------------- pin admittances

@@ -51,7 +51,8 @@ module boglet(vin, vss, vref, vout, gate, fb);
 
     // ------------------------------------------------ compensation buffers
     parameter real buf_floor    = 0.15e-6  from (0:inf);    // A
-    parameter real buf_share    = 0.25     from [0:inf);
+    parameter real buf_share    = 0.0625   from [0:inf);
+    parameter real share_branch = 2        from [0:inf);    // share diode over the stack's part
     parameter real buf_slope    = 1.35     from (0:inf);
     parameter real buf_ispec    = 1.5e-6   from (0:inf);    // A
     parameter real cc2          = 3e-12    from [0:inf);
@@ -94,7 +95,7 @@ module boglet(vin, vss, vref, vout, gate, fb);
 
         // buffer idle current, a floor plus a share of the sensed current
         i_buf   = buf_floor + buf_share * max(i_sense, 0);
-        I(vin, vss) <+ i_buf + buf_share * i_sense;
+        I(vin, vss) <+ i_buf + share_branch * buf_share * i_sense;
 
         // input pair
         v_eff = amp_slope * $vt * (1 + sqrt(1 + i_tail / amp_ispec)) / 2;

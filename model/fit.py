@@ -288,40 +288,48 @@ def buffer_conductance(i_buf, slope, ispec, temp_c):
     return (1 + slope) * gm
 
 
+# The share branch's diode (xp4) carries twice what its mirror (xp5) gives
+# the buffers' bias stack.
+SHARE_BRANCH = 2
+
+
 def fit_buffer_share(i_sense, i_rest):
     # i_rest is the supply current without the replica and the pair. The
-    # bias stack, the share branch, both copies and the mirror's output to
-    # the gate-side buffers each carry buf_share of the sensed current, six
-    # in all. The slope is taken between the two heaviest loads, where the
-    # sensed current outweighs the rest of the core's drift.
+    # bias stack, both copies and the mirror's output to the gate-side
+    # buffers each carry buf_share of the sensed current, and the share
+    # branch SHARE_BRANCH times as much. The slope is taken between the two
+    # heaviest loads, where the sensed current outweighs the rest of the
+    # core's drift.
     i_sense = np.asarray(i_sense, float)
     i_rest = np.asarray(i_rest, float)
     if len(i_sense) < 2 or i_sense[-1] <= i_sense[-2]:
         raise FitError("buffer share needs two loads of rising sensed current")
-    share = (i_rest[-1] - i_rest[-2]) / (i_sense[-1] - i_sense[-2]) / 6
+    share = (i_rest[-1] - i_rest[-2]) / (i_sense[-1] - i_sense[-2]) / (5 + SHARE_BRANCH)
     if not 0 < share < 1:
         raise FitError(f"buffer current share fits to {share:g}")
     return float(share)
 
 
-def fit_buffer_law(i_sense, tau, share, slope, temp_c):
+def fit_buffer_law(i_sense, tau, share, slope, temp_c, coupling):
     # Floor, specific current and node capacitance so that C / g(i_buf)
-    # meets each load's buffer time constant
+    # meets each load's buffer time constant. The node holds at least its
+    # coupling capacitor. At a small share the idle current spans only a
+    # decade, and C then trades against the specific current below it.
     i_sense = np.asarray(i_sense, float)
     tau = np.asarray(tau, float)
     if len(tau) < 3 or np.any(tau <= 0):
         raise FitError("buffer law needs three or more positive time constants")
 
     def residual(x):
-        floor, ispec, capacitance = np.exp(x)
+        floor, ispec, extra = np.exp(x)
         g = buffer_conductance(floor + share * i_sense, slope, ispec, temp_c)
-        return np.log(tau) - np.log(capacitance / g)
+        return np.log(tau) - np.log((coupling + extra) / g)
 
-    result = least_squares(residual, np.log([0.2e-6, 2e-6, 3e-12]),
-                           bounds=(np.log([1e-9, 1e-9, 1e-14]), np.log([1e-4, 1e-3, 1e-10])))
+    result = least_squares(residual, np.log([0.2e-6, 2e-6, 0.3e-12]),
+                           bounds=(np.log([1e-9, 1e-9, 1e-16]), np.log([1e-4, 1e-3, 1e-10])))
     miss = float(np.max(np.abs(np.expm1(result.fun))))
     if not result.success or miss > 0.1:
         raise FitError(f"buffer law misses a time constant by {100 * miss:.3g} %")
-    floor, ispec, capacitance = np.exp(result.x)
+    floor, ispec, extra = np.exp(result.x)
     return {"buf_floor": float(floor), "buf_ispec": float(ispec),
-            "buffer_capacitance": float(capacitance), "buf_fit_error_pct": 100 * miss}
+            "buffer_capacitance": float(coupling + extra), "buf_fit_error_pct": 100 * miss}

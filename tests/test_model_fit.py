@@ -214,20 +214,29 @@ def test_buffer_law_recovered():
     i_sense = np.array([0.04e-6, 0.22e-6, 2e-6, 17.5e-6])
     i_buf = 0.17e-6 + 0.23 * i_sense
     tau = 4.5e-12 / fit.buffer_conductance(i_buf, 1.4, 8e-6, 27)
-    law = fit.fit_buffer_law(i_sense, tau, 0.23, 1.4, 27)
+    law = fit.fit_buffer_law(i_sense, tau, 0.23, 1.4, 27, 3e-12)
     assert law["buf_floor"] == pytest.approx(0.17e-6, rel=1e-3)
     assert law["buf_ispec"] == pytest.approx(8e-6, rel=1e-2)
     assert law["buffer_capacitance"] == pytest.approx(4.5e-12, rel=1e-3)
 
 
+def test_buffer_law_holds_at_least_its_coupling_capacitor():
+    i_sense = np.array([0.03e-6, 0.22e-6, 2e-6, 17.6e-6])
+    i_buf = 0.11e-6 + 0.0625 * i_sense
+    tau = 2.8e-12 / fit.buffer_conductance(i_buf, 1.37, 0.4e-6, 85)
+    law = fit.fit_buffer_law(i_sense, tau * 1.2, 0.0625, 1.37, 85, 3.8e-12)
+    assert law["buffer_capacitance"] >= 3.8e-12
+
+
 def test_buffer_law_with_a_rising_time_constant_fails():
     with pytest.raises(fit.FitError, match="misses"):
-        fit.fit_buffer_law([0.04e-6, 2e-6, 17.5e-6], [1e-7, 4e-7, 2e-6], 0.23, 1.4, 27)
+        fit.fit_buffer_law([0.04e-6, 2e-6, 17.5e-6], [1e-7, 4e-7, 2e-6], 0.23, 1.4, 27, 3e-12)
 
 
 def test_buffer_share_from_the_supply_slope():
     i_sense = np.array([0.04e-6, 0.22e-6, 2e-6, 17.5e-6])
-    assert fit.fit_buffer_share(i_sense, 5e-6 + 6 * 0.23 * i_sense) == pytest.approx(0.23)
+    rest = 5e-6 + (5 + fit.SHARE_BRANCH) * 0.23 * i_sense
+    assert fit.fit_buffer_share(i_sense, rest) == pytest.approx(0.23)
 
 
 def test_buffer_share_out_of_range_fails():
