@@ -544,7 +544,7 @@ load). Its bench now also gives the buffers' bias as the bias block does,
 with 0.5 uA into a pfet diode on pbias and the sensed current (0.03 uA
 light, 16.5 uA full) into an nfet diode on sense. It was
 run again at the four crossings with ``make crossings BLOCKS=amplifier``
-on revision 6252471, and no run failed. The results are listed in the
+on revision b874dbf, and no run failed. The results are listed in the
 following table.
 
 .. list-table::
@@ -560,44 +560,45 @@ following table.
      - gm, full (uS)
      - Tail, full (uA)
    * - slow_cold
-     - 33.38
-     - -0.84
+     - 33.41
+     - -0.85
      - 10.12
      - 0.651
-     - 33.35
-     - -2.41
+     - 35.34
+     - -2.78
      - 192.4
      - 17.35
    * - fast_hot_low
-     - 31.98
-     - 0.26
+     - 32.08
+     - 0.22
      - 7.87
      - 0.666
-     - 34.55
-     - -1.17
-     - 160.5
+     - 36.23
+     - -2.24
+     - 160.4
      - 17.62
    * - ss_passives_low
-     - 33.38
-     - -0.84
+     - 33.41
+     - -0.85
      - 10.12
      - 0.651
-     - 33.35
-     - -2.41
+     - 35.34
+     - -2.78
      - 192.4
      - 17.35
    * - ff_passives_high
-     - 31.85
-     - 0.70
-     - 7.88
+     - 31.99
+     - 0.66
+     - 7.89
      - 0.666
-     - 34.92
-     - -0.65
-     - 160.1
+     - 36.73
+     - -1.80
+     - 159.9
      - 17.63
 
-The open-loop gain fell by 2 to 4 dB, to 31.9 to 34.9 dB, because the
-buffers' common-gate devices load the output node. The systematic offset
-is smaller than before, at most 2.41 mV at fb, since the copies on the
-diode side make the mirror carry the buffers' current on both sides. The
-gm at light load doubled with the higher tail floor.
+With the buffers' common-gate devices on its output node, the open-loop
+gain fell by 2.6 to 3.8 dB at the light tail, to 32.0 to 33.4 dB, and by
+about 1.3 dB at the full tail, to 35.3 to 36.7 dB. The systematic offset at fb is at most 2.78 mV. It moves by about
+2 mV between the light and the full tail, which sets the load regulation
+in the records. The gm at the light tail doubled with the higher tail
+floor.

@@ -647,6 +647,10 @@ The following were not run or not checked.
 - The supply rejection and stability benches check vout at their operating
   point but not that the reference runs. The records' runs read its drop at
   46 to 64 mV at every corner.
+- The stability bench breaks the loop at the divider's tap, so it sees
+  the loops through Cc1 and Cc2 closed inside it. No bench breaks the
+  loop through Cc2 alone. The load transients at every corner settle
+  without ringing.
 - The model is compared with the transistors at 50 kHz at the four loads
   in CI, and over frequency at tt and ss_hot in the curve above. It is not
   compared on load steps or on start-up.

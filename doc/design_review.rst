@@ -786,3 +786,133 @@ reading of 355cc47.
        ``tests/test_load_mid.py``: ``test_first_rise_known_figures`` and
        ``test_unsettled_before_first_edge``; undershoot and mid_undershoot
        in the sign-off run on 79098ca
+
+9. Review of the current-buffer compensation
+--------------------------------------------
+
+Findings N2 and P1 were closed by a new compensation (the note on supply
+rejection at light load). Its architecture was reviewed by one reviewer
+who had no part in it, with the specification, the project rows and the
+circuit as built and drawn on revision 6252471, on the extracted core. A
+review begun on the plan before the circuit was drawn did not report, so
+this one came after the build. It worked the four cases that the change
+called for (the phase margin at 10 uA and ff_hot and at 10 mA and ss_cold,
+the 10 uA to 10 mA step at ss_hot with mismatch at converged steps,
+start-up at ss_hot, and 100 mVpp of 50 kHz ripple at 10 uA), and a few
+more. Its runs are the ``signoff sim`` commands given with each row,
+made on revision 6252471 with the core extracted. Figures of the circuit
+as it now stands come from the sign-off run on @@RUN@@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N2
+     - Supply rejection at 50 kHz, 1.75 V and tt was 0.9 dB at 10 uA,
+       6.0 dB at 100 uA and 19.6 dB at 1 mA (35.5 dB at 10 mA), because the
+       Miller capacitor tied the gate to vout at the ripple frequency.
+     - serious
+     - Current-buffer compensation. Cc1 (3 pF) stays from the gate to
+       vout, Cc2 (3 pF) reaches the gate from vout through a common-gate
+       buffer, and Cff (6 pF) from vin through a second one, so the gate
+       follows vin at the ripple frequency. The tail floor is 0.5 uA.
+     - rows psr_50k_10u, psr_50k_100u and psr_50k_1m at every corner,
+       @@N2COVER@@; the records of rejection from 10 Hz to 10 MHz at the
+       four loads
+   * - P1
+     - With a gate that follows vin exactly, the pass's drain conductance
+       bounds the rejection at 10 uA to 11.7 to 15.1 dB, and at 100 uA
+       to 1.5 to 2.6 dB, so a Cc split between vout and vin cannot meet
+       10 dB there.
+     - serious
+     - No split of Cc. Cff enters through its own buffer, and the loop's
+       gain at 50 kHz (crossover 100 to 150 kHz at 10 uA) does the rest
+       of the work. The pass is unchanged.
+     - the same rows; at 10 uA the rejection is @@P1COVER@@
+   * - B1
+     - Start-up at ss_hot, 0 to 1.75 V in 10 us at 10 mA: the output
+       peaked at 1.6450 V against the limit of 1.65 V (1.6005 V on
+       cec3fc7). While the input ramps the gate sits below the buffers'
+       sources, and afterwards it has to lift buf and buf2 with Cc2 and
+       Cff. Over 30 mismatch samples the peak reached 1.6606 V, and
+       8 samples exceeded 1.65 V (``startup --corner ss_hot --samples 30
+       --at vdd=1.75``).
+     - serious
+     - The buffers idle at 0.15 uA plus a sixteenth of the sensed
+       current instead of a quarter (the note on the start-up peak with
+       the current buffers, four recorded attempts).
+     - startup_peak, @@B1NOM@@; the new row startup_mismatch_peak at
+       ss_hot over 30 samples, @@B1MC@@
+   * - B2
+     - After the 10 uA to 10 mA edge the output peaked at 1.6463 V at
+       ss_hot and at up to 1.6615 V over 16 mismatch samples, 8 of them
+       above the aim of 1.65 V that N8 set (1.5893 V on cec3fc7)
+       (``load_step --corner ss_hot --samples 16``).
+     - moderate
+     - The fix of B1, which speeds the gate's recovery after the boost's
+       pull-down too.
+     - ``rise_peak_v`` of the load-step mismatch runs, @@B2COVER@@. No
+       row judges it.
+   * - B3
+     - The 10 uA to 10 mA step and back at ss_hot over 16 mismatch
+       samples, at converged steps: undershoot at most 163.7 mV, settling
+       at most 2.313 us, overshoot 208.0 to 219.8 mV. Halving the grid
+       from 1.8 to 0.9 ns moved the undershoot by 0.07 mV
+       (``load_step --corner ss_hot --at grid=0.9n``). No fault.
+     - none
+     - none
+     - load_step_mismatch_undershoot and load_step_mismatch_settling,
+       @@B3COVER@@
+   * - B4
+     - Phase margin on the stability bench: 55.7 deg at 10 uA and ff_hot
+       (gain margin 24.2 dB), 74.3 deg at 10 mA and ss_cold (17.2 dB).
+       Both curves cross 0 dB once, with no peaking and no doublet
+       (``stability --corner ff_hot --at iload=10u --at vdd=1.75``, and
+       ss_cold at 10 mA). No fault.
+     - none
+     - none
+     - phase_margin at every corner and load, @@B4COVER@@
+   * - B5
+     - The stability bench breaks the loop at the divider's tap, so it
+       sees the outer loop with the inner loops through Cc1 and Cc2
+       closed, and cannot show an inner loop that is unstable on its own.
+       A break in the gate wire is no clean break either, because the
+       sensor and vcn sit on the core's side of it.
+     - minor
+     - None. No bench breaks the loop through Cc2 alone.
+     - indirectly, the load-step and load-through-1 mA transients at
+       every corner at converged steps, which settle without ringing
+       (load_step and load_mid rows). Listed as not verified in the
+       datasheet.
+   * - B6
+     - A 100 mVpp, 50 kHz sine on vin at 10 uA left 6.840 mVpp on vout at
+       tt (23.30 dB, AC 23.80 dB) and 9.877 mVpp at ss_hot (20.11 dB, AC
+       20.38 dB). vout's mean rose by at most 0.86 mV, buf2 swung 24 mVpp
+       and buf 0.9 mVpp, so no buffer slews or cuts off. Halving the step
+       cap changed nothing. No fault.
+     - none
+     - none
+     - psr_50k_10u (the AC figure that the transient confirmed)
+   * - B7
+     - At start-up at ss_hot, vcn stays below 0.07 V until the reference
+       runs and the buffers then come up with it, on both the 10 us and
+       the 10 ms ramps. Neither holds the gate or the loop in a wrong
+       state. No fault.
+     - none
+     - none
+     - startup_ref, startup_slow_ref and startup_slow_error
+   * - B8
+     - At 10 mA and ss_cold, where the gate sits at 0.647 V, the loop
+       buffer xn3 had 0.154 V across it, within about 50 mV of leaving
+       saturation. The copies add no offset worth noting: vout differs
+       from cec3fc7's by at most 1.9 mV at 100 uA to 10 mA.
+     - minor
+     - The smaller share of B1 lowers buf at 10 mA, so xn3 now has
+       0.193 V across it (operating point at ss_cold, 10 mA, 1.75 V, on
+       revision b874dbf with the core extracted).
+     - phase_margin and psr at 10 mA and ss_cold

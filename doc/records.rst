@@ -7,7 +7,7 @@ specification, on transistors, with the core extracted from its layout and
 the pass array, divider and output capacitor as schematics. These are
 records and not rows, so no limit applies to them and CI does not run
 them. Every figure below comes from the four record targets, run one
-after another on revision 6252471 (25 December 2026, no mismatch):
+after another on revision b874dbf (25 December 2026, no mismatch):
 
 .. code-block:: sh
 
@@ -89,12 +89,11 @@ The sweep is linearised about an operating point from ``op``. A failed
 operating point can fall back to a transient one that leaves the beta
 multiplier at zero current while the output still regulates, so the
 measurement fails when the reference's drop is below 20 mV or vout is more
-than 2 % from 1.5 V. Every run read 46 to 64 mV, with vout from 1.4931 to
-1.5025 V. The rejection at each corner and load is listed in the
+than 2 % from 1.5 V. Every run read 46 to 64 mV, with vout from 1.4933 to
+1.5024 V. The rejection at each corner and load is listed in the
 following table, with its least value over 10 Hz to 10 MHz and the
-frequency of that value. These runs are ``make records-psr`` on revision
-6252471, with the current-buffer compensation, and they replace the runs
-on revision d69aa4d.
+frequency of that value. These runs, on revision b874dbf with the current-buffer compensation,
+replace those on revision d69aa4d.
 
 .. list-table::
    :header-rows: 1
@@ -111,74 +110,74 @@ on revision d69aa4d.
      - At (MHz)
    * - tt
      - 10 mA, 1.75 V
-     - 45.9
-     - 45.9
-     - 45.9
-     - 44.7
-     - 24.3
-     - -2.5
-     - -2.5
-     - 10.00
+     - 47.3
+     - 47.3
+     - 47.3
+     - 46.7
+     - 18.3
+     - -3.7
+     - -3.9
+     - 8.91
    * - tt
      - 1.85 V
-     - 48.7
-     - 48.7
-     - 48.6
-     - 47.5
-     - 25.2
-     - -2.6
-     - -2.6
-     - 10.00
+     - 50.0
+     - 50.0
+     - 50.0
+     - 49.8
+     - 18.8
+     - -3.9
+     - -4.0
+     - 8.91
    * - tt
      - 10 uA, 1.75 V
      - 49.8
-     - 49.6
+     - 49.7
      - 42.7
-     - 12.7
+     - 12.6
      - 16.4
      - 35.1
      - 5.3
      - 0.22
    * - tt
      - 100 uA, 1.75 V
-     - 47.3
-     - 47.3
-     - 43.7
-     - 18.3
-     - 1.5
+     - 47.6
+     - 47.5
+     - 44.0
+     - 17.5
+     - 1.4
      - 20.8
-     - 0.4
+     - 0.2
      - 0.71
    * - tt
      - 1 mA, 1.75 V
-     - 47.0
-     - 47.0
-     - 46.5
-     - 32.9
-     - 4.1
-     - 2.9
-     - -1.8
-     - 3.55
+     - 47.5
+     - 47.5
+     - 47.2
+     - 31.0
+     - 2.5
+     - 3.0
+     - -2.0
+     - 2.82
    * - ss_cold
      - 10 mA, 1.75 V
-     - 40.8
-     - 40.8
-     - 40.8
-     - 40.9
-     - 23.6
-     - -2.9
-     - -2.9
-     - 10.00
+     - 45.4
+     - 45.4
+     - 45.4
+     - 46.4
+     - 17.3
+     - -3.7
+     - -4.0
+     - 7.94
    * - ss_cold
      - 1.75 V
-     - 40.8
-     - 40.8
-     - 40.8
-     - 40.9
-     - 23.6
-     - -2.9
-     - -2.9
-     - 10.00
+     - 45.4
+     - 45.4
+     - 45.4
+     - 46.4
+     - 17.3
+     - -3.7
+     - -4.0
+     - 7.94
    * - ss_cold
      - 10 uA, 1.75 V
      - 49.9
@@ -191,136 +190,135 @@ on revision d69aa4d.
      - 0.20
    * - ss_cold
      - 100 uA, 1.75 V
-     - 47.3
-     - 47.2
-     - 44.5
-     - 15.7
+     - 47.4
+     - 47.4
+     - 44.8
+     - 14.9
      - 1.3
-     - 20.4
-     - 0.0
+     - 20.5
+     - -0.1
      - 0.63
    * - ss_cold
      - 1 mA, 1.75 V
-     - 46.3
-     - 46.3
-     - 46.1
-     - 32.3
-     - 3.2
-     - 2.7
-     - -1.8
-     - 3.16
+     - 46.8
+     - 46.8
+     - 46.9
+     - 29.5
+     - 1.9
+     - 2.8
+     - -2.0
+     - 2.82
    * - ss_hot
      - 10 mA, 1.75 V
-     - 47.2
-     - 47.2
-     - 47.2
-     - 45.0
-     - 21.2
-     - -2.6
-     - -2.6
-     - 10.00
+     - 48.4
+     - 48.4
+     - 48.4
+     - 47.0
+     - 14.9
+     - -3.1
+     - -3.7
+     - 7.08
    * - ss_hot
      - 1.75 V
-     - 47.2
-     - 47.2
-     - 47.2
-     - 45.0
-     - 21.2
-     - -2.6
-     - -2.6
-     - 10.00
+     - 48.4
+     - 48.4
+     - 48.4
+     - 47.0
+     - 14.9
+     - -3.1
+     - -3.7
+     - 7.08
    * - ss_hot
      - 10 uA, 1.75 V
-     - 54.2
-     - 53.8
+     - 54.4
+     - 54.0
      - 42.9
-     - 9.6
+     - 9.4
      - 17.4
      - 36.0
      - 4.8
      - 0.18
    * - ss_hot
      - 100 uA, 1.75 V
-     - 50.3
-     - 50.2
-     - 44.5
-     - 15.0
+     - 50.7
+     - 50.6
+     - 44.8
+     - 14.0
      - 2.7
      - 22.4
-     - 0.4
+     - 0.2
      - 0.56
    * - ss_hot
      - 1 mA, 1.75 V
-     - 49.0
-     - 49.0
-     - 48.2
-     - 30.5
-     - 2.6
-     - 4.6
-     - -1.6
-     - 2.82
+     - 49.9
+     - 49.9
+     - 49.4
+     - 27.2
+     - 1.0
+     - 4.7
+     - -1.9
+     - 2.51
    * - ff_hot
      - 10 mA, 1.75 V
-     - 48.4
-     - 48.4
-     - 48.4
-     - 44.8
-     - 23.6
-     - -2.2
-     - -2.2
-     - 10.00
+     - 49.1
+     - 49.1
+     - 49.0
+     - 45.6
+     - 18.5
+     - -3.6
+     - -3.7
+     - 8.91
    * - ff_hot
      - 1.95 V
-     - 51.9
-     - 51.9
-     - 51.9
-     - 48.2
-     - 24.9
-     - -2.3
-     - -2.3
-     - 10.00
+     - 53.0
+     - 53.0
+     - 53.0
+     - 49.2
+     - 19.0
+     - -3.7
+     - -3.8
+     - 8.91
    * - ff_hot
      - 10 uA, 1.75 V
+     - 47.1
      - 47.0
-     - 46.9
-     - 41.4
-     - 15.6
+     - 41.5
+     - 15.5
      - 15.3
      - 34.1
      - 5.8
      - 0.25
    * - ff_hot
      - 100 uA, 1.75 V
-     - 46.4
-     - 46.4
-     - 42.4
-     - 20.2
-     - 1.6
+     - 46.8
+     - 46.7
+     - 42.6
+     - 19.6
+     - 1.4
      - 20.8
-     - 0.9
-     - 0.79
+     - 0.6
+     - 0.71
    * - ff_hot
      - 1 mA, 1.75 V
-     - 47.5
-     - 47.5
-     - 46.5
-     - 32.0
-     - 4.7
-     - 3.1
-     - -1.7
-     - 3.55
+     - 48.1
+     - 48.1
+     - 47.1
+     - 30.8
+     - 2.9
+     - 3.2
+     - -2.0
+     - 3.16
 
-The rejection is flat at 41 to 54 dB up to the loop's corner, 3 dB down
-at 3.5 to 6.3 kHz at 10 uA, 20 to 40 kHz at 1 mA and 90 to 400 kHz at
+The rejection is flat at 45 to 54 dB up to the loop's corner, 3 dB down
+at 3.5 to 6.3 kHz at 10 uA, 20 to 40 kHz at 1 mA and 100 to 250 kHz at
 10 mA, and then falls by about 20 dB a decade. The corner moves out with
 the load because the amplifier's tail and the buffers' idle current follow
-the sensed current. At 10 mA the rejection passes 0 dB at 5.6 to 7.1 MHz,
-and at 10 MHz, the sweep's end, the supply's ripple reaches the output
-raised by at most 2.9 dB. At light load the rejection has a notch where
-the loop has no gain left and the output capacitor does not yet short the
-ripple, 4.5 to 5.8 dB near 200 kHz at 10 uA and 0.0 to 0.9 dB near 700 kHz
-at 100 uA. At 1 mA it passes 0 dB at 1.6 to 2.0 MHz and raises the ripple
-by up to 1.8 dB near 3 MHz. The curves are drawn in ``doc/plots/psr.png``
+the sensed current. At 10 mA the rejection passes 0 dB at 4.0 to 5.0 MHz
+and raises the supply's ripple by at most 4.0 dB near 8 MHz. At light load
+it has a notch where the loop has no gain left and the output capacitor
+does not yet short the ripple, 4.5 to 5.8 dB near 200 kHz at 10 uA and
+-0.1 to 0.6 dB near 600 kHz at 100 uA. At 1 mA it passes 0 dB at 1.3 to
+1.6 MHz and raises the ripple by up to 2.0 dB near 3 MHz. The curves are drawn in ``doc/plots/psr.png``
 (``make records-plot``, from ``doc/plots_records.py``).
 
 .. image:: plots/psr.png
@@ -360,42 +358,44 @@ results at each corner are listed in the following table.
      - Line, 10 mA (mV/V)
    * - tt
      - 1.75 to 1.95 V
-     - -1.902
-     - -0.1904
-     - -1.728
-     - -0.1729
-     - 2.94
-     - 3.82
+     - -3.198
+     - -0.3201
+     - -3.131
+     - -0.3134
+     - 2.92
+     - 3.25
    * - ss_cold
      - 1.75 to 1.95 V
-     - -1.993
-     - -0.1995
-     - -1.561
-     - -0.1563
-     - 2.85
-     - 5.01
+     - -2.664
+     - -0.2667
+     - -2.489
+     - -0.2491
+     - 2.83
+     - 3.71
    * - ss_hot
      - 1.75 to 1.95 V
-     - -3.185
-     - -0.3188
-     - -2.895
-     - -0.2898
-     - 1.77
-     - 3.22
+     - -4.926
+     - -0.4931
+     - -4.723
+     - -0.4727
+     - 1.72
+     - 2.74
    * - ff_hot
      - 1.75 to 1.95 V
-     - -2.526
-     - -0.2528
-     - -2.780
-     - -0.2783
-     - 4.26
-     - 2.99
+     - -4.456
+     - -0.4461
+     - -4.757
+     - -0.4762
+     - 4.20
+     - 2.70
 
-The output falls by 1.6 to 3.2 mV from 10 uA to 10 mA and rises by
-1.8 to 5.0 mV/V with the input. The sixteen readings lie between 1.4960 V
-and 1.5029 V. Against the runs on revision d69aa4d, load regulation is
-about twice as steep, because the amplifier's gain fell by 2 to 4 dB with
-the current buffers (the crossings' record of the amplifier).
+The output falls by 2.5 to 4.9 mV from 10 uA to 10 mA and rises by
+1.7 to 4.2 mV/V with the input. The sixteen readings lie between 1.4953 V
+and 1.5028 V. Against the runs on revision d69aa4d, load regulation is
+three to four times as steep. The amplifier's systematic offset moves with
+its tail and the buffers' current, from about -0.8 mV at fb at the light
+tail to -1.8 to -2.8 mV at the full one (the crossings' record of the
+amplifier with the current buffers), which is 1.7 to 3.3 mV at vout.
 
 4. Output noise
 ---------------
@@ -437,67 +437,67 @@ noise at each corner and load is listed in the following table.
      - Transistors, to 100 kHz (%)
    * - tt
      - 10 mA
-     - 145
-     - 79
-     - 72
-     - 26.0
-     - 72.4
-     - 44
+     - 137
+     - 76
+     - 70
+     - 25.1
+     - 70.0
+     - 40
    * - tt
      - 10 uA
-     - 230
-     - 194
-     - 210
-     - 63.7
-     - 99.5
+     - 228
+     - 193
+     - 209
+     - 63.4
+     - 98.7
      - 90
    * - ss_cold
      - 10 mA
-     - 135
-     - 73
-     - 67
-     - 24.2
-     - 67.2
-     - 41
+     - 129
+     - 71
+     - 66
+     - 23.6
+     - 65.5
+     - 38
    * - ss_cold
      - 10 uA
      - 218
      - 183
-     - 188
-     - 59.4
-     - 85.1
+     - 187
+     - 59.2
+     - 84.6
      - 90
    * - ss_hot
      - 10 mA
-     - 160
-     - 91
-     - 84
-     - 29.8
-     - 84.1
-     - 42
+     - 152
+     - 88
+     - 82
+     - 28.8
+     - 81.1
+     - 38
    * - ss_hot
      - 10 uA
-     - 273
-     - 236
-     - 243
-     - 76.6
-     - 106.6
+     - 271
+     - 234
+     - 240
+     - 76.1
+     - 105.4
      - 91
    * - ff_hot
      - 10 mA
-     - 157
-     - 85
-     - 78
-     - 28.2
-     - 78.7
-     - 49
+     - 147
+     - 81
+     - 75
+     - 26.9
+     - 75.3
+     - 44
    * - ff_hot
      - 10 uA
-     - 240
-     - 203
-     - 220
-     - 66.5
-     - 114.7
+     - 239
+     - 202
+     - 219
+     - 66.2
+     - 113.5
      - 90
 
 The shares of the main sources at 1 kHz are listed in the following
@@ -518,72 +518,72 @@ table. Core resistors are the reference's poly resistors in the core.
      - 10 mA
      - 21.4
      - 0.998
-     - 57.5
+     - 57.6
+     - 0.15
+     - 122.6
      - 0.16
-     - 131.1
-     - 0.27
    * - tt
      - 10 uA
      - 21.4
      - 0.998
      - 57.5
      - 1.77
-     - 221.2
+     - 220.0
      - 0.57
    * - ss_cold
      - 10 mA
      - 19.6
      - 0.997
-     - 55.4
-     - 0.13
-     - 121.6
-     - 0.16
+     - 55.5
+     - 0.11
+     - 115.3
+     - 0.12
    * - ss_cold
      - 10 uA
      - 19.7
      - 0.998
      - 55.5
      - 1.73
-     - 210.2
+     - 209.4
      - 0.58
    * - ss_hot
      - 10 mA
      - 23.4
      - 0.997
-     - 67.7
-     - 0.18
-     - 143.1
-     - 0.22
+     - 67.8
+     - 0.17
+     - 134.2
+     - 0.11
    * - ss_hot
      - 10 uA
      - 23.4
      - 0.998
      - 67.8
-     - 2.07
-     - 263.5
-     - 0.57
+     - 2.10
+     - 261.5
+     - 0.58
    * - ff_hot
      - 10 mA
      - 23.4
      - 0.999
      - 59.4
      - 0.21
-     - 142.9
-     - 0.31
+     - 132.0
+     - 0.18
    * - ff_hot
      - 10 uA
      - 23.3
      - 0.996
      - 59.2
-     - 2.16
-     - 231.5
-     - 0.69
+     - 2.17
+     - 229.9
+     - 0.70
 
-At 10 mA the output density at 100 kHz is 67 to 84 nV/rtHz. Most of it
+At 10 mA the output density at 100 kHz is 66 to 82 nV/rtHz. Most of it
 is the divider's thermal noise (its 72 kOhm at the tap, through the gain
 of 5/3) with rref's, and the rest is the core's transistors. At 1 kHz and
 below the core's flicker noise dominates. At 10 uA the transistors make
-90 to 91 % of the power to 100 kHz, and the output carries 59 to 77 uV rms
+90 to 91 % of the power to 100 kHz, and the output carries 59 to 76 uV rms
 from 10 Hz to 100 kHz. At 10 mA the density is still flat at
 1 MHz, so the 10 Hz to 1 MHz figure is set by the floor and noise beyond
 1 MHz is not counted.
