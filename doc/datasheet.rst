@@ -17,17 +17,14 @@ simulation of the whole regulator in which the drawn core is its Magic
 extraction (capacitance only) and the pass array, divider and output
 capacitor are schematics with estimated wire loads. *Model* is the
 Verilog-A model. *Records* are runs that CI does not make. The extracted
-and model figures are those of ``signoff run signoff/boglet.toml`` in the
-closing run of this edition, ``bash .ci/run`` on a fresh clone of 79098ca
-(ending in SIGNOFF PASS); later revisions that carry this datasheet keep
-its circuits, benches and measurements. The curves and the model table
-were drawn (``make plots model-table``) from a run of ``signoff run
-signoff/boglet.toml --only spec`` on the same sources, whose figures
-equal the closing run's. The
-records come from ``make records`` on revision d69aa4d, as given in the
-record of rejection, regulation and noise (``doc/records.rst``). Its boost
-differs from this revision's in the droop detector's bias (125 nA against
-0.5 uA) and the gate pull-down's gain, and the records were not rerun.
+and model figures, the curves drawn from the sign-off and the model table
+come from ``signoff run signoff/boglet.toml`` on revision f9902ca, with
+the core extracted, which ended in SIGNOFF PASS (``make plots
+model-table`` drew the curves and the table from its run folders). The
+closing run of this edition, which the README names, ran the same
+circuits, benches and measurements. The records come from the record
+targets on revision b874dbf, whose circuits are those of f9902ca, as
+given in the record of rejection, regulation and noise.
 
 1. Pins
 -------
@@ -185,7 +182,8 @@ corner. Min and max are the least and greatest over the four corners, or
 over the 30 mismatch samples where the row says so, and each names its
 corner or sample. Where a row spans several inputs or loads, each corner's
 figure is its worst over them. The limit is the
-specification's where the row has one.
+specification's or a project row's where the row has one, and an aim
+where it says so.
 
 .. list-table::
    :header-rows: 1
@@ -200,260 +198,387 @@ specification's where the row has one.
      - Source
    * - Output error
      - 1.75, 1.85, 1.95 V; 10 uA, 1 mA, 10 mA
-     - 0.33 (ss_hot)
-     - 0.44
-     - 0.44 (ff_hot)
+     - 0.28 (ss_hot)
+     - 0.43
+     - 0.45 (ss_cold)
      - %
      - ≤ 2
      - extracted
    * - Output error, mismatch
      - ss_cold, 30 samples, every input and load
-     - 0.16 (sample 5)
+     - 0.17 (sample 6)
      -
-     - 0.89 (sample 26)
+     - 0.87 (sample 20)
      - %
      - ≤ 2
      - extracted
    * - Output error, mismatch at idle
      - ff_hot, 1.95 V, 10 uA, 30 samples
-     - 0.01 (sample 13)
+     - 0.00 (sample 11)
      -
-     - 0.61 (sample 26)
+     - 0.73 (sample 12)
      - %
      - ≤ 2
      - extracted
    * - Dropout
      - 10 mA, output 1 % below its value at 1.95 V
-     - 43.0 (ff_hot)
-     - 50.8
-     - 61.0 (ss_cold)
+     - 43.2 (ff_hot)
+     - 54.1
+     - 88.9 (ss_cold)
      - mV
      - ≤ 200
      - extracted
    * - Quiescent current
      - 10 uA load, tt
      -
-     - 9.6
+     - 10.9
      -
      - uA
      - ≤ 30
      - extracted
    * - Supply current at idle
      - ff_hot, 1.95 V, 10 uA, 30 samples
-     - 11.1 (sample 18)
+     - 13.1 (sample 26)
      -
-     - 12.4 (sample 8)
+     - 14.5 (sample 10)
      - uA
      - ≤ 30
      - extracted
    * - Phase margin
      - least over 10 uA to 10 mA, 1.75 and 1.95 V
-     - 64.3 (ss_cold)
-     - 64.9
-     - 66.5 (ff_hot)
+     - 55.2 (ff_hot)
+     - 57.1
+     - 61.1 (ss_hot)
      - deg
      - ≥ 45
      - extracted
    * - Supply rejection
      - 50 kHz, 10 mA, 1.75 V
-     - 33.6 (ss_hot)
-     - 35.3
-     - 35.3 (tt)
+     - 45.7 (ss_cold)
+     - 47.2
+     - 48.3 (ss_hot)
      - dB
      - ≥ 26 (36 stretch)
      - extracted
    * - Supply rejection
+     - 50 kHz, 1 mA, 1.75 V
+     - 38.1 (ss_hot)
+     - 40.2
+     - 40.6 (ss_cold)
+     - dB
+     - ≥ 26
+     - extracted
+   * - Supply rejection
+     - 50 kHz, 100 uA, 1.75 V
+     - 24.1 (ss_hot)
+     - 27.5
+     - 28.5 (ff_hot)
+     - dB
+     - ≥ 16
+     - extracted
+   * - Supply rejection
+     - 50 kHz, 10 uA, 1.75 V
+     - 20.2 (ss_hot)
+     - 23.7
+     - 25.7 (ff_hot)
+     - dB
+     - ≥ 10
+     - extracted
+   * - Supply rejection
      - 1 kHz, 10 mA, 1.75 V
-     - 46.9 (ss_cold)
-     - 48.1
-     - 49.8 (ff_hot)
+     - 45.4 (ss_cold)
+     - 47.3
+     - 49.1 (ff_hot)
      - dB
      -
-     - records
+     - extracted
+   * - Supply rejection
+     - 10 kHz, 10 mA, 1.75 V
+     - 45.4 (ss_cold)
+     - 47.3
+     - 49.0 (ff_hot)
+     - dB
+     -
+     - extracted
+   * - Supply rejection
+     - 1 kHz, 10 uA, 1.75 V
+     - 47.0 (ff_hot)
+     - 49.7
+     - 54.0 (ss_hot)
+     - dB
+     -
+     - extracted
+   * - Supply rejection
+     - 10 kHz, 10 uA, 1.75 V
+     - 41.5 (ff_hot)
+     - 42.7
+     - 43.0 (ss_cold)
+     - dB
+     -
+     - extracted
    * - Supply rejection
      - 1 MHz, 10 mA, 1.75 V
-     - 7.8 (ss_hot)
-     - 9.5
-     - 9.5 (tt)
+     - 14.9 (ss_hot)
+     - 18.3
+     - 18.5 (ff_hot)
      - dB
      -
      - records
    * - Undershoot
      - 10 uA to 10 mA in 1 us
-     - 144 (ss_cold)
-     - 149
-     - 161 (ss_hot)
+     - 140 (ss_cold)
+     - 143
+     - 154 (ss_hot)
      - mV
      - ≤ 200
      - extracted
    * - Undershoot, mismatch
      - as above, ss_hot and ff_hot, 30 samples each
-     - 140 (ff_hot sample 8)
+     - 136 (ff_hot sample 17)
      -
-     - 172 (ss_hot sample 27)
+     - 164 (ss_hot sample 21)
      - mV
      - ≤ 200
      - extracted
    * - Peak after the rising edge
      - 10 uA to 10 mA in 1 us, highest vout before the release
-     - 1.563 (ss_cold)
-     - 1.579
-     - 1.589 (ss_hot)
+     - 1.615 (ss_cold)
+     - 1.636
+     - 1.646 (ss_hot)
      - V
      -
      - extracted
    * - Peak after the rising edge, mismatch
      - as above, ss_hot and ff_hot, 30 samples each
-     - 1.557 (ff_hot sample 27)
+     - 1.620 (ff_hot sample 21)
      -
-     - 1.615 (ss_hot sample 28)
+     - 1.665 (ss_hot sample 17)
      - V
      -
      - extracted
    * - Overshoot
      - 10 mA to 10 uA in 1 us
-     - 206 (ss_cold)
-     - 244
-     - 290 (ff_hot)
+     - 185 (ss_cold)
+     - 215
+     - 253 (ff_hot)
      - mV
      -
      - extracted
    * - Peak after the release
      - 10 mA to 10 uA in 1 us
-     - 1.701 (ss_cold)
-     - 1.740
-     - 1.787 (ff_hot)
+     - 1.681 (ss_cold)
+     - 1.712
+     - 1.750 (ff_hot)
      - V
      -
      - extracted
    * - Peak after the release, mismatch
      - as above, ss_hot and ff_hot, 30 samples each
-     - 1.730 (ss_hot sample 21)
+     - 1.715 (ss_hot sample 20)
      -
-     - 1.800 (ff_hot sample 25)
+     - 1.767 (ff_hot sample 12)
      - V
      -
      - extracted
    * - Settling to 1 %
      - after either load edge
-     - 1.69 (tt)
-     - 1.69
-     - 2.11 (ss_hot)
+     - 1.72 (tt)
+     - 1.72
+     - 2.11 (ff_hot)
      - us
      - ≤ 3
      - extracted
    * - Settling to 1 %, mismatch
      - ss_hot and ff_hot, 30 samples each
-     - 1.59 (ff_hot sample 29)
+     - 1.61 (ff_hot sample 21)
      -
-     - 2.60 (ss_hot sample 25)
+     - 2.37 (ff_hot sample 22)
      - us
      - ≤ 3
      - extracted
    * - Undershoot through 1 mA
      - 10 uA to 1 mA to 10 mA and back, 1 us edges
-     - 86 (ss_cold)
-     - 87
-     - 95 (ss_hot)
+     - 82 (ff_hot)
+     - 84
+     - 92 (ss_hot)
      - mV
      - ≤ 200
      - extracted
    * - Settling through 1 mA
      - as above, each edge, to 1 % of the final value
-     - 2.21 (tt)
-     - 2.21
-     - 2.68 (ss_hot)
+     - 2.48 (tt)
+     - 2.48
+     - 2.82 (ff_hot)
      - us
      - ≤ 3
      - extracted
    * - Peak through 1 mA
      - as above, highest vout after any edge (after the release to 10 uA)
-     - 1.658 (ss_cold)
-     - 1.689
-     - 1.722 (ff_hot)
+     - 1.633 (ss_cold)
+     - 1.654
+     - 1.673 (ff_hot)
      - V
      -
      - extracted
    * - Load regulation
      - 10 uA to 10 mA, 1.75 V
-     - -1.71 (ss_hot)
-     - -1.06
-     - -0.91 (ss_cold)
+     - -4.93 (ss_hot)
+     - -3.20
+     - -2.66 (ss_cold)
      - mV
      -
      - records
    * - Line regulation
      - 1.75 to 1.95 V, 10 mA
-     - 2.44 (ff_hot)
-     - 2.95
-     - 3.26 (ss_cold)
+     - 2.70 (ff_hot)
+     - 3.25
+     - 3.71 (ss_cold)
      - mV/V
      -
      - records
    * - Start-up time
      - input 0 to 1.75 V in 10 us, 10 mA, to 2 % of 1.5 V
-     - 8.7 (ff_hot)
-     - 9.4
+     - 9.3 (ff_hot)
+     - 9.5
      - 9.9 (ss_hot)
      - us
      - ≤ 50
      - extracted
    * - Start-up peak
      - as above
-     - 1.529 (ff_hot)
-     - 1.536
-     - 1.600 (ss_hot)
+     - 1.538 (ff_hot)
+     - 1.549
+     - 1.617 (ss_hot)
+     - V
+     - ≤ 1.65
+     - extracted
+   * - Start-up peak, mismatch
+     - as above, ss_hot, 30 samples
+     - 1.599 (sample 26)
+     -
+     - 1.634 (sample 6)
      - V
      - ≤ 1.65
      - extracted
    * - Output noise density
      - 10 mA, 100 kHz
-     - 65 (ss_cold)
-     - 69
-     - 81 (ss_hot)
+     - 66 (ss_cold)
+     - 70
+     - 82 (ss_hot)
      - nV/rtHz
      -
      - records, estimate
    * - Output noise
      - 10 mA, 10 Hz to 100 kHz
-     - 23.3 (ss_cold)
-     - 24.7
-     - 28.5 (ss_hot)
+     - 23.6 (ss_cold)
+     - 25.1
+     - 28.8 (ss_hot)
      - uV rms
      -
      - records, estimate
    * - Output noise
      - 10 uA, 10 Hz to 100 kHz
-     - 55.9 (ss_cold)
-     - 64.3
-     - 72.4 (ff_hot)
+     - 59.2 (ss_cold)
+     - 63.4
+     - 76.1 (ss_hot)
      - uV rms
      -
      - records, estimate
    * - Gate sensor ratio
      - pass current over sensed tail, vout 1.5 V
-     - 566 (ss_hot)
-     - 568
-     - 589 (ss_cold)
-     - 
+     - 568 (ss_hot)
+     - 570
+     - 592 (ss_cold)
+     -
      - 480 to 720
      - extracted
    * - Tail at full load
      - 10 mA of pass current
-     - 17.1 (ss_cold)
-     - 17.8
-     - 17.8 (ss_hot)
+     - 17.3 (ss_cold)
+     - 18.1
+     - 18.2 (ss_hot)
      - uA
      -
      - extracted
    * - Model agreement
      - supply rejection at 50 kHz, 10 mA, 1.75 V
-     - 0.03 (ss_hot)
-     - 0.04
-     - 0.04 (ff_hot)
+     - 0.53 (ff_hot)
+     - 0.58
+     - 1.07 (ss_hot)
      - dB
      - ≤ 3
      - model and extracted
+   * - Model agreement
+     - supply rejection at 50 kHz, 1 mA, 1.75 V
+     - 1.14 (ff_hot)
+     - 1.94
+     - 3.25 (ss_hot)
+     - dB
+     - aim 3
+     - model and extracted
+   * - Model agreement
+     - supply rejection at 50 kHz, 100 uA, 1.75 V
+     - 0.74 (ff_hot)
+     - 1.26
+     - 1.71 (ss_hot)
+     - dB
+     - aim 3
+     - model and extracted
+   * - Model agreement
+     - supply rejection at 50 kHz, 10 uA, 1.75 V
+     - 0.37 (ff_hot)
+     - 0.43
+     - 1.07 (ss_hot)
+     - dB
+     - aim 3
+     - model and extracted
+
+The supply rejection at 50 kHz and 1.75 V is listed against load in the
+following table, at each corner, with the limits of the project's rows
+(10 uA to 1 mA) and of the specification (10 mA). The previous circuit,
+with a 4.5 pF Miller capacitor, is given for comparison. Both are
+extracted, the previous one from ``signoff sim signoff/boglet.toml psr
+--corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.75`` on cec3fc7 with its
+load set to each value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - tt (dB)
+     - ss_cold (dB)
+     - ss_hot (dB)
+     - ff_hot (dB)
+     - Limit (dB)
+     - Previous, least (dB)
+   * - 10 uA
+     - 23.7
+     - 20.8
+     - 20.2
+     - 25.7
+     - ≥ 10
+     - -0.1 (ss_hot)
+   * - 100 uA
+     - 27.5
+     - 25.2
+     - 24.1
+     - 28.5
+     - ≥ 16
+     - 4.2 (ss_hot)
+   * - 1 mA
+     - 40.2
+     - 40.6
+     - 38.1
+     - 38.5
+     - ≥ 26
+     - 17.3 (ss_hot)
+   * - 10 mA
+     - 47.2
+     - 45.7
+     - 48.3
+     - 48.0
+     - ≥ 26 (36 stretch)
+     - 33.6 (ss_hot)
 
 The noise figures are estimates. ngspice has no periodic noise analysis and
 its devices are silent in a transient, so they are the small-signal noise
@@ -465,10 +590,11 @@ Both kinds of poly resistor were checked to make their full thermal noise.
 
 Neither peak after a load edge has a limit in the specification. After
 the rising edge the gate pull-down overdrives the pass briefly, and the
-output peaks at 1.615 V at most, under the start-up ceiling of 1.65 V.
-After the release the pass cannot sink, and the output peaks at up to
-1.800 V at ff_hot before the release bleeder brings it back within the
-settling time.
+output peaks at up to 1.665 V over mismatch, above the aim of 1.65 V that
+the design review set from the start-up ceiling (listed as open). After
+the release the pass cannot sink, and the output peaks at up to 1.767 V
+at ff_hot before the release bleeder brings it back within the settling
+time.
 
 Every transient figure comes from a bench that holds ngspice's time step
 under 1 ns through start-up and each load edge, and every measurement
@@ -490,12 +616,20 @@ least. The solid lines are the gain and the dotted ones the phase.
 
 .. image:: plots/loop_gain.png
 
-The supply rejection at 10 mA and 1.75 V is shown from 10 Hz to 10 MHz at
-the four corners. It is flat to about 10 kHz, falls about 20 dB a decade
-above, and crosses 0 dB near 3 MHz. Above that ripple reaches the output
-raised by up to 2.8 dB near 6 MHz.
+The supply rejection at 1.75 V is shown from 10 Hz to 10 MHz at the four
+loads and corners, from the records. It is flat up to the loop's corner,
+which moves out with the load from a few kilohertz at 10 uA to 100 to
+250 kHz at 10 mA, and then falls about 20 dB a decade. At light load it
+has a notch near 200 kHz (10 uA) and 600 kHz (100 uA) before the output
+capacitor takes over. At 10 mA it crosses 0 dB at 4 to 5 MHz, and above
+that ripple reaches the output raised by up to 4.0 dB near 8 MHz.
 
 .. image:: plots/psr.png
+
+The supply rejection at 50 kHz and 1.75 V is shown against load at the
+four corners, with the limits of the rows.
+
+.. image:: plots/psr_load.png
 
 The load step from 10 uA to 10 mA and back, with 1 us edges, is shown at
 the four corners.
@@ -513,7 +647,7 @@ The output against a falling input at 10 mA is shown at the four corners.
 
 The gate sensor's tail against the pass current is shown at the four
 corners. It is the technique's curve, in which the tail follows the load
-from a floor of 0.11 to 0.22 uA to about 17 uA at 10 mA.
+from a floor of 0.44 to 0.77 uA to about 18 uA at 10 mA.
 
 .. image:: plots/sensor.png
 
@@ -567,11 +701,9 @@ fast edges through thresholds, the start-up circuit and the reference's own
 start, the reference's supply dependence, mismatch, noise and the pass
 array's gate charge away from full load. It is fitted at full load and
 describes the regulator's small-signal behaviour there. Away from full
-load its operating point drifts. At tt its output at 10 uA is 1.5 mV above
-the transistors' (1.49790 V against 1.49636 V, the closed-loop operating
-points of ``bench/model/operating.sp`` run on the model's tt card by
-hand), so its load regulation reads -2.6 mV against -1.06 mV. It does not
-describe load steps or start-up.
+load its operating point drifts, so it does not describe load regulation,
+and it does not describe load steps or start-up either. Its small-signal
+rejection is compared at each load below.
 
 The command bench ``model`` (``python3 -m model``) runs at every corner of
 the sign-off. It simulates the pass array, the extracted core, the divider
@@ -590,7 +722,8 @@ prints ``psr_model_db``, ``psr_transistor_db``, ``psr_error_db`` and
 
 .. include:: model_parameters.rst
 
-The low-frequency rejection agrees too (48.06 dB at 1 kHz and tt on both),
+The low-frequency rejection agrees within 1.3 dB (47.93 against 47.30 dB at
+1 kHz and tt, 49.61 against 48.38 dB at ss_hot),
 as the comparison below shows for tt and ss_hot.
 
 .. image:: plots/model_psr.png
@@ -602,11 +735,11 @@ and 10m). The aim is 3 dB at each load, and the figures are given in
 section 4.
 
 Building Cff from one unit instead of four (the planted fault
-``cff_one_unit``) moves the model's cff from 6.53 to 2.65 pF and its
-rejection at 50 kHz and 1 mA from 37.14 to 23.47 dB at ss_hot, against
-40.26 and 24.28 dB on the transistors (``signoff sim signoff/boglet.toml
+``cff_one_unit``) moves the model's cff from 6.80 to 2.13 pF and its
+rejection at 50 kHz and 1 mA from 35.88 to 23.60 dB at ss_hot, against
+39.16 and 24.34 dB on the transistors (``signoff sim signoff/boglet.toml
 model --corner ss_hot -D core_layout=`` on the schematic core, in a
-patched copy and on 0b7da22).
+patched copy and on f9902ca).
 
 8. Verification
 ---------------
@@ -655,7 +788,8 @@ The following were not run or not checked.
   in CI, and over frequency at tt and ss_hot in the curve above. It is not
   compared on load steps or on start-up.
 - The peaks after the load edges have no limit. After the release they
-  reach 1.800 V at ff_hot over mismatch.
+  reach 1.767 V at ff_hot over mismatch, and after the rising edge
+  1.665 V, above the aim of 1.65 V.
 - The start-up bench on the 10 ms input ramp (``startup_slow``) runs its
   ramp at a 2 us step and holds 1 ns only over the last 20 us that its
   figures read, since the ramp has no feature shorter than tens of

@@ -801,7 +801,8 @@ the 10 uA to 10 mA step at ss_hot with mismatch at converged steps,
 start-up at ss_hot, and 100 mVpp of 50 kHz ripple at 10 uA), and a few
 more. Its runs are the ``signoff sim`` commands given with each row,
 made on revision 6252471 with the core extracted. Figures of the circuit
-as it now stands come from the sign-off run on @@RUN@@.
+as it now stands come from the sign-off run on f9902ca (``signoff run
+signoff/boglet.toml``, core extracted, SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -822,7 +823,10 @@ as it now stands come from the sign-off run on @@RUN@@.
        buffer, and Cff (6 pF) from vin through a second one, so the gate
        follows vin at the ripple frequency. The tail floor is 0.5 uA.
      - rows psr_50k_10u, psr_50k_100u and psr_50k_1m at every corner,
-       @@N2COVER@@; the records of rejection from 10 Hz to 10 MHz at the
+       least 20.2, 24.1 and 38.1 dB at ss_hot against 10, 16
+       and 26 dB, and 45.7 dB at 10 mA (ss_cold); the same bench on
+       cec3fc7, extracted, with its load set to each value, gave -0.1,
+       4.2, 17.3 and 33.6 dB; the records of rejection from 10 Hz to 10 MHz at the
        four loads
    * - P1
      - With a gate that follows vin exactly, the pass's drain conductance
@@ -833,30 +837,34 @@ as it now stands come from the sign-off run on @@RUN@@.
      - No split of Cc. Cff enters through its own buffer, and the loop's
        gain at 50 kHz (crossover 100 to 150 kHz at 10 uA) does the rest
        of the work. The pass is unchanged.
-     - the same rows; at 10 uA the rejection is @@P1COVER@@
+     - the same rows; at 10 uA the rejection is 20.2 to 25.7 dB over the
+       corners, above the bound by the loop gain left at 50 kHz
    * - B1
      - Start-up at ss_hot, 0 to 1.75 V in 10 us at 10 mA: the output
        peaked at 1.6450 V against the limit of 1.65 V (1.6005 V on
        cec3fc7). While the input ramps the gate sits below the buffers'
        sources, and afterwards it has to lift buf and buf2 with Cc2 and
-       Cff. Over 30 mismatch samples the peak reached 1.6606 V, and
-       8 samples exceeded 1.65 V (``startup --corner ss_hot --samples 30
-       --at vdd=1.75``).
+       Cff. A 30-sample mismatch run on the same revision, made after the
+       review, reached 1.6606 V, with 8 samples above 1.65 V (``startup
+       --corner ss_hot --samples 30 --at vdd=1.75``).
      - serious
      - The buffers idle at 0.15 uA plus a sixteenth of the sensed
        current instead of a quarter (the note on the start-up peak with
        the current buffers, four recorded attempts).
-     - startup_peak, @@B1NOM@@; the new row startup_mismatch_peak at
-       ss_hot over 30 samples, @@B1MC@@
+     - startup_peak, 1.617 V at ss_hot; the new row startup_mismatch_peak at
+       ss_hot over 30 samples, 1.599 to 1.634 V (sample 6)
    * - B2
      - After the 10 uA to 10 mA edge the output peaked at 1.6463 V at
        ss_hot and at up to 1.6615 V over 16 mismatch samples, 8 of them
        above the aim of 1.65 V that N8 set (1.5893 V on cec3fc7)
        (``load_step --corner ss_hot --samples 16``).
      - moderate
-     - The fix of B1, which speeds the gate's recovery after the boost's
-       pull-down too.
-     - ``rise_peak_v`` of the load-step mismatch runs, @@B2COVER@@. No
+     - None yet. The fix of B1 lowered this peak to 1.619 V at ss_hot on
+       the schematic core, but on the extracted core it did not move. The
+       cause on the extracted core was not analysed.
+     - ``rise_peak_v`` of the load-step mismatch runs, 1.646 V at
+       ss_hot and up to 1.665 V over mismatch (ss_hot sample 17), with 22
+       of 60 samples above 1.65 V; listed in ``signoff/pending``. No
        row judges it.
    * - B3
      - The 10 uA to 10 mA step and back at ss_hot over 16 mismatch
@@ -867,7 +875,7 @@ as it now stands come from the sign-off run on @@RUN@@.
      - none
      - none
      - load_step_mismatch_undershoot and load_step_mismatch_settling,
-       @@B3COVER@@
+       163.9 mV (ss_hot sample 21) and 2.37 us (ff_hot sample 22)
    * - B4
      - Phase margin on the stability bench: 55.7 deg at 10 uA and ff_hot
        (gain margin 24.2 dB), 74.3 deg at 10 mA and ss_cold (17.2 dB).
@@ -876,7 +884,8 @@ as it now stands come from the sign-off run on @@RUN@@.
        ss_cold at 10 mA). No fault.
      - none
      - none
-     - phase_margin at every corner and load, @@B4COVER@@
+     - phase_margin at every corner and load, least 55.2 deg
+       at ff_hot, 10 uA and 1.95 V
    * - B5
      - The stability bench breaks the loop at the divider's tap, so it
        sees the outer loop with the inner loops through Cc1 and Cc2

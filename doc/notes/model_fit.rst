@@ -137,3 +137,67 @@ the 3 dB aimed at. The coupling from vin into the gate is fitted at 10 mA
 only. At 1 mA and tt the model's core shows -1.28 pF there against
 -0.34 pF in the blocks, so a part of that coupling that follows the
 sensed current is not yet in the model's equations.
+
+Buffers at a sixteenth share
+----------------------------
+
+**Seen.** With the buffers' share of the sensed current cut from a
+quarter to a sixteenth (the note on the start-up peak with the current
+buffers), the model bench stopped at every corner with ``c_buf fits to
+-1.00743e-12, below zero`` (ss_hot, schematic core, on b874dbf). The same
+run showed that the bench's rejection at the lighter loads read a deck,
+``bench/psr_load.sp``, that no longer existed, because the rejection
+bench had taken a load parameter on the same branch.
+
+**Cause.** The buffers' idle current now spans only 0.11 to 1.2 uA over
+the four loads. Over that decade the law's node capacitance trades against
+its specific current, and the fit put it at 2.83 pF, below the 3.84 pF of
+Cc2 that the conveyed current gives. The share branch (xp4) also carries
+twice the part that xp5 gives the stack, so counting six equal branches
+read the share as 0.075 instead of 0.0625.
+
+**Fix.** The law's capacitance is Cc2 plus a fitted part that cannot go
+below zero, the share is read over five branches and a share branch of
+twice their part (``SHARE_BRANCH``, and ``share_branch`` in the model),
+and the rejection at each load runs the sign-off's own bench with the
+load's ``.param iload`` placed last. The sign-off run on f9902ca, with the
+core extracted, gave the following rejection at 50 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 uA
+     - 100 uA
+     - 1 mA
+     - 10 mA
+     - Pin error
+   * - tt
+     - 23.26 / 23.69
+     - 26.28 / 27.54
+     - 38.29 / 40.22
+     - 47.80 / 47.22
+     - 4.0 %
+   * - ss_cold
+     - 20.39 / 20.82
+     - 23.92 / 25.25
+     - 38.29 / 40.57
+     - 46.36 / 45.73
+     - 4.2 %
+   * - ss_hot
+     - 19.10 / 20.17
+     - 22.41 / 24.12
+     - 34.84 / 38.09
+     - 49.35 / 48.28
+     - 3.5 %
+   * - ff_hot
+     - 25.37 / 25.74
+     - 27.79 / 28.54
+     - 37.39 / 38.54
+     - 48.54 / 48.02
+     - 4.9 %
+
+Each cell gives the model's figure and the transistors' in dB. The row
+model_psr (10 mA) agrees within 1.07 dB at every corner. At 1 mA and
+ss_hot the model reads 3.25 dB low, which still misses the 3 dB aimed at,
+for the reason given above.

@@ -18,7 +18,8 @@ reaches the gate without the gate following vout. Cff (6 pF) runs from vin
 into a second common-gate NMOS onto the gate and cancels the coupling of
 Cc1 and the pass's Cgd, so the gate follows vin at the ripple frequency.
 Each buffer has a copy on the mirror's diode side, which keeps the pair
-free of offset, and the tail floor is 0.5 uA instead of 0.15 uA.
+free of offset, and the tail floor is 0.5 uA instead of 0.15 uA. The
+buffers idle at 0.15 uA plus a sixteenth of the sensed current.
 
 Attempts, each on the schematic core with ``signoff sim
 signoff/boglet.toml`` (stability and psr at 1.75 V; load_mid and
@@ -65,8 +66,14 @@ phase margin over 10 uA, 100 uA, 1 mA and 10 mA at the corners named.
      - 22.2 / 27.2 / 41.7 / 40.8 dB
      - 55.5 deg at 10 uA, ff_hot
      - undershoot 142 mV, settling 1.74 us (ss_hot); load_mid settling 2.78 us (ff_hot), dip 8.8 mV (ss_hot)
+   * - 9. As 8, the buffers at a sixteenth of the sensed current, extracted core
+     - 20.8 / 25.2 / 40.6 / 45.7 dB
+     - 55.2 deg at 10 uA, ff_hot
+     - undershoot 154 mV, settling 1.99 us (ss_hot); load_mid settling 2.82 us (ff_hot), dip 1.3 mV (ss_hot)
 
-Steps 4 to 7 used ideal capacitors in place of the MIM units, to sweep
+Step 9 is the sign-off run on f9902ca with the core extracted. It follows
+the review's start-up finding (the note on the start-up peak with the
+current buffers). Steps 4 to 7 used ideal capacitors in place of the MIM units, to sweep
 their values. Step 2 showed two more faults. The buffer's idle current met the gate
 through PMOS sources whose drain voltage differed from their replicas',
 which moved vout by up to 20 mV at 10 uA, ff_hot, and a buffer carrying
@@ -76,5 +83,5 @@ a current buffer: its pole (gm of the buffer over Cc2) must stay above the
 inner loop through Cc2, the gate and the pass, whose crossover grows with
 the pass's gm, so a Miller part (Cc1) was kept for the heavy loads. Steps
 4 to 7 traded the Miller part against the release transients, and step 8
-is the design. A shared node for Cc2 and Cff with the 0.5 uA floor gave a
+was the design that the review read. A shared node for Cc2 and Cff with the 0.5 uA floor gave a
 dip of 28.7 mV after the release through 1 mA at ss_hot.

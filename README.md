@@ -40,38 +40,47 @@ loads.
 
 The following table gives the worst figure of each row over the four
 corners (tt, ss_cold, ss_hot, ff_hot) and, where the row says so, over 30
-mismatch samples. Every figure is from the closing run, `bash .ci/run` on a
-fresh clone of 79098ca, with the core extracted. Every transient bench
-holds the time step under 1 ns through start-up and each load edge.
+mismatch samples. Every figure is from `signoff run signoff/boglet.toml`
+on revision f9902ca, with the core extracted, which ended in SIGNOFF
+PASS. Every transient bench holds the time step under 1 ns
+through start-up and each load edge.
 
 | Row | Limit | Worst | Where |
 |-----|-------|-------|-------|
-| Output error, every input and load | ≤ 2 % | 0.44 % | ff_hot, 1.75 V |
-| Output error, mismatch | ≤ 2 % | 0.89 % | ss_cold, sample 26 |
-| Dropout at 10 mA | ≤ 200 mV | 61.0 mV | ss_cold |
-| Phase margin, 10 uA to 10 mA | ≥ 45° | 64.4° | ss_cold, 10 mA, 1.95 V |
-| Supply rejection, 50 kHz, 10 mA | ≥ 26 dB (36 stretch) | 33.6 dB | ss_hot, 1.75 V |
-| Undershoot, 10 uA to 10 mA in 1 us | ≤ 200 mV | 160.8 mV | ss_hot |
-| Undershoot, mismatch | ≤ 200 mV | 172.4 mV | ss_hot, sample 27 |
-| Settling to 1 % after either edge | ≤ 3 us | 2.11 us | ss_hot |
-| Settling, mismatch | ≤ 3 us | 2.60 us | ss_hot, sample 25 |
-| Peak after the rising edge, mismatch | none (aim 1.65 V) | 1.615 V | ss_hot, sample 28 |
-| Peak after the release, mismatch | none | 1.800 V | ff_hot, sample 25 |
-| Undershoot through 1 mA | ≤ 200 mV | 95.4 mV | ss_hot |
-| Settling through 1 mA | ≤ 3 us | 2.68 us | ss_hot |
-| Start-up time to 2 % | ≤ 50 us | 9.86 us | ss_hot |
-| Start-up peak | ≤ 1.65 V | 1.600 V | ss_hot |
-| Quiescent current at 10 uA | ≤ 30 uA (15 stretch) | 9.6 uA | tt |
-| Supply current at idle, mismatch | ≤ 30 uA | 12.4 uA | ff_hot, sample 8 |
-| Model against transistors, rejection | ≤ 3 dB | 0.04 dB | ff_hot |
+| Output error, every input and load | ≤ 2 % | 0.45 % | ss_cold, 1.75 V |
+| Output error, mismatch | ≤ 2 % | 0.87 % | ss_cold, sample 20 |
+| Dropout at 10 mA | ≤ 200 mV | 88.9 mV | ss_cold |
+| Phase margin, 10 uA to 10 mA | ≥ 45° | 55.2° | ff_hot, 10 uA, 1.95 V |
+| Supply rejection, 50 kHz, 10 mA | ≥ 26 dB (36 stretch) | 45.7 dB | ss_cold, 1.75 V |
+| Supply rejection, 50 kHz, 1 mA | ≥ 26 dB | 38.1 dB | ss_hot, 1.75 V |
+| Supply rejection, 50 kHz, 100 uA | ≥ 16 dB | 24.1 dB | ss_hot, 1.75 V |
+| Supply rejection, 50 kHz, 10 uA | ≥ 10 dB | 20.2 dB | ss_hot, 1.75 V |
+| Undershoot, 10 uA to 10 mA in 1 us | ≤ 200 mV | 154.4 mV | ss_hot |
+| Undershoot, mismatch | ≤ 200 mV | 163.9 mV | ss_hot, sample 21 |
+| Settling to 1 % after either edge | ≤ 3 us | 2.11 us | ff_hot |
+| Settling, mismatch | ≤ 3 us | 2.37 us | ff_hot, sample 22 |
+| Peak after the rising edge, mismatch | none (aim 1.65 V) | 1.665 V | ss_hot, sample 17 |
+| Peak after the release, mismatch | none | 1.767 V | ff_hot, sample 12 |
+| Undershoot through 1 mA | ≤ 200 mV | 92.2 mV | ss_hot |
+| Settling through 1 mA | ≤ 3 us | 2.82 us | ff_hot |
+| Start-up time to 2 % | ≤ 50 us | 9.94 us | ss_hot |
+| Start-up peak | ≤ 1.65 V | 1.617 V | ss_hot |
+| Start-up peak, mismatch | ≤ 1.65 V | 1.634 V | ss_hot, sample 6 |
+| Quiescent current at 10 uA | ≤ 30 uA (15 stretch) | 10.9 uA | tt |
+| Supply current at idle, mismatch | ≤ 30 uA | 14.5 uA | ff_hot, sample 10 |
+| Model against transistors, rejection at 10 mA | ≤ 3 dB | 1.07 dB | ss_hot |
+| Model against transistors, rejection at 1 mA | aim 3 dB | 3.25 dB | ss_hot |
 
-Both configurations end in SIGNOFF PASS in that run. Only a run whose last
-line is SIGNOFF PASS is signed off. The datasheet, `doc/datasheet.rst`,
-gives every characteristic with its least, typical and greatest figure,
-the curves, the layout and the Verilog-A model. The stretch goal on supply
-rejection is missed, and one check is made by no bench yet (that the
-reference runs at the operating point of the rejection and stability
-benches); both stay in `signoff/pending`, which CI prints.
+The rejection at 50 kHz below 10 mA and the start-up peak with mismatch
+are the project's own rows. The datasheet, `doc/datasheet.rst`, gives
+every characteristic with its least, typical and greatest figure, the
+rejection against load, the curves, the layout and the Verilog-A model.
+Three items stay in `signoff/pending`, which CI prints: no bench of the
+sign-off checks that the reference runs at the operating point of the
+rejection and stability benches, the model misses the 3 dB aimed at by
+0.25 dB at 1 mA and ss_hot, and the peak after the rising load edge
+passes the aim of 1.65 V in 22 of 60 mismatch samples, which no row
+judges.
 
 Run the measurement tests, the layout and the whole sign-off (the test
 command that CI runs, through `.ci/run`):
@@ -115,9 +124,10 @@ command that CI runs, through `.ci/run`):
 `make check` builds the layout, signs off the drawn core
 (`signoff/boglet_core.toml`: DRC, LVS, extraction and core_dropout) and
 then the whole regulator on the extracted core (`signoff/boglet.toml`).
-It took 27 minutes on 8 cores (184 minutes of CPU) in the closing run, most of it in the
-transient benches, whose step is held under 1 ns through start-up and
-every load edge, and in their mismatch runs. Its last line is the
+The sign-off run on f9902ca took 62 minutes with six simulations at a
+time (3 for the core, 58 for the regulator), most of it in the transient
+benches, whose step is held under 1 ns through start-up and every load
+edge, and in their mismatch runs. Its last line is the
 verdict. Each bench's decks, logs and data
 stay in `build/signoff/boglet/spec/`.
 
