@@ -602,3 +602,109 @@ about 1.3 dB at the full tail, to 35.3 to 36.7 dB. The systematic offset at fb i
 2 mV between the light and the full tail, which sets the load regulation
 in the records. The gm at the light tail doubled with the higher tail
 floor.
+
+9. Every block with the current buffers
+---------------------------------------
+
+The sensed-current pin that the amplifier's buffers take from the bias
+cell had not been added to the bias, boost and start-up benches, so those
+three benches stopped at once on the bias cell's port list (the note on
+the block benches' bias port). With the pin added, every bench was run at
+the four crossings with ``make crossings`` on the circuits of revision
+45896ed, which ended with ``crossings: 0 of 20 runs failed``. The
+amplifier read exactly as in section 8. The boost read exactly as in
+section 7, to the digits printed there. The reference and the sensor's
+tail are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Reference at -20 C (uA)
+     - at 27 C (uA)
+     - at 85 C (uA)
+     - Tail floor (uA)
+     - Tail at 1 mA (uA)
+     - Tail at 10 mA (uA)
+   * - slow_cold
+     - 0.424
+     - 0.466
+     - 0.518
+     - 0.436
+     - 2.36
+     - 17.7
+   * - fast_hot_low
+     - 0.574
+     - 0.626
+     - 0.694
+     - 0.727
+     - 2.75
+     - 18.6
+   * - ss_passives_low
+     - 0.574
+     - 0.627
+     - 0.696
+     - 0.585
+     - 2.51
+     - 17.9
+   * - ff_passives_high
+     - 0.444
+     - 0.483
+     - 0.534
+     - 0.566
+     - 2.47
+     - 17.8
+
+The reference is unchanged from section 6. The tail floor is now 0.44 to
+0.73 uA from the wider floor device, and the tail at 1 mA and 10 mA rises
+by that floor. The start-up is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Reference (uA)
+     - Start with injector, vin (V)
+     - Start with injector (us)
+     - Injector after start (nA)
+     - Start without injector, vin (V)
+     - Start without injector (us)
+   * - slow_cold
+     - 0.424
+     - 1.348
+     - 770
+     - 0.003
+     - 1.750
+     - 1200
+   * - fast_hot_low
+     - 0.694
+     - 1.155
+     - 660
+     - 3.40
+     - 1.155
+     - 660
+   * - ss_passives_low
+     - 0.574
+     - 1.340
+     - 766
+     - 0.003
+     - 1.750
+     - 1200
+   * - ff_passives_high
+     - 0.534
+     - 1.325
+     - 679
+     - 5.03
+     - 1.325
+     - 679
+
+Without the injector the slow crossings start only after the ramp has
+reached 1.75 V, now at 1200 us against 1110 us in section 5.
+
+Each of these transient benches was run once more with its step cap
+halved, at one crossing, in a copy of the same revision. The boost at
+slow_cold (10 ns to 5 ns) moved its pull-down peak from 9.0414 to
+9.0435 uA, its bleeder peak from 1997.9 to 1998.1 uA and its decay from
+4.4019 to 4.4039 us, all by less than 0.1 %. The start-up at slow_cold and
+the start-up without the injector at fast_hot_low (2 us to 1 us) printed
+the same figures to five digits.

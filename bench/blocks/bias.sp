@@ -14,7 +14,7 @@ vcommon common 0 0.5
 
 * reference copy, replica off with its gate at vin
 vrefmeter vin vinref 0
-xref      vinref 0 vinref vout common nbiasref pbiasref boglet_bias
+xref      vinref 0 vinref vout common nbiasref pbiasref senseref boglet_bias
 xstartref vin 0 pbiasref nbiasref boglet_startup
 
 * sensor copy on the pass gate
@@ -24,7 +24,7 @@ rgate      gatesrc gate 10k
 vpassmeter drain vout 0
 xpass      vin gate drain boglet_pass
 vtailmeter common tail 0
-xbias      vin 0 gate vout tail nbias pbias boglet_bias
+xbias      vin 0 gate vout tail nbias pbias sense boglet_bias
 xstart     vin 0 pbias nbias boglet_startup
 
 .control

@@ -17,7 +17,7 @@ rout    voutsrc vout 0.5
 * follow the reference over the corner, as they do in the core.
 vrefmeter vin vinref 0
 vcommon   common 0 0.5
-xbias     vinref 0 vinref vout common nbias pbias boglet_bias
+xbias     vinref 0 vinref vout common nbias pbias sense boglet_bias
 xstart    vin 0 pbias nbias boglet_startup
 
 * pass gate load

@@ -17,7 +17,7 @@ vstartmeter vin vinstart 0
 * tail at the amplifier's common source level
 vcommon common 0 0.5
 
-xbias  vinref   0 vinref vincas common nbias pbias boglet_bias
+xbias  vinref   0 vinref vincas common nbias pbias sense boglet_bias
 xstart vinstart 0 pbias nbias boglet_startup
 
 .control

@@ -16,7 +16,7 @@ vcasmeter vin vincas 0
 * tail at the amplifier's common source level
 vcommon common 0 0.5
 
-xbias vinref 0 vinref vincas common nbias pbias boglet_bias
+xbias vinref 0 vinref vincas common nbias pbias sense boglet_bias
 
 .control
 set num_threads=1
