@@ -21,8 +21,9 @@ and model figures, the curves drawn from the sign-off and the model table
 come from ``signoff run signoff/boglet.toml`` on revision f9902ca, with
 the core extracted, which ended in SIGNOFF PASS (``make plots
 model-table`` drew the curves and the table from its run folders). The
-closing run of this edition, which the README names, ran the same
-circuits, benches and measurements. The records come from the record
+closing run of this edition, ``bash .ci/run`` on a fresh clone of
+45896ed, ran the same circuits, benches and measurements and printed the
+same figures. The records come from the record
 targets on revision b874dbf, whose circuits are those of f9902ca, as
 given in the record of rejection, regulation and noise.
 

@@ -342,7 +342,10 @@ output at 10 uA, so a negative value is an output that falls with load, and
 its slope is taken over the 9.99 mA step. Line regulation is the output at
 1.95 V less the output at 1.75 V over the 0.2 V step. A trial at tt with
 reltol=1e-5, on a shorter version of this transient, gave readings within
-0.1 uV of those at the default tolerance, so the default is kept. The
+0.1 uV of those at the default tolerance, so the default is kept. Halving
+the step cap from 100 ns to 50 ns at ss_hot, in a copy of revision
+45896ed (``signoff sim bench/records.toml regulation --corner ss_hot
+--samples 0``), printed the same figures to their last digit. The
 results at each corner are listed in the following table.
 
 .. list-table::

@@ -154,7 +154,11 @@ the four loads. Over that decade the law's node capacitance trades against
 its specific current, and the fit put it at 2.83 pF, below the 3.84 pF of
 Cc2 that the conveyed current gives. The share branch (xp4) also carries
 twice the part that xp5 gives the stack, so counting six equal branches
-read the share as 0.075 instead of 0.0625.
+read the share as 0.075 instead of 0.0625. The Cc2 of 3.84 pF that the
+conveyed current gives is itself above the 3.0 pF of two nominal MIM
+units, so the conveyed fraction n/(1+n), taken from the input pair's
+slope, reads low at this share. The bound below keeps the fit physical
+but does not mend that estimate.
 
 **Fix.** The law's capacitance is Cc2 plus a fitted part that cannot go
 below zero, the share is read over five branches and a share branch of

@@ -42,7 +42,10 @@ The following table gives the worst figure of each row over the four
 corners (tt, ss_cold, ss_hot, ff_hot) and, where the row says so, over 30
 mismatch samples. Every figure is from `signoff run signoff/boglet.toml`
 on revision f9902ca, with the core extracted, which ended in SIGNOFF
-PASS. Every transient bench holds the time step under 1 ns
+PASS. `bash .ci/run` on a fresh clone of 45896ed, whose circuits, benches
+and measurements are the same, ended in SIGNOFF PASS for both
+configurations in 47 minutes on 8 cores and printed the same 442 figures.
+Every transient bench holds the time step under 1 ns
 through start-up and each load edge.
 
 | Row | Limit | Worst | Where |
