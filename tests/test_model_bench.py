@@ -149,3 +149,20 @@ def test_negative_gate_capacitance_fails():
     measured = {"gate": {"vin": 0j, "gate": 0j}, "vout": {"vout": 0j, "vin": 0j, "gate": 0j}}
     with pytest.raises(bench.fit.FitError, match="c_gate"):
         bench.remainders(measured, modelled)
+
+
+def test_rejection_deck_sets_its_load_last_before_end(tmp_path, monkeypatch):
+    # stop after the deck is written; the deck is what is judged
+    class Written(Exception):
+        pass
+
+    def stop(env, deck):
+        raise Written(deck)
+
+    monkeypatch.setattr(bench, "ngspice", stop)
+    with pytest.raises(Written) as caught:
+        bench.supply_rejection({"dir": tmp_path}, "psr_at_10u", "title", "* preamble\n", "10u")
+    lines = caught.value.args[0].read_text().splitlines()
+    params = [line for line in lines if line.startswith(".param iload")]
+    assert params == [".param iload=10m", ".param iload=10u"]
+    assert lines[-2:] == [".param iload=10u", ".end"]
