@@ -18,17 +18,17 @@ iload nload 0 pwl(0 0 10u 0 11u 10m)
 xdut vin 0 vref vout boglet
 
 * step control
-* The figures read the falling input from 40 us to the dropout point,
-* most of the record, so one uniform 1 ns cap costs less than windows.
-.param cap=1n
-.csparam cap={cap}
+* The input falls 0.05 mV in a 20 ns step, and a 1 ns cap through start-up
+* moved no figure (doc/notes/transient_convergence.rst).
+.param coarse=20n
+.csparam coarse={coarse}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear
-tran 20n 240u 0 $&cap
+tran 20n 240u 0 $&coarse
 rusage time
 wrdata dropout.dat v(vin) v(vout)
 .endc

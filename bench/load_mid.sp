@@ -20,12 +20,11 @@ xdut vin 0 vref vout boglet
 
 * step control
 * Breakpoints every grid hold ngspice's step below 0.53 grid, under 1 ns
-* through start-up, the four edges and the readings: 44 of the 120 us,
-* 57 s of CPU at ss_hot against 64 s for a uniform 1 ns cap.
+* through the four edges and the readings. Start-up carries no figure and
+* runs at the coarse step (doc/notes/transient_convergence.rst).
 .param grid=1.8n coarse=20n
 .csparam coarse={coarse}
 .include step_window.inc
-xstart        step_window from=0    span=14u
 xrise_1m      step_window from=28u  span=7u
 xrise_10m     step_window from=48u  span=7u
 xrelease_1m   step_window from=68u  span=7u

@@ -19,12 +19,11 @@ xdut vin 0 vref vout boglet
 
 * step control
 * Breakpoints every grid hold ngspice's step below 0.53 grid, under 1 ns
-* through start-up, both edges and the readings: 30 of the 100 us, 45 s
-* of CPU at ss_hot against 53 s for a uniform 1 ns cap.
+* through both edges and the readings. Start-up carries no figure and runs
+* at the coarse step, which moved no figure (doc/notes/transient_convergence.rst).
 .param grid=1.8n coarse=20n
 .csparam coarse={coarse}
 .include step_window.inc
-xstart  step_window from=0    span=14u
 xrise   step_window from=58u  span=7u
 xfall   step_window from=69u  span=7u
 xend    step_window from=98u  span=2u

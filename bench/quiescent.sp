@@ -20,12 +20,11 @@ xdut vin 0 vref vout boglet
 
 * step control
 * Breakpoints every grid hold ngspice's step below 0.53 grid, under 1 ns
-* through start-up and the final reading: 16 of the 150 us, a fifth of
-* the steps of a uniform 1 ns cap.
+* through the final reading. Start-up carries no figure and runs at the
+* coarse step, which moved no figure (doc/notes/transient_convergence.rst).
 .param grid=1.8n coarse=50n
 .csparam coarse={coarse}
 .include step_window.inc
-xstart  step_window from=0    span=14u
 xend    step_window from=148u span=2u
 
 .control

@@ -18,12 +18,12 @@ rload vout 0 150
 
 * step control
 * Breakpoints every grid hold ngspice's step below 0.53 grid, under 1 ns
-* through the first 50 us, where the start-up limit and the reference's
-* reading lie: a third of the steps of a uniform 1 ns cap over 300 us.
+* through the first 25 us, where the output rises, peaks and settles. The
+* reference is read from 40 to 50 us, where nothing moves, at the coarse step.
 .param grid=1.8n coarse=20n
 .csparam coarse={coarse}
 .include step_window.inc
-xstart  step_window from=0    span=50u
+xstart  step_window from=0    span=25u
 
 .control
 set num_threads=1

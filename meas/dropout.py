@@ -13,8 +13,8 @@ from meas.waveform import crossing, largest_step
 VIN_REFERENCE = 1.95   # V
 VIN_TOLERANCE = 1e-3   # V
 DROP = 0.01            # relative fall of vout that marks dropout
-STEP_CAP = 1e-9        # s
-STEP_WINDOWS = ((40e-6, 240e-6),)   # s, read under STEP_CAP
+STEP_CAP = 20e-9       # s, the deck's coarse step
+STEP_WINDOWS = ((0.0, 240e-6),)   # s, the whole record
 
 
 def measure(time, vin, vout):

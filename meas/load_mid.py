@@ -22,7 +22,7 @@ EDGES = (("rise_1m", True), ("rise_10m", True),
 
 STEP_CAP = 1e-9   # s
 # spans read under the step cap, s
-STEP_WINDOWS = ((0.0, 14e-6), (28e-6, 35e-6), (48e-6, 55e-6), (68e-6, 75e-6),
+STEP_WINDOWS = ((28e-6, 35e-6), (48e-6, 55e-6), (68e-6, 75e-6),
                 (88e-6, 95e-6), (118e-6, 120e-6))
 
 

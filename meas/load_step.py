@@ -19,7 +19,7 @@ EDGE = 0.01            # fraction of the step that marks an edge start
 FINAL_BAND = 0.01      # relative settling band around the final value
 STEP_CAP = 1e-9        # s
 # spans read under the step cap, s
-STEP_WINDOWS = ((0.0, 14e-6), (58e-6, 65e-6), (69e-6, 76e-6), (98e-6, 100e-6))
+STEP_WINDOWS = ((58e-6, 65e-6), (69e-6, 76e-6), (98e-6, 100e-6))
 
 
 def edge_start(current, level, step, after):

@@ -13,7 +13,7 @@ LOAD = 10e-6          # A
 LOAD_TOLERANCE = 0.1  # relative
 AVERAGE = 1e-6        # s, averaging window at the end of the record
 STEP_CAP = 1e-9       # s
-STEP_WINDOWS = ((0.0, 14e-6), (148e-6, 150e-6))   # s, read under STEP_CAP
+STEP_WINDOWS = ((148e-6, 150e-6),)   # s, read under STEP_CAP
 
 
 def measure(time, vout, supply, load):

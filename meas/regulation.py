@@ -15,10 +15,8 @@ NO_LOAD = 0.1e-6                                # A, start-up phase below it
 VREF_BASE = 0.9                                 # V
 VREF_STEP = 0.91                                # V
 VREF_TOLERANCE = 1e-3                           # V
-STEP_CAP = 1e-9                                 # s
-# spans read under the step cap, s
-STEP_WINDOWS = ((0.0, 14e-6), (78e-6, 85e-6), (128e-6, 135e-6), (178e-6, 185e-6),
-                (228e-6, 230e-6))
+STEP_CAP = 50e-9                                # s, the deck's coarse step
+STEP_WINDOWS = ((0.0, 230e-6),)                 # s, the whole record
 
 
 def load_name(current):

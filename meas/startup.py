@@ -18,7 +18,7 @@ AFTER = 5e-6         # s of record needed after the settle instant
 WINDOW = 10e-6       # s over which the reference is read
 RUNNING_BY = 50e-6   # s after vin starts: the reference must run by then
 STEP_CAP = 1e-9      # s
-STEP_WINDOWS = ((0.0, 50e-6),)   # s, read under STEP_CAP
+STEP_WINDOWS = ((0.0, 25e-6),)   # s, read under STEP_CAP
 # the reference's node on the core's schematic, and on its extraction
 REFERENCE = ("v(xdut.xbias.src)", "v(xdut.xbias_src)")
 

@@ -11,7 +11,8 @@ from meas.errors import DataError, NotFound, StimulusError
 
 TIME = np.linspace(0, 105e-6, 10501)   # 10 ns steps
 # as the bench deck: the fall from 40 us to 240 us, under the step cap
-CAPPED_TIME = timegrid.capped(240e-6, dropout.STEP_WINDOWS)
+CAPPED_TIME = timegrid.capped(240e-6, dropout.STEP_WINDOWS,
+                              fine=0.8 * dropout.STEP_CAP)
 
 
 def build(top=1.95, bottom=1.4, hold=5e-6, fall=100e-6, time=TIME):

@@ -14,7 +14,8 @@ PLATEAU = 300      # steps, 6 us
 RAMP = 50          # steps, 1 us
 
 # as the bench deck: end at 230 us, under the step cap at the readings
-CAPPED_TIME = timegrid.capped(230e-6, regulation.STEP_WINDOWS)
+CAPPED_TIME = timegrid.capped(230e-6, regulation.STEP_WINDOWS,
+                              fine=0.8 * regulation.STEP_CAP)
 
 
 def build(levels):

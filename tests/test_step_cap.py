@@ -211,18 +211,20 @@ MEASUREMENTS = {
 ], ids=lambda item: item if isinstance(item, str)
    else f"{item[0] * 1e6:g}-{item[1] * 1e6:g}us")
 def test_main_refuses_a_coarse_step_in_each_window(bench, window, tmp_path):
-    # The capped grid passes the guard; the same record with one 4 ns step
-    # in the window's middle is refused, naming that window. Times go to
-    # 11 digits, because 0.8 ns steps near 10 ms need them.
+    # The capped grid, 0.8 of the cap, passes the guard; the same record
+    # with one step of four caps in the window's middle is refused, naming
+    # that window. Times go to 11 digits, because 0.8 ns steps near 10 ms
+    # need them.
     module, time, build = MEASUREMENTS[bench]
-    assert largest_step(time, module.STEP_CAP, module.STEP_WINDOWS) <= 1e-9
+    cap = module.STEP_CAP
+    assert largest_step(time, cap, module.STEP_WINDOWS) <= cap
 
     start, stop = window
     coarse = timegrid.thinned(time, window)
     inside = (coarse[1:] > start) & (coarse[:-1] < stop)
-    assert np.max(np.diff(coarse)[inside]) == pytest.approx(4e-9, rel=1e-6)
+    assert np.max(np.diff(coarse)[inside]) == pytest.approx(4 * cap, rel=1e-6)
     wrdata.write(tmp_path / f"{bench}.dat", build(coarse), digits=10)
     where = f"in the window {start * 1e6:.6g} to {stop * 1e6:.6g} us"
-    with pytest.raises(DataError, match=re.escape("exceeds the 1 ns cap "
+    with pytest.raises(DataError, match=re.escape(f"exceeds the {cap * 1e9:.4g} ns cap "
                                                   + where)):
         module.main(str(tmp_path))

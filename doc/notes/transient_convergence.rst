@@ -429,3 +429,75 @@ and ``signoff sim bench/records.toml regulation --corner ss_hot --samples
      - the same to the printed digit
 
 No figure moved by more than 0.1 %, so these benches keep their caps.
+
+5. Windows trimmed for CPU
+--------------------------
+
+CI must finish within 30 minutes on 8 cores once the pass array, divider
+and capacitor are drawn, and it took 45.7 minutes (320 CPU-minutes) on
+0868179. Most of the windows above held the step at 1 ns where no figure
+is read: start-up in every bench but startup, and the settled plateaus of
+regulation. The benches whose figures are settled readings now run at
+their coarse step throughout, with the guard at that step over the whole
+record (regulation 50 ns, dropout 20 ns). load_step, load_mid and
+quiescent keep their windows over the edges and readings and lose the
+start-up window. startup keeps 1 ns up to 25 us, which holds the rise, the
+peak and the settling, and reads the reference at 40 to 50 us at 20 ns.
+
+Each changed deck was run at one corner as committed, and once more with
+its coarse step halved, on the extracted core of 0868179 (runs in
+/work/scratch15/runs on this machine, ``signoff sim signoff/boglet.toml
+BENCH --corner CORNER --samples 0``, three helpers' runs sharing the
+cores, so CPU seconds read high by up to a third). The former figures are
+those of the sign-off run on 0868179.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Bench, corner, figure
+     - Former deck
+     - Trimmed
+     - Halved
+     - CPU former
+     - CPU trimmed
+   * - regulation, ss_cold, error at 1.75 / 1.85 / 1.95 V
+     - 0.44573 / 0.41766 / 0.39302 %
+     - the same
+     - the same
+     - 78 s
+     - 4.2 to 5.1 s
+   * - quiescent, ff_hot, supply current
+     - 13.742 uA
+     - 13.742 uA
+     - 13.742 uA
+     - 29 s
+     - 6.0 s
+   * - dropout, ss_cold
+     - 88.885 mV
+     - 88.885 mV
+     - 88.885 mV
+     - 187 s
+     - 8.3 s
+   * - load_step, ss_hot, undershoot and settling
+     - 154.43 mV, 1.9916 us
+     - the same
+     - the same
+     - 54 s
+     - 30 s
+   * - load_mid, ss_hot, undershoot and settling
+     - 92.196 mV, 2.7205 us
+     - 92.196 mV, 2.7205 us
+     - 92.195 mV, 2.7205 us
+     - 82 s
+     - 57 s
+   * - startup, ss_hot, settling, peak and reference
+     - 9.9395 us, 1.6171 V, 59.794 mV
+     - the same
+     - the same
+     - 98 s
+     - 68 s
+
+The 10 uA reading of regulation moved from 0.12159 % to 0.12158 % when
+its start-up window went, and the 1.95 V reading by 1e-5 % when the step
+was halved. No other printed digit moved.
