@@ -9,7 +9,8 @@ droop's trough after the 10 uA to 10 mA edge is about 6 ns wide, and a
 20 ns step cap read the undershoot 16 mV low at ss_hot (177.2 mV against
 193.6 mV). The transient benches therefore hold ngspice's step under 1 ns
 through start-up, through each stimulus edge and its settling, and over
-the stretch of record that each figure reads.
+the stretch of record that each figure reads. Section 5 later removed the
+windows where no figure is read.
 
 ngspice has no windowed step cap. A PULSE source with a pulse count places
 a breakpoint at each of its corners, and after a breakpoint ngspice restarts
@@ -102,7 +103,8 @@ of a list of windows, and raises ``DataError`` when one exceeds the cap. A
 step within 0.1 % of the cap passes, because wrdata's printed times round a
 step that ngspice held at 1 ns to a few fs above it. Each transient
 measurement calls it after its figures are found, with a 1 ns cap over the
-windows listed in the following table.
+windows listed in the following table (since section 5, regulation and
+dropout check their coarse step instead).
 
 .. list-table::
    :header-rows: 1
@@ -112,13 +114,13 @@ windows listed in the following table.
      - Windows
      - Figures read there
    * - regulation
-     - 78 to 80, 128 to 130, 178 to 180, 228 to 230 us
+     - the whole record, at 50 ns
      - readings at the end of each plateau
    * - quiescent
      - 148 to 150 us
      - final reading and supply mean
    * - dropout
-     - 40 to 240 us
+     - the whole record, at 20 ns
      - reading at 1.95 V and the falling input
    * - load_step
      - 58 to 65, 69 to 76, 98 to 100 us
@@ -127,8 +129,8 @@ windows listed in the following table.
      - 28 to 35, 48 to 55, 68 to 75, 88 to 95, 118 to 120 us
      - readings, extremes and settling
    * - startup
-     - 0 to 50 us
-     - settling, peak and reference
+     - 0 to 25 us
+     - settling and peak
    * - startup_slow
      - 10.18 to 10.2 ms
      - output error and reference
