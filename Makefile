@@ -6,7 +6,7 @@ CONFIG  := signoff/boglet.toml
 BENCHES := regulation quiescent dropout stability psr load_step load_mid startup startup_slow
 PYTHON  ?= python3
 
-.PHONY: typical test layout layout-png signoff check cap plots model-table crossings clean
+.PHONY: typical test layout layout-pass pass-merged layout-png signoff check cap plots model-table crossings clean
 
 # main benches at the typical corner
 typical:
@@ -27,15 +27,34 @@ layout:
 	@! grep -q 'problems occurred' build/layout/magic.log \
 	  || { grep -B2 'problems occurred' build/layout/magic.log; echo "layout: Magic reported problems"; exit 1; }
 
+# the pass array's layout from its Magic script: build/layout/boglet_pass.gds
+layout-pass:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/boglet_pass.tcl > build/layout/magic_pass.log 2>&1 \
+	  || { tail -20 build/layout/magic_pass.log; exit 1; }
+	@grep -q '^wrote build/layout/boglet_pass.gds' build/layout/magic_pass.log \
+	  || { tail -20 build/layout/magic_pass.log; echo "layout-pass: no GDS written"; exit 1; }
+	@! grep -q 'problems occurred' build/layout/magic_pass.log \
+	  || { grep -B2 'problems occurred' build/layout/magic_pass.log; echo "layout-pass: Magic reported problems"; exit 1; }
+
+# The regulator's rows simulate the pass as its extraction with the fingers
+# merged into the schematic's eight devices, since its 320 fingers make
+# each run about eight times slower.
+pass-merged: layout-pass
+	signoff extract signoff/boglet_pass.toml boglet_pass
+	$(PYTHON) layout/merge_pass.py build/extracted/boglet_pass.spice circuit/boglet_pass.sp \
+	  build/extracted/boglet_pass_merged.spice
+
 # picture of the layout for the README (needs KLayout's Python module)
 PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/boglet_core.gds doc/plots/layout.png
 
 # every row at every corner, with the mismatch run: the drawn core alone,
-# then the whole regulator with the core extracted
-signoff: layout
+# the drawn pass array alone, then the whole regulator with the core extracted
+signoff: layout pass-merged
 	signoff run signoff/boglet_core.toml
+	signoff run signoff/boglet_pass.toml
 	signoff run $(CONFIG)
 
 # the test command of the README
