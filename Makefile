@@ -6,7 +6,7 @@ CONFIG  := signoff/boglet.toml
 BENCHES := regulation quiescent dropout stability psr load_step load_mid startup startup_slow
 PYTHON  ?= python3
 
-.PHONY: typical test layout layout-png signoff check cap plots model-table crossings clean
+.PHONY: typical test layout layout-cap layout-png cap-resistance signoff check cap plots model-table crossings clean
 
 # main benches at the typical corner
 typical:
@@ -27,15 +27,31 @@ layout:
 	@! grep -q 'problems occurred' build/layout/magic.log \
 	  || { grep -B2 'problems occurred' build/layout/magic.log; echo "layout: Magic reported problems"; exit 1; }
 
+# the output capacitor's layout: build/layout/boglet_cap.gds
+layout-cap:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/boglet_cap.tcl > build/layout/magic_cap.log 2>&1 \
+	  || { tail -20 build/layout/magic_cap.log; exit 1; }
+	@grep -q '^wrote build/layout/boglet_cap.gds' build/layout/magic_cap.log \
+	  || { tail -20 build/layout/magic_cap.log; echo "layout-cap: no GDS written"; exit 1; }
+	@! grep -q 'problems occurred' build/layout/magic_cap.log \
+	  || { grep -B2 'problems occurred' build/layout/magic_cap.log; echo "layout-cap: Magic reported problems"; exit 1; }
+
 # picture of the layout for the README (needs KLayout's Python module)
 PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/boglet_core.gds doc/plots/layout.png
 
-# every row at every corner, with the mismatch run: the drawn core alone,
-# then the whole regulator with the core extracted
-signoff: layout
+# the output capacitor's strap resistance from its GDS, run by hand and
+# never by CI (about three minutes, needs KLayout's Python module)
+cap-resistance: layout-cap
+	$(PYTHON_EXE) layout/cap_resistance.py build/layout/boglet_cap.gds build/layout/cap_resistance
+
+# every row at every corner, with the mismatch run: the drawn core and the
+# drawn capacitor alone, then the whole regulator with the core extracted
+signoff: layout layout-cap
 	signoff run signoff/boglet_core.toml
+	signoff run signoff/boglet_cap.toml
 	signoff run $(CONFIG)
 
 # the test command of the README

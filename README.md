@@ -159,10 +159,10 @@ run:
 | `meas/` | measurement package: each bench's post script, `python3 -m meas BENCH` |
 | `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/` |
 | `tests/faults/` | planted faults, each a patch whose first lines say that it is a deliberate test bug |
-| `layout/` | the core's Magic layout script, and the script that draws its picture |
+| `layout/` | the Magic layout scripts of the core and the output capacitor, the script that draws the core's picture, and the one that solves the capacitor's strap resistance |
 | `model/` | the Verilog-A model and its command bench, `python3 -m model` |
 | `bench/model/` | the model bench's decks: closed-loop operating points and the blocks held at them |
 | `bench/records/`, `bench/records.toml` | the records' decks and configuration, kept out of `signoff/` |
-| `signoff/` | the locked limits, the two configurations and the pending list |
+| `signoff/` | the locked limits, the whole regulator's configuration, one configuration for each drawn block with the corners they share, and the pending list |
 | `doc/` | datasheet, design review, crossings and records, plots and the scripts that draw them |
 | `doc/notes/` | one note for each design failure, with its cause and fix |
