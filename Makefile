@@ -6,7 +6,8 @@ CONFIG  := signoff/boglet.toml
 BENCHES := regulation quiescent dropout stability psr load_step load_mid startup startup_slow
 PYTHON  ?= python3
 
-.PHONY: typical test layout layout-pass pass-merged layout-png signoff check cap plots model-table crossings clean
+.PHONY: typical test layout layout-core layout-pass layout-cap layout-divider layout-macro \
+        pass-merged layout-png cap-resistance signoff check cap plots model-table crossings clean
 
 # main benches at the typical corner
 typical:
@@ -16,26 +17,38 @@ typical:
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# the core's layout from its Magic script: build/layout/boglet_core.gds
+# ============================================================================
+# Layout
+# ============================================================================
+# One Magic script a cell writes build/layout/CELL.gds; the macro reads the
+# four leaves' GDS.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout:
+define magic_layout
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/boglet_core.tcl > build/layout/magic.log 2>&1 \
-	  || { tail -20 build/layout/magic.log; exit 1; }
-	@grep -q '^wrote build/layout/boglet_core.gds' build/layout/magic.log \
-	  || { tail -20 build/layout/magic.log; echo "layout: no GDS written"; exit 1; }
-	@! grep -q 'problems occurred' build/layout/magic.log \
-	  || { grep -B2 'problems occurred' build/layout/magic.log; echo "layout: Magic reported problems"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(1).tcl > build/layout/$(1).log 2>&1 \
+	  || { tail -20 build/layout/$(1).log; exit 1; }
+	@grep -q '^wrote build/layout/$(1).gds' build/layout/$(1).log \
+	  || { tail -20 build/layout/$(1).log; echo "$(1): no GDS written"; exit 1; }
+	@! grep -q 'problems occurred' build/layout/$(1).log \
+	  || { grep -B2 'problems occurred' build/layout/$(1).log; echo "$(1): Magic reported problems"; exit 1; }
+endef
 
-# the pass array's layout from its Magic script: build/layout/boglet_pass.gds
+layout: layout-macro
+
+layout-core:
+	$(call magic_layout,boglet_core)
+
 layout-pass:
-	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/boglet_pass.tcl > build/layout/magic_pass.log 2>&1 \
-	  || { tail -20 build/layout/magic_pass.log; exit 1; }
-	@grep -q '^wrote build/layout/boglet_pass.gds' build/layout/magic_pass.log \
-	  || { tail -20 build/layout/magic_pass.log; echo "layout-pass: no GDS written"; exit 1; }
-	@! grep -q 'problems occurred' build/layout/magic_pass.log \
-	  || { grep -B2 'problems occurred' build/layout/magic_pass.log; echo "layout-pass: Magic reported problems"; exit 1; }
+	$(call magic_layout,boglet_pass)
+
+layout-cap:
+	$(call magic_layout,boglet_cap)
+
+layout-divider:
+	$(call magic_layout,boglet_divider)
+
+layout-macro: layout-core layout-pass layout-cap layout-divider
+	$(call magic_layout,boglet)
 
 # The regulator's rows simulate the pass as its extraction with the fingers
 # merged into the schematic's eight devices, since its 320 fingers make
@@ -45,16 +58,24 @@ pass-merged: layout-pass
 	$(PYTHON) layout/merge_pass.py build/extracted/boglet_pass.spice circuit/boglet_pass.sp \
 	  build/extracted/boglet_pass_merged.spice
 
-# picture of the layout for the README (needs KLayout's Python module)
+# pictures of the layout for the README (needs KLayout's Python module)
 PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/boglet_core.gds doc/plots/layout.png
 
-# every row at every corner, with the mismatch run: the drawn core alone,
-# the drawn pass array alone, then the whole regulator with the core extracted
+# the output capacitor's strap resistance from its GDS, run by hand and
+# never by CI (about three minutes, needs KLayout's Python module)
+cap-resistance: layout-cap
+	$(PYTHON_EXE) layout/cap_resistance.py build/layout/boglet_cap.gds build/layout/cap_resistance
+
+# ============================================================================
+# Sign-off
+# ============================================================================
+# each drawn leaf alone, the macro, then every row of the whole regulator
+# at every corner with the leaves extracted
+LEAF_CONFIGS := boglet_core boglet_pass boglet_divider boglet_cap boglet_macro
 signoff: layout pass-merged
-	signoff run signoff/boglet_core.toml
-	signoff run signoff/boglet_pass.toml
+	@for config in $(LEAF_CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 	signoff run $(CONFIG)
 
 # the test command of the README
