@@ -7,6 +7,9 @@ xdut  vin 0 vref fb gate vout boglet_core
 xpass vin gate vout boglet_pass
 xdiv  vout fb 0 boglet_divider
 xcap  vout 0 boglet_cap
-cgate gate 0 200f
-cvout vout 0 300f
-cfb   fb   0 20f
+cgate  gate 0    51f
+cgvin  gate vin  15f
+cvout  vout 0    267f
+cvin   vin  0    337f
+cinout vin  vout 16f
+cfb    fb   0    0.1f

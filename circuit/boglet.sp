@@ -10,12 +10,15 @@ xpass vin gate vout boglet_pass
 xdiv  vout fbdiv vss boglet_divider
 xcap  vout vss boglet_cap
 
-* wire loads on what is not drawn: the gate across the pass array, vout,
-* and the divider's tap; the core's own nets (its end of fb, vref, and the
-* gate and vout within it) come from its extraction
-cgate  gate  vss 200f
-cvout  vout  vss 300f
-cfbdiv fbdiv vss 20f
+* wiring between the leaves, from the drawn macro's extraction less the
+* leaves' own (layout/wire_loads.py); each leaf's wiring comes from its
+* extraction, and vref adds 2 fF
+cgate  gate  vss 51f
+cfbdiv fbdiv vss 0.1f
+cgvin  gate  vin 15f
+cvout  vout  vss 267f
+cvin   vin   vss 337f
+cinout vin   vout 16f
 .ends boglet_loop
 
 .subckt boglet vin vss vref vout
