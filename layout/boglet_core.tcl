@@ -1,13 +1,6 @@
 # ============================================================================
 # boglet_core.tcl  Layout of the regulator core
 # ============================================================================
-# Devices come from the kit's generators; the wiring is drawn here. A spine
-# of vertical metal4 tracks runs on the left. Each island is one row of
-# devices of one type in one guard ring, with gates contacted at the top,
-# and has a band of metal3 rails below it (sources, ring tie) and above it
-# (drains, gates). Terminals rise on metal2 to their rails, and the rail of
-# a net that leaves its island runs to the net's spine track. The MIM
-# columns sit below the islands with a band of their own. Units are um.
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -18,34 +11,41 @@ load boglet_core -silent
 cellname filepath boglet_core $out_dir/cells
 box values 0 0 0 0
 
-# ---------------------------------------------------------------- geometry
+# ============================================================================
+# Geometry
+# ============================================================================
+# Units are um. Every via is centred on a 10 nm grid, because Magic writes
+# no cut for a via centred on an odd 5 nm step.
+
 proc i {x} {expr {int(round($x * 200.0))}}
+proc g10 {v} {expr {round($v * 100.0) / 100.0}}
 proc paint_um {layer x1 y1 x2 y2} {
     box values [i [expr {min($x1,$x2)}]] [i [expr {min($y1,$y2)}]] \
                [i [expr {max($x1,$x2)}]] [i [expr {max($y1,$y2)}]]
     paint $layer
 }
-# rectangle of width w centred on a horizontal or vertical segment
 proc hseg {layer x1 x2 y w} {paint_um $layer $x1 [expr {$y-$w/2.}] $x2 [expr {$y+$w/2.}]}
 proc vseg {layer x y1 y2 w} {paint_um $layer [expr {$x-$w/2.}] $y1 [expr {$x+$w/2.}] $y2}
 proc pad {layer x y wx wy} {
     paint_um $layer [expr {$x-$wx/2.}] [expr {$y-$wy/2.}] [expr {$x+$wx/2.}] [expr {$y+$wy/2.}]
 }
-# contacts, with the directional enclosures of the kit's rules, centred on
-# a 10 nm grid (Magic wrote no cut for a via centred on an odd 5 nm step)
-proc g10 {v} {expr {round($v * 100.0) / 100.0}}
 proc mcon {x y} {set x [g10 $x]; set y [g10 $y]; pad li $x $y 0.17 0.17; pad m1 $x $y 0.23 0.29; pad mcon $x $y 0.17 0.17}
 proc via1 {x y} {set x [g10 $x]; set y [g10 $y]; pad m1 $x $y 0.26 0.32; pad m2 $x $y 0.26 0.32; pad via1 $x $y 0.26 0.26}
 proc via2 {x y} {set x [g10 $x]; set y [g10 $y]; pad m2 $x $y 0.28 0.37; pad m3 $x $y 0.33 0.33; pad via2 $x $y 0.28 0.28}
 proc via3 {x y} {set x [g10 $x]; set y [g10 $y]; pad m3 $x $y 0.32 0.38; pad m4 $x $y 0.33 0.33; pad via3 $x $y 0.32 0.32}
 
-set RISER 0.30 ;# metal2 riser width
-set RAIL  0.50 ;# metal3 rail width
-set RAILP 1.00 ;# metal3 rail pitch
-set TRACK 0.60 ;# metal4 spine track width
-set TRACKP 1.20
+# via array over a rectangle, both metals 0.05 um beyond it
+proc cuts {via x1 y1 x2 y2} {
+    foreach m [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $via] {
+        paint_um $m [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
+    }
+    paint_um $via [g10 $x1] [g10 $y1] [g10 $x2] [g10 $y2]
+}
 
-# ---------------------------------------------------------- kit devices
+# ============================================================================
+# Kit devices
+# ============================================================================
+
 # Place a generated cell with its lower left at (x, y) and return the
 # rectangles of its layers in the top cell's coordinates.
 proc gen {inst device x y params} {
@@ -54,7 +54,6 @@ proc gen {inst device x y params} {
     select cell $inst
     set bb [box values]
     set def [instance list celldef]
-    # read the generated cell back for its geometry
     load $def -silent
     select top cell
     set cb [box values]
@@ -80,50 +79,44 @@ proc gen {inst device x y params} {
     return $rects
 }
 
-# ------------------------------------------------------------ the netlist
-# Terminal requests: band (lo or hi of an island, or the cap band), net, x,
-# and the y where the metal2 riser starts.
-set requests {}
-proc request {band net x y {layer m2}} {lappend ::requests [list $band $net [g10 $x] $y $layer]}
-
-# One MOS of nf fingers, total width w as in the schematic. Sources are
-# the even diffusion stripes, drains the odd ones. Drains and the gate go
-# to the band on the gate's side (above, or below when flipped), sources
-# to the other; the gate strap runs along the poly contacts to a riser
-# left of the device.
-proc mos {gateband srcband flip inst device w l nf d g s x y} {
+# One MOS of nf fingers, total width w. Sources are the even diffusion
+# stripes and leave downwards, drains and the gate leave upwards. A heavy
+# device gets four via1 cuts on each stripe and a 0.6 um riser.
+proc mos {inst device w l nf d g s x y heavy} {
     set wf [expr {double($w) / $nf}]
-    set contacts [expr {$flip ? {topc 0 botc 1} : {topc 1 botc 0}}]
     set r [gen $inst $device [expr {$x + 0.8}] $y \
-        [list w $wf l $l nf $nf guard 0 {*}$contacts viagate 0 viasrc 100 viadrn 100]]
-    # diffusion stripes from the li-to-metal1 contacts, left to right
-    set stripes {}
+        [list w $wf l $l nf $nf guard 0 topc 1 botc 0 viagate 0 viasrc 100 viadrn 100]]
     foreach rc [dict get $r viali] {
         lassign $rc x1 y1 x2 y2
-        set xc [expr {($x1+$x2)/2.}]
-        set k [format %.3f $xc]
+        set k [format %.3f [expr {($x1+$x2)/2.}]]
         if {![info exists lo($k)] || $y1 < $lo($k)} {set lo($k) $y1}
         if {![info exists hi($k)] || $y2 > $hi($k)} {set hi($k) $y2}
     }
-    foreach k [lsort -real [array names lo]] {lappend stripes [list $k $lo($k) $hi($k)]}
+    set stripes [lsort -real [array names lo]]
     if {[llength $stripes] != $nf + 1} {error "$inst: [llength $stripes] stripes for nf=$nf"}
+    set terms {}
     set n 0
-    foreach st $stripes {
-        lassign $st xs ys1 ys2
-        set bottom [expr {$ys1 + 0.16}]
-        set top [expr {$ys2 - 0.16}]
-        set yd [expr {$flip ? $bottom : $top}]
-        set ys [expr {$flip ? $top : $bottom}]
+    foreach k $stripes {
+        set xs [g10 $k]
+        set length [expr {min(1.4, $hi($k) - $lo($k) - 0.1)}]
         if {$n % 2 == 0} {
-            via1 $xs $ys
-            request $srcband $s $xs $ys
+            set yt [expr {$lo($k) + 0.16}]
+            if {$heavy} {
+                set yt [g10 [expr {$lo($k) + 0.05}]]
+                cuts via1 [expr {$xs-0.13}] $yt [expr {$xs+0.13}] [expr {$yt+$length}]
+            } else {via1 $xs $yt}
+            lappend terms [list lo $s $xs $yt $heavy]
         } else {
-            via1 $xs $yd
-            request $gateband $d $xs $yd
+            set yt [expr {$hi($k) - 0.16}]
+            if {$heavy} {
+                set yt [g10 [expr {$hi($k) - 0.05}]]
+                cuts via1 [expr {$xs-0.13}] [expr {$yt-$length}] [expr {$xs+0.13}] $yt
+            } else {via1 $xs $yt}
+            lappend terms [list hi $d $xs $yt $heavy]
         }
         incr n
     }
-    # gate
+    # gate strap along the poly contacts to a riser left of the device
     set gy1 1e9; set gy2 -1e9; set gx2 -1e9
     foreach rc [dict get $r polycont] {
         lassign $rc x1 y1 x2 y2
@@ -135,18 +128,19 @@ proc mos {gateband srcband flip inst device w l nf d g s x y} {
     paint_um li [expr {$xg - 0.085}] [expr {$gy - 0.085}] $gx2 [expr {$gy + 0.085}]
     mcon $xg $gy
     via1 $xg $gy
-    request $gateband $g $xg $gy
+    lappend terms [list hi $g [g10 $xg] $gy 0]
     lassign [lindex [dict get $r bbox] 0] bx1 by1 bx2 by2
-    return [list $bx2 $by1 $by2]
+    return [list $terms $bx2 $by2]
 }
 
-# A high-resistance poly resistor of n vertical segments of length l in
-# series, joined on metal1 at alternate ends; both ends at the bottom.
-proc res {loband inst l n a b x y} {
+# High-resistance poly resistor of n vertical segments in series, joined
+# on metal1 at alternate ends, so that both ends are at the bottom.
+proc res {inst l n a b x y} {
+    if {$n % 2 != 0} {error "$inst: an odd number of segments"}
     set ends {}
     for {set k 0} {$k < $n} {incr k} {
         set r [gen ${inst}_$k sky130_fd_pr__res_high_po_0p69 $x $y [list l $l guard 0]]
-        set yb 1e9; set yt -1e9; set xc 0
+        set yb 1e9; set yt -1e9
         foreach rc [dict get $r viali] {
             lassign $rc x1 y1 x2 y2
             set xc [expr {($x1+$x2)/2.}]
@@ -158,100 +152,19 @@ proc res {loband inst l n a b x y} {
     }
     for {set k 0} {$k < $n - 1} {incr k} {
         lassign [lindex $ends $k] xa ya1 ya2
-        lassign [lindex $ends [expr {$k+1}]] xb yb1 yb2
-        set yj [expr {$k % 2 == 0 ? $ya2 : $ya1}]
-        hseg m1 $xa $xb $yj 0.5
+        lassign [lindex $ends [expr {$k+1}]] xb
+        hseg m1 $xa $xb [expr {$k % 2 == 0 ? $ya2 : $ya1}] 0.5
     }
-    lassign [lindex $ends 0] x0 y01 y02
-    lassign [lindex $ends end] x1 y11 y12
-    foreach {xe ye net} [list $x0 $y01 $a $x1 $y11 $b] {
-        via1 $xe $ye
-        request $loband $net [g10 $xe] $ye
+    set terms {}
+    foreach e [list [lindex $ends 0] [lindex $ends end]] net [list $a $b] {
+        lassign $e xe ye
+        via1 [g10 $xe] $ye
+        lappend terms [list lo $net [g10 $xe] $ye 0]
     }
-    if {$n % 2 != 0} {error "$inst: an even number of segments puts both ends at the bottom"}
-    return [list $bx2 $by1 $by2]
+    return [list $terms $bx2 $by2]
 }
 
-# ----------------------------------------------------------------- islands
-# An island is one row of devices of one type in one guard ring, with a
-# band of rails below and above. Each device is
-#   {inst device w l nf drain gate source}
-# and a gap of {gap um} adds space (a ring tie or a symmetry axis).
-set XI 0.0       ;# left edge of the islands
-set ycur 0.0     ;# bottom of the next island's lower band
-set bandy [dict create]
-
-proc uniq {l} {set o {}; foreach e $l {if {[lsearch -exact $o $e] < 0} {lappend o $e}}; return $o}
-
-proc island {name type devices {flip 0} {share ""} {last {}}} {
-    global XI ycur RAILP bandy
-    set tie [expr {$type eq "p" ? "vin" : "vss"}]
-    # nets of the band below and the band above
-    set lo {}; set hi {}
-    foreach d $devices {
-        if {[lindex $d 0] eq "gap"} continue
-        lassign $d inst dev w l nf dn gn sn
-        if {$dev eq "res"} {lappend lo $dn $sn; continue}
-        if {$flip} {lappend lo $dn $gn; lappend hi $sn} else {lappend lo $sn; lappend hi $dn $gn}
-    }
-    if {$flip} {lappend hi $tie} else {set lo [linsert $lo 0 $tie]}
-    set lo [uniq $lo]; set hi [uniq $hi]
-    # nets that the island above shares go to the top of the upper band, in
-    # the order given; a supply named there is a shield rail between them
-    set first {}
-    foreach n $hi {if {[lsearch -exact $last $n] < 0} {lappend first $n}}
-    set shields {}
-    foreach n $last {
-        if {[lsearch -exact $hi $n] < 0 && $n in {vss vin}} {lappend shields $n}
-    }
-    set hi [concat $first [lmap n $last {expr {[lsearch -exact $hi $n] >= 0 || $n in {vss vin} ? $n : [continue]}}]]
-    # lower band: a new one, or the upper band of the island below, shared
-    set loband [expr {$share eq "" ? "$name.lo" : $share}]
-    set base [expr {$share eq "" ? $ycur + 0.5 : $ycur - 0.5}]
-    set k 0
-    foreach n $lo {
-        if {[dict exists $bandy $loband $n]} continue
-        dict set bandy $loband $n [expr {$base + $k * $RAILP}]
-        incr k
-    }
-    set ring_y1 [expr {$base + $k * $RAILP + 1.0}]
-    set y0 [expr {$ring_y1 + 0.9}]
-    set x [expr {$XI + 0.6}]
-    set top $y0
-    set hiband $name.hi
-    set gateband [expr {$flip ? $loband : $hiband}]
-    set srcband [expr {$flip ? $hiband : $loband}]
-    foreach d $devices {
-        if {[lindex $d 0] eq "gap"} {set x [expr {$x + [lindex $d 1]}]; continue}
-        lassign $d inst dev w l nf dn gn sn
-        if {$dev eq "res"} {
-            lassign [res $loband $inst $l $nf $dn $sn $x $y0] xe yb yt
-        } else {
-            lassign [mos $gateband $srcband $flip $inst $dev $w $l $nf $dn $gn $sn $x $y0] xe yb yt
-        }
-        set x [expr {$xe + 0.5}]
-        set top [expr {max($top, $yt)}]
-    }
-    set ring_x2 [expr {$x + 0.4}]
-    set ring_y2 [expr {$top + 0.7}]
-    ring $type $XI $ring_y1 $ring_x2 $ring_y2
-    # tie the ring to its rail at both ends of the side that faces it
-    set ty [expr {$flip ? $ring_y2 : $ring_y1}]
-    foreach tx [list [expr {$XI + 0.35}] [expr {$ring_x2 - 0.35}]] {
-        via1 $tx $ty
-        request [expr {$flip ? $hiband : $loband}] $tie $tx $ty
-    }
-    # upper band
-    set k 0
-    foreach n $hi {dict set bandy $hiband $n [expr {$ring_y2 + 1.0 + $k * $RAILP}]; incr k}
-    foreach n $shields {
-        set yr [dict get $bandy $hiband $n]
-        request $hiband $n [expr {$ring_x2 + 1.0}] $yr
-    }
-    set ycur [expr {$ring_y2 + 1.0 + $k * $RAILP + 0.5}]
-}
-
-# guard ring from the kit's ring procedure, on the box's edges
+# guard ring from the kit's ring procedure, strapped on metal1 all round
 proc ring {type x1 y1 x2 y2} {
     box values [i $x1] [i $y1] [i $x2] [i $y2]
     if {$type eq "p"} {
@@ -260,7 +173,6 @@ proc ring {type x1 y1 x2 y2} {
     } else {
         sky130::guard_ring_draw psc psd
     }
-    # metal1 strap over the whole ring, contacted all along
     foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
         paint_um m1 [expr {$a-0.16}] [expr {$b-0.16}] [expr {$c+0.16}] [expr {$d+0.16}]
         if {$a == $c} {
@@ -271,345 +183,453 @@ proc ring {type x1 y1 x2 y2} {
     }
 }
 
-# ---------------------------------------------------------------- routing
-# Every band's rails, the risers to them, and the spine.
-set ports {vin vss vref fb gate vout}
-proc route {} {
-    global requests bandy ports XI RISER RAIL TRACK TRACKP
-    # a net leaves its band if it has requests in two bands or is a port
-    set bands [dict create]
-    foreach r $requests {
-        lassign $r band net
-        dict set bands $net $band 1
+# ============================================================================
+# Levels and wiring
+# ============================================================================
+# A level is one or more guard rings side by side, with a band of metal3
+# rails below (sources, ring ties) and above (drains, gates). Each rail is
+# named in the level's lists, bottom up, as a net or {net width}; two rails
+# of one net get a suffix (vss_1). Rails are known as LEVEL.lo.NET and
+# LEVEL.hi.NET. Metal4 trunks join them by name.
+
+set XR 24.0    ;# left edge of the levels and capacitors
+set xmax $XR   ;# right end of the levels so far
+
+proc band {key nets y} {
+    foreach r $nets {
+        lassign $r net w
+        if {$w eq ""} {set w 0.5}
+        set y [expr {$y + $w / 2.}]
+        set ::rail($key.$net) [list [g10 $y] $w]
+        set y [expr {$y + $w / 2. + 0.5}]
     }
-    set spine {}
-    foreach net [dict keys $bands] {
-        if {[dict size [dict get $bands $net]] > 1 || [lsearch $ports $net] >= 0} {lappend spine $net}
-    }
-    # The boost's small-current nodes nearest the islands, so that their
-    # rails are short, with the supplies between the two most sensitive.
-    # The reference's lines go last, away from gate, tail and vout, whose
-    # swing at start-up coupled into nbias and started the reference
-    # without its injector.
-    set first {x_droop vss x_pull vin x_dzd x_coupled x_rise x_hold x_trig
-               x_ceil x_rgate x_gbias x_rbias x_rrep gate a_diode a_buf
-               a_bufd a_buf2 a_bufd2 a_rep a_vcn a_share tail fb vref vout
-               b_rdrain b_sense b_vcas s_hold b_src nbias pbias}
-    set rest {}
-    foreach net [lsort $spine] {if {[lsearch -exact $first $net] < 0} {lappend rest $net}}
-    set spine {}
-    foreach net [concat $first $rest] {
-        if {[dict exists $bands $net] && ([dict size [dict get $bands $net]] > 1 || [lsearch $ports $net] >= 0)} {
-            lappend spine $net
-        }
-    }
-    set k 0
-    puts "spine: $spine"
-    foreach net $spine {
-        dict set ::trackx $net [expr {$XI - 1.5 - $k * $TRACKP}]
-        incr k
-    }
-    # risers that meet a band from below and from above must not overlap
-    foreach r $requests {
-        lassign $r band net x y layer
-        set yr [dict get $bandy $band $net]
-        dict lappend risers $band [list $x [expr {min($y,$yr)}] [expr {max($y,$yr)}] $net]
-    }
-    dict for {band list} $risers {
-        foreach a $list {
-            foreach b $list {
-                lassign $a xa a1 a2 na; lassign $b xb b1 b2 nb
-                set dx [expr {abs($xa - $xb)}]
-                set near [expr {$dx < 0.45 && $a1 < $b2 + 0.4 && $b1 < $a2 + 0.4}]
-                if {$near && $na < $nb} {
-                    lappend clash "$na and $nb at x = $xa in $band"
-                }
-            }
-        }
-    }
-    if {[info exists clash]} {error "risers overlap: [join $clash {; }]"}
-    # risers and rail extents
-    set ext [dict create]
-    set vias [dict create]
-    foreach r $requests {
-        lassign $r band net x y layer
-        if {![dict exists $bandy $band $net]} {error "no rail for $net in $band"}
-        set yr [dict get $bandy $band $net]
+    return $y
+}
+
+# Risers from the terminals to their rails, then the rails over the span of
+# their terminals (a rail without terminals, a shield, spans the level).
+proc wire {key terms xa xb {layer m2}} {
+    set span [dict create]
+    foreach t $terms {
+        lassign $t band net x y heavy
+        set k $key.$band.$net
+        if {![info exists ::rail($k)]} {error "no rail $k"}
+        lassign $::rail($k) yr w
         if {$layer eq "m4"} {
-            vseg m4 $x $y $yr $TRACK
+            vseg m4 $x $y $yr 0.6
             via3 $x $yr
+        } elseif {$heavy} {
+            if {$w < 1.4} {error "$k is too narrow for a heavy riser"}
+            vseg m2 $x $y [expr {$yr + ($yr > $y ? 0.65 : -0.65)}] 0.6
+            cuts via2 [expr {$x-0.24}] [expr {$yr-0.55}] [expr {$x+0.24}] [expr {$yr+0.55}]
         } else {
-            vseg m2 $x $y $yr $RISER
-            # a riser of the same net that meets the rail close by, from the
-            # other side, shares its via through a metal2 bridge
-            set near ""
-            if {[dict exists $vias "$band $net"]} {
-                foreach x0 [dict get $vias "$band $net"] {
-                    if {abs($x - $x0) < 0.45} {set near $x0}
-                }
-            }
-            if {$near eq ""} {
-                via2 $x $yr
-                dict lappend vias "$band $net" $x
-            } elseif {$near != $x} {
-                paint_um m2 [expr {min($x,$near) - 0.14}] [expr {$yr - 0.185}] \
-                            [expr {max($x,$near) + 0.14}] [expr {$yr + 0.185}]
-            }
+            vseg m2 $x $y $yr 0.3
+            via2 $x $yr
         }
-        set key [list $band $net]
-        if {[dict exists $ext $key]} {
-            lassign [dict get $ext $key] a b
-            dict set ext $key [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+        if {[dict exists $span $k]} {
+            lassign [dict get $span $k] a b
+            dict set span $k [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
         } else {
-            dict set ext $key [list $x $x]
+            dict set span $k [list $x $x]
         }
     }
-    set ylo [dict create]; set yhi [dict create]
-    dict for {key span} $ext {
-        lassign $key band net
-        lassign $span a b
-        set yr [dict get $bandy $band $net]
-        if {[lsearch $spine $net] >= 0} {
-            set a [dict get $::trackx $net]
-            via3 $a $yr
-            if {![dict exists $ylo $net] || $yr < [dict get $ylo $net]} {dict set ylo $net $yr}
-            if {![dict exists $yhi $net] || $yr > [dict get $yhi $net]} {dict set yhi $net $yr}
+    foreach k [array names ::rail $key.*] {
+        lassign $::rail($k) yr w
+        if {[dict exists $span $k]} {
+            lassign [dict get $span $k] a b
+            set a [expr {$a - 0.3}]; set b [expr {$b + 0.3}]
+        } else {
+            set a $xa; set b $xb
         }
-        hseg m3 [expr {$a - 0.25}] [expr {$b + 0.25}] $yr $RAIL
-    }
-    foreach net $spine {
-        set xt [dict get $::trackx $net]
-        vseg m4 $xt [expr {[dict get $ylo $net] - 0.4}] [expr {[dict get $yhi $net] + 0.4}] $TRACK
-        dict set ::spinetop $net [expr {[dict get $yhi $net] + 0.4}]
+        hseg m3 $a $b $yr $w
+        set ::rail($k) [list $yr $w $a $b]
     }
 }
 
-# ------------------------------------------------------------- capacitors
-# A column of n MIM units, the top plates joined down the middle and the
-# bottom plates (metal3, taken up to metal4 on the right) joined on the
-# right. Each plate rises on metal4 to the capacitor band above.
-proc mim {name w l n top bot x y} {
-    set r [gen $name sky130_fd_pr__cap_mim_m3_1 $x $y [list w $w l $l nx 1 ny $n]]
-    set tx1 1e9; set tx2 -1e9; set ty 0
-    foreach rc [dict get $r mimcapcontact] {
-        lassign $rc x1 y1 x2 y2
-        set tx1 [expr {min($tx1,$x1)}]; set tx2 [expr {max($tx2,$x2)}]; set ty [expr {max($ty,$y2)}]
+proc level {name y lo hi groups} {
+    global XR
+    set ring_y1 [expr {[band $name.lo $lo [expr {$y + 0.5}]] + 0.5}]
+    set y0 [expr {$ring_y1 + 0.9}]
+    set terms {}
+    set x $XR
+    set top $ring_y1
+    foreach {type devices} $groups {
+        if {$type eq "gap"} {set x [expr {$x + $devices}]; continue}
+        set x1 $x
+        set x [expr {$x + 0.6}]
+        set gtop $y0
+        foreach d $devices {
+            if {[lindex $d 0] eq "gap"} {set x [expr {$x + [lindex $d 1]}]; continue}
+            lassign $d inst dev w l nf dn gn sn heavy
+            if {$dev eq "res"} {
+                lassign [res $inst $l $nf $dn $sn $x $y0] t xe ye
+            } else {
+                lassign [mos $inst $dev $w $l $nf $dn $gn $sn $x $y0 [expr {$heavy eq "heavy"}]] t xe ye
+            }
+            set terms [concat $terms $t]
+            set x [expr {$xe + 0.5}]
+            set gtop [expr {max($gtop, $ye)}]
+        }
+        set x2 [expr {$x + 0.4}]
+        set y2 [expr {$gtop + 0.7}]
+        ring $type $x1 $ring_y1 $x2 $y2
+        set tie [expr {$type eq "p" ? "vin" : "vss"}]
+        foreach tx [list [expr {$x1 + 0.35}] [expr {$x2 - 0.35}]] {
+            via1 $tx $ring_y1
+            lappend terms [list lo $tie [g10 $tx] $ring_y1 0]
+        }
+        set top [expr {max($top, $y2)}]
+        set x [expr {$x2 + 2.5}]
     }
-    set bx 0; set by 0
-    foreach rc [dict get $r via3] {
-        lassign $rc x1 y1 x2 y2
-        set bx [expr {($x1+$x2)/2.}]; set by [expr {max($by,$y2)}]
+    set end [band $name.hi $hi [expr {$top + 0.75}]]
+    wire $name $terms $XR [expr {$x - 2.5}]
+    set ::xmax [expr {max($::xmax, $x - 2.5)}]
+    set ::area($name) [list $ring_y1 $top]
+    return [expr {$end + 0.5}]
+}
+
+# A row of MIM columns, plates rising on metal4 to a band of rails above.
+# Each column's top plates are joined down its middle and its bottom plates
+# (metal3, taken up to metal4) on its right.
+proc caps {name y columns hi} {
+    global XR
+    set x $XR
+    set top $y
+    set terms {}
+    foreach {inst w l n tnet bnet} $columns {
+        # the generator centres the array on the box, so place it again
+        # with its lower left at (x, y)
+        set params [list w $w l $l nx 1 ny $n]
+        set r [gen $inst sky130_fd_pr__cap_mim_m3_1 $x $y $params]
+        lassign [lindex [dict get $r bbox] 0] bx1 by1
+        select cell $inst
+        delete
+        set r [gen $inst sky130_fd_pr__cap_mim_m3_1 [expr {2*$x - $bx1}] [expr {2*$y - $by1}] $params]
+        set tx1 1e9; set tx2 -1e9; set ty 0
+        foreach rc [dict get $r mimcapcontact] {
+            lassign $rc x1 y1 x2 y2
+            set tx1 [expr {min($tx1,$x1)}]; set tx2 [expr {max($tx2,$x2)}]; set ty [expr {max($ty,$y2)}]
+        }
+        set bx 0; set by 0
+        foreach rc [dict get $r via3] {
+            lassign $rc x1 y1 x2 y2
+            set bx [expr {($x1+$x2)/2.}]; set by [expr {max($by,$y2)}]
+        }
+        lappend terms [list hi $tnet [g10 [expr {($tx1+$tx2)/2.}]] [expr {$ty - 0.5}] 0]
+        lappend terms [list hi $bnet [g10 $bx] [expr {$by - 0.3}] 0]
+        lassign [lindex [dict get $r bbox] 0] bx1 by1 bx2 by2
+        set x [expr {$bx2 + 2.0}]
+        set top [expr {max($top, $by2)}]
     }
-    request caps.hi $top [expr {($tx1+$tx2)/2.}] [expr {$ty - 0.5}] m4
-    request caps.hi $bot $bx [expr {$by - 0.3}] m4
-    lassign [lindex [dict get $r bbox] 0] bx1 by1 bx2 by2
-    return [list $bx2 $by2]
+    set end [band $name.hi $hi [expr {$top + 1.5}]]
+    wire $name $terms $XR [expr {$x - 2.0}] m4
+    set ::xmax [expr {max($::xmax, $x - 2.0)}]
+    return [expr {$end + 0.5}]
+}
+
+# Metal4 trunk at x joining rails by name; a number instead of a rail is a
+# strap at that height to the pin at the right edge.
+proc trunk {x w items} {
+    set y1 1e9; set y2 -1e9
+    foreach k $items {
+        if {[string is double $k]} {
+            set yr $k; set rw [expr {min($w, 1.4)}]
+            hseg m3 [expr {$x - $w/2.}] [expr {$::XE - 0.05}] $yr $rw
+            cuts via3 [expr {$::XE - 1.9}] [expr {$yr - $rw/2. + 0.05}] [expr {$::XE - 0.1}] [expr {$yr + $rw/2. - 0.05}]
+        } else {
+            lassign $::rail($k) yr rw a b
+            paint_um m3 [expr {min($a, $x - $w/2.)}] [expr {$yr - $rw/2.}] \
+                        [expr {max($b, $x + $w/2.)}] [expr {$yr + $rw/2.}]
+        }
+        cuts via3 [expr {$x - $w/2. + 0.05}] [expr {$yr - $rw/2. + 0.05}] \
+                  [expr {$x + $w/2. - 0.05}] [expr {$yr + $rw/2. - 0.05}]
+        set y1 [expr {min($y1, $yr - $rw/2.)}]
+        set y2 [expr {max($y2, $yr + $rw/2.)}]
+    }
+    vseg m4 $x $y1 $y2 $w
+}
+
+# a rail taken straight to the right edge, with cuts up to its pin or none
+proc edge {k {tap 1}} {
+    lassign $::rail($k) yr rw a b
+    hseg m3 $a [expr {$::XE - 0.05}] $yr $rw
+    if {$tap} {
+        cuts via3 [expr {$::XE - 1.9}] [expr {$yr - $rw/2. + 0.05}] [expr {$::XE - 0.1}] [expr {$yr + $rw/2. - 0.05}]
+    }
+}
+
+proc pin {net y1 y2} {
+    paint_um m4 [expr {$::XE - 2.0}] $y1 $::XE $y2
+    box values [i [expr {$::XE - 2.0}]] [i $y1] [i $::XE] [i $y2]
+    label $net c metal4
+    port make
+}
+
+proc y {k} {lindex $::rail($k) 0}
+
+# local metal4 link between two rails of one net in one level
+proc jumper {k1 k2} {
+    lassign $::rail($k1) y1 w1 a1 b1
+    lassign $::rail($k2) y2 w2 a2 b2
+    trunk [g10 [expr {(max($a1,$a2) + min($b1,$b2)) / 2.}]] 0.6 [list $k1 $k2]
 }
 
 # ============================================================================
-# The core
+# Capacitors
 # ============================================================================
-# Net names follow circuit/boglet_core.sp; a block's inner nets carry its
-# prefix (a_ amplifier, b_ bias, x_ boost, s_ start-up).
+# Net names follow the schematics; a block's inner nets carry its prefix
+# (a_ amplifier, b_ bias, x_ boost, s_ start-up). Bottom plates sit on vout
+# or vss, and Cff's on vin as its schematic has it.
 
-# ------------------------------------------------------------- capacitors
-# Bottom plates, the larger parasitic, on the low-impedance node: vout or
-# vin, or vss for the hold capacitors.
-set cx $XI
-set ch -1e9
-foreach {name w l n top bot what} {
-    x_cb 27 28 4 x_coupled vout "Cb, 4 x 1.51 pF, droop detector"
-    x_cr 27 28 4 x_rise    vout "Cr, 4 x 1.51 pF, rise detector"
-    a_cc 27 28 2 gate      vout "Cc1, 2 x 1.51 pF, Miller capacitor"
-    a_cb 27 28 2 a_buf     vout "Cc2, 2 x 1.51 pF, into the loop buffer"
-    a_cf 27 28 4 a_buf2    vin  "Cff, 4 x 1.51 pF, from vin"
-    x_ch 27 28 1 x_hold    vss  "Ch, 1.5 pF, the bleeder's hold capacitor"
-    x_cv 20 20 1 x_hold    vout "0.8 pF from vout into hold"
-    s_ch 8  8  1 s_hold    vss  "130 fF, the start-up's hold capacitor"
-} {
-    lassign [mim $name $w $l $n $top $bot $cx 0] cx cy
-    set cx [expr {$cx + 2}]
-    set ch [expr {max($ch,$cy)}]
-}
-set k 0
-foreach n {gate a_buf a_buf2 vout vin vss x_coupled x_rise x_hold s_hold} {
-    dict set bandy caps.hi $n [expr {$ch + 2.0 + $k * $RAILP}]
-    incr k
-}
-set ycur [expr {$ch + 2.0 + $k * $RAILP + 1.0}]
+set y 0.0
+set y [caps c1 $y {
+    x_cb 27 28 4 x_coupled vout
+    x_cr 27 28 4 x_rise    vout
+    a_cf 27 28 4 a_buf2    vin
+    a_cc 27 28 2 gate      vout
+} {vout vin gate a_buf2 x_rise x_coupled}]
 
-# Islands from the capacitors up: the boost, whose detector and hold nodes
-# are the most sensitive to wire capacitance, sits next to its capacitors.
-# ----------------------------------------------------------------- boost
-# Droop side: the detector and the pull-down mirror nearest the spine, the
-# dead zone copy xn60 (3 units) beside the detector diode xn2, then the
-# detector's stacked bias diodes. The nets shared with the pfet island above
-# take the top of the upper band, x_droop between vss and vin.
+set y [caps c2 $y {
+    a_cb 27 28 2 a_buf     vout
+    x_ch 27 28 1 x_hold    vss
+    x_cv 20 20 1 x_hold    vout
+    s_ch 8  8  1 s_hold    vss
+} {vout vss s_hold x_hold a_buf}]
+
+# ============================================================================
+# Boost
+# ============================================================================
+
+# Droop side: the detector and the pull-down mirror, the dead-zone copy xn60
+# (3 units) about the detector diode xn2, then the detector's bias diodes.
+# Bleeder and its mirror beside it, nearest the vss and vout pins.
 set X60 {sky130_fd_pr__nfet_01v8_lvt 2 4 1 x_dzd x_coupled vss}
-island x_droop n [list \
-    {x_xn1 sky130_fd_pr__nfet_01v8_lvt 8 2 1 x_droop x_gbias x_coupled} \
-    {x_xn15 sky130_fd_pr__nfet_01v8 0.7 0.5 1 x_pull x_pull vss} \
-    {x_xn16 sky130_fd_pr__nfet_01v8 3 0.5 1 gate x_pull vss} \
-    {x_xn17 sky130_fd_pr__nfet_01v8 0.7 0.5 1 tail x_pull vss} \
-    {x_xn24 sky130_fd_pr__nfet_01v8_lvt 1.6 2 1 x_pull nbias vss} \
-    [list x_xn60a {*}$X60] \
-    {x_xn2 sky130_fd_pr__nfet_01v8_lvt 2 4 1 x_coupled x_coupled vss} \
-    [list x_xn60b {*}$X60] [list x_xn60c {*}$X60] \
-    {x_xn61 sky130_fd_pr__nfet_01v8_lvt 20 1 1 x_dzd x_hold vss} \
-    {x_xn8 sky130_fd_pr__nfet_01v8_lvt 8 2 1 x_gbias x_gbias x_rbias} \
-    {x_xn9 sky130_fd_pr__nfet_01v8_lvt 2 4 1 x_rbias x_rbias vss}] 0 "" {x_pull x_dzd x_hold x_gbias vss x_droop vin}
+set y [level boost_low $y {x_rbias x_coupled {vss 3.0}} \
+    {{vout 3.0} {gate 1.4} {x_pull 1.4} x_droop x_dzd x_gbias x_coupled x_rbias
+     x_hold tail vss_1 nbias vss_2} [list \
+    n [list \
+        {x_xn1 sky130_fd_pr__nfet_01v8_lvt 8 2 1 x_droop x_gbias x_coupled} \
+        {x_xn15 sky130_fd_pr__nfet_01v8 0.7 0.5 1 x_pull x_pull vss heavy} \
+        {x_xn16 sky130_fd_pr__nfet_01v8 3 0.5 1 gate x_pull vss heavy} \
+        {x_xn17 sky130_fd_pr__nfet_01v8 0.7 0.5 1 tail x_pull vss} \
+        {x_xn24 sky130_fd_pr__nfet_01v8_lvt 1.6 2 1 x_pull nbias vss} \
+        [list x_xn60a {*}$X60] \
+        {x_xn2 sky130_fd_pr__nfet_01v8_lvt 2 4 1 x_coupled x_coupled vss} \
+        [list x_xn60b {*}$X60] [list x_xn60c {*}$X60] \
+        {x_xn61 sky130_fd_pr__nfet_01v8_lvt 20 1 1 x_dzd x_hold vss} \
+        {x_xn8 sky130_fd_pr__nfet_01v8_lvt 8 2 1 x_gbias x_gbias x_rbias} \
+        {x_xn9 sky130_fd_pr__nfet_01v8_lvt 2 4 1 x_rbias x_rbias vss}] \
+    n {
+        {x_xn41 sky130_fd_pr__nfet_01v8_lvt 0.5 1 1 x_hold x_hold vss}
+        {x_xn43 sky130_fd_pr__nfet_01v8_lvt 12 1 1 tail x_hold vss}
+        {x_xn42 sky130_fd_pr__nfet_01v8_lvt 600 1 24 vout x_hold vss heavy}
+    }]]
 
-# The boost's pfets between its two nmos islands, the droop mirror nearest
-# the spine. The island is flipped, gates and drains down, and shares its
-# lower band with the droop island's upper one, so that x_droop, x_pull
-# and x_dzd each run on one short rail and never reach the spine. The gap
-# keeps its risers clear of those that come up from the droop island.
-island x_pmos p {
-    {gap 0.3}
-    {x_xp11 sky130_fd_pr__pfet_01v8_lvt 1.4 0.7 1 x_droop x_droop vin}
-    {x_xp12 sky130_fd_pr__pfet_01v8_lvt 5.6 0.7 1 x_pull x_droop vin}
-    {x_xp10 sky130_fd_pr__pfet_01v8_lvt 1 1 1 x_droop x_dzd vin}
-    {x_xp60 sky130_fd_pr__pfet_01v8_lvt 1 1 1 x_dzd x_dzd vin}
-    {x_xp3 sky130_fd_pr__pfet_01v8_lvt 4 3 1 x_gbias pbias vin}
-    {x_xp50 sky130_fd_pr__pfet_01v8_lvt 0.42 20 1 x_rgate pbias vin}
-    {x_xp40 sky130_fd_pr__pfet_01v8 1 1 1 x_trig x_trig vin}
-    {x_xp41 sky130_fd_pr__pfet_01v8_lvt 2.4 3 1 x_trig pbias vin}
-    {x_xp43 sky130_fd_pr__pfet_01v8_lvt 48 3 4 x_ceil pbias vin}
-    {x_xp42 sky130_fd_pr__pfet_01v8 1 1 1 x_hold x_trig x_ceil}
-} 1 x_droop.hi
-
-
-# Release side: follower and diode matched to the replica stack, the
-# trigger xn40 (8 units) centred on the rise diode xn50, the hold diode
-# and sink.
+# The boost's pfets, then the release side: follower and replica stack,
+# and the trigger xn40 (8 units) about the rise diode xn50 and its replica
+# xn53, which sit side by side.
 set X40 {sky130_fd_pr__nfet_01v8_lvt 1 2 1 x_trig x_rise vss}
-island x_rise n [list \
-    {x_xn52 sky130_fd_pr__nfet_01v8_lvt 2 2 1 x_rgate x_rgate x_rrep} \
-    {x_xn51 sky130_fd_pr__nfet_01v8_lvt 2 2 1 vin x_rgate x_rise} \
-    {x_xn53 sky130_fd_pr__nfet_01v8_lvt 1 2 1 x_rrep x_rrep vss} \
-    [list x_xn40a {*}$X40] [list x_xn40b {*}$X40] [list x_xn40c {*}$X40] [list x_xn40d {*}$X40] \
-    {x_xn50 sky130_fd_pr__nfet_01v8_lvt 1 2 1 x_rise x_rise vss} \
-    [list x_xn40e {*}$X40] [list x_xn40f {*}$X40] [list x_xn40g {*}$X40] [list x_xn40h {*}$X40] \
-    {x_xn44 sky130_fd_pr__nfet_01v8_lvt 0.42 4 1 x_hold nbias vss}]
+set y [level boost_high $y {x_rise x_rrep x_ceil vss {vin 1.4}} \
+    {{x_pull 1.4} x_droop x_dzd x_gbias x_ceil x_hold x_trig x_rgate x_rrep x_rise
+     vin vss_1 pbias vss_2 nbias vss_3} [list \
+    p {
+        {x_xp11 sky130_fd_pr__pfet_01v8_lvt 1.4 0.7 1 x_droop x_droop vin}
+        {x_xp12 sky130_fd_pr__pfet_01v8_lvt 5.6 0.7 1 x_pull x_droop vin heavy}
+        {x_xp10 sky130_fd_pr__pfet_01v8_lvt 1 1 1 x_droop x_dzd vin}
+        {x_xp60 sky130_fd_pr__pfet_01v8_lvt 1 1 1 x_dzd x_dzd vin}
+        {x_xp3 sky130_fd_pr__pfet_01v8_lvt 4 3 1 x_gbias pbias vin}
+        {x_xp50 sky130_fd_pr__pfet_01v8_lvt 0.42 20 1 x_rgate pbias vin}
+        {x_xp40 sky130_fd_pr__pfet_01v8 1 1 1 x_trig x_trig vin}
+        {x_xp41 sky130_fd_pr__pfet_01v8_lvt 2.4 3 1 x_trig pbias vin}
+        {x_xp43 sky130_fd_pr__pfet_01v8_lvt 48 3 4 x_ceil pbias vin}
+        {x_xp42 sky130_fd_pr__pfet_01v8 1 1 1 x_hold x_trig x_ceil}
+    } \
+    n [list \
+        {x_xn52 sky130_fd_pr__nfet_01v8_lvt 2 2 1 x_rgate x_rgate x_rrep} \
+        {x_xn51 sky130_fd_pr__nfet_01v8_lvt 2 2 1 vin x_rgate x_rise} \
+        [list x_xn40a {*}$X40] [list x_xn40b {*}$X40] [list x_xn40c {*}$X40] [list x_xn40d {*}$X40] \
+        {x_xn53 sky130_fd_pr__nfet_01v8_lvt 1 2 1 x_rrep x_rrep vss} \
+        {x_xn50 sky130_fd_pr__nfet_01v8_lvt 1 2 1 x_rise x_rise vss} \
+        [list x_xn40e {*}$X40] [list x_xn40f {*}$X40] [list x_xn40g {*}$X40] [list x_xn40h {*}$X40] \
+        {x_xn44 sky130_fd_pr__nfet_01v8_lvt 0.42 4 1 x_hold nbias vss}]]]
 
-# Bleeder and its mirror: the hold diode xn41 and the tail share xn43 sit
-# beside the bleeder's 24 fingers of 25 um.
-island x_bleed n {
-    {x_xn41 sky130_fd_pr__nfet_01v8_lvt 0.5 1 1 x_hold x_hold vss}
-    {x_xn43 sky130_fd_pr__nfet_01v8_lvt 12 1 1 tail x_hold vss}
-    {x_xn42 sky130_fd_pr__nfet_01v8_lvt 600 1 24 vout x_hold vss}
-}
-
-# ------------------------------------------------------------- amplifier
-# Input pair, 4 + 4 units of 5/1 in ABBA ABBA about one axis, with a
-# shorted dummy at each end.
-set A {sky130_fd_pr__nfet_01v8_lvt 5 1 1 a_diode fb tail}
-set B {sky130_fd_pr__nfet_01v8_lvt 5 1 1 gate vref tail}
-set D {sky130_fd_pr__nfet_01v8_lvt 5 1 1 vss vss vss}
-island a_pair n [list \
-    [list a_dn1 {*}$D] [list a_xn1a {*}$A] [list a_xn2a {*}$B] [list a_xn2b {*}$B] \
-    [list a_xn1b {*}$A] [list a_xn1c {*}$A] [list a_xn2c {*}$B] [list a_xn2d {*}$B] \
-    [list a_xn1d {*}$A] [list a_dn2 {*}$D]]
-
-# Buffers, each beside its diode-side copy in mirrored order, dummies at
-# the ends. The loop buffer's island also holds the bias stack, drawn as
-# the buffer is.
-set N {sky130_fd_pr__nfet_01v8_lvt 32 2 4}
-set D {sky130_fd_pr__nfet_01v8_lvt 8 2 1 vss vss vss}
-island a_loop n [list \
-    [list a_dn3 {*}$D] \
-    [list a_xn4 {*}$N a_buf a_buf vss] [list a_xn3 {*}$N gate a_vcn a_buf] \
-    [list a_xn5 {*}$N a_diode a_vcn a_bufd] [list a_xn6 {*}$N a_bufd a_bufd vss] \
-    [list a_xn11 {*}$N a_vcn a_vcn a_rep] [list a_xn12 {*}$N a_rep a_rep vss] \
-    [list a_dn4 {*}$D]]
-island a_supply n [list \
-    [list a_dn5 {*}$D] \
-    [list a_xn8 {*}$N a_buf2 a_buf2 vss] [list a_xn7 {*}$N gate a_vcn a_buf2] \
-    [list a_xn9 {*}$N a_diode a_vcn a_bufd2] [list a_xn10 {*}$N a_bufd2 a_bufd2 vss] \
-    [list a_dn6 {*}$D]]
-
-# Mirror, 2 + 2 units of 9/4.5 in ABBA, dummies at the ends; then the
-# buffers' bias sources.
-set A {sky130_fd_pr__pfet_01v8_lvt 9 4.5 1 a_diode a_diode vin}
-set B {sky130_fd_pr__pfet_01v8_lvt 9 4.5 1 gate a_diode vin}
-set D {sky130_fd_pr__pfet_01v8_lvt 9 4.5 1 vin vin vin}
-island a_mirror p [list \
-    [list a_dp1 {*}$D] [list a_xp1a {*}$A] [list a_xp2a {*}$B] [list a_xp2b {*}$B] \
-    [list a_xp1b {*}$A] [list a_dp2 {*}$D] \
-    {a_xp3 sky130_fd_pr__pfet_01v8_lvt 2.4 6 1 a_vcn pbias vin} \
-    {a_xp4 sky130_fd_pr__pfet_01v8_lvt 8 2 1 a_share a_share vin} \
-    {a_xp5 sky130_fd_pr__pfet_01v8_lvt 4 2 1 a_vcn a_share vin}]
-
-# ------------------------------------------------------------------ bias
-# Reference K = 4 pair, units of 8/2: BBABB about the diode, dummies at the
-# ends; then the tail floor, the cascode bias and the sensor mirror, whose
-# last output is the amplifier's share of the sensed current.
+# ============================================================================
+# Bias and start-up
+# ============================================================================
+# Reference K = 4 pair, units of 8/2, BBABB about the diode with dummies at
+# the ends; tail floor, cascode bias and sensor mirror; the reference
+# resistor of 6 x 35 um; the start-up; the reference mirror and the gate
+# sensor. The gap puts the sensor at the right end of the widest level, so
+# that the replica xp4 is the device nearest the gate pin. The pass array
+# abuts the right edge there, and the replica sees the gate and vin that
+# the array's nearest fingers see.
 set A {sky130_fd_pr__nfet_01v8_lvt 8 2 1 nbias nbias vss}
 set B {sky130_fd_pr__nfet_01v8_lvt 8 2 1 pbias nbias b_src}
 set D {sky130_fd_pr__nfet_01v8_lvt 8 2 1 vss vss vss}
-island b_nmos n [list \
-    [list b_dn1 {*}$D] [list b_xn2a {*}$B] [list b_xn2b {*}$B] [list b_xn1 {*}$A] \
-    [list b_xn2c {*}$B] [list b_xn2d {*}$B] [list b_dn2 {*}$D] \
-    {b_xn3 sky130_fd_pr__nfet_01v8_lvt 8 2 1 tail nbias vss} \
-    {b_xn4 sky130_fd_pr__nfet_01v8_lvt 3.2 2 1 b_vcas nbias vss} \
-    {b_xn7 sky130_fd_pr__nfet_01v8_lvt 2 1 1 b_vcas b_sense vss} \
-    {b_xn5 sky130_fd_pr__nfet_01v8_lvt 4 1 1 b_sense b_sense vss} \
-    {b_xn6 sky130_fd_pr__nfet_01v8_lvt 4 1 1 tail b_sense vss} \
-    {a_xn13 sky130_fd_pr__nfet_01v8_lvt 0.5 1 1 a_share b_sense vss}]
+set y [level bias $y {vout vin b_rdrain vss_1 b_src vss} \
+    {gate b_rdrain a_share tail b_vcas b_sense s_hold vss vss_1 nbias vss_2 pbias vss_3} [list \
+    n [list \
+        [list b_dn1 {*}$D] [list b_xn2a {*}$B] [list b_xn2b {*}$B] [list b_xn1 {*}$A] \
+        [list b_xn2c {*}$B] [list b_xn2d {*}$B] [list b_dn2 {*}$D] \
+        {b_xn3 sky130_fd_pr__nfet_01v8_lvt 8 2 1 tail nbias vss} \
+        {b_xn4 sky130_fd_pr__nfet_01v8_lvt 3.2 2 1 b_vcas nbias vss} \
+        {b_xn7 sky130_fd_pr__nfet_01v8_lvt 2 1 1 b_vcas b_sense vss} \
+        {b_xn5 sky130_fd_pr__nfet_01v8_lvt 4 1 1 b_sense b_sense vss} \
+        {b_xn6 sky130_fd_pr__nfet_01v8_lvt 4 1 1 tail b_sense vss} \
+        {a_xn13 sky130_fd_pr__nfet_01v8_lvt 0.5 1 1 a_share b_sense vss}] \
+    n {{b_xr1 res 0 35 6 b_src 0 vss}} \
+    n {{s_xn1 sky130_fd_pr__nfet_01v8_lvt 2 0.15 1 s_hold vss vss}} \
+    p {
+        {s_xp1 sky130_fd_pr__pfet_01v8_lvt 0.42 4 1 s_hold pbias vin}
+        {s_xp2 sky130_fd_pr__pfet_01v8 1 1 1 nbias s_hold vin}
+    } \
+    gap 20.8 \
+    p {
+        {b_xp1 sky130_fd_pr__pfet_01v8_lvt 4 3 1 nbias pbias vin}
+        {b_xp2 sky130_fd_pr__pfet_01v8_lvt 4 3 1 pbias pbias vin}
+        {b_xp3 sky130_fd_pr__pfet_01v8_lvt 10 0.5 1 b_vcas b_vcas vout}
+        {b_xp5 sky130_fd_pr__pfet_01v8_lvt 20 0.5 2 b_sense b_vcas b_rdrain}
+        {b_xp4 sky130_fd_pr__pfet_01v8 4.2 0.18 1 b_rdrain gate vin}
+    }]]
 
-# Reference resistor, 6 x 35 um of 0.69 um high-resistance poly.
-island b_res n {{b_xr1 res 0 35 6 b_src 0 vss}}
+# ============================================================================
+# Amplifier
+# ============================================================================
+# Buffers, each beside its diode-side copy in mirrored order with dummies
+# at the ends, and the bias stack drawn as a buffer. Input pair, 4 + 4
+# units of 5/1 in ABBA ABBA about one axis with a dummy at each end, at the
+# right end next to the fb and vref pins.
+set N {sky130_fd_pr__nfet_01v8_lvt 32 2 4}
+set D {sky130_fd_pr__nfet_01v8_lvt 8 2 1 vss vss vss}
+set A {sky130_fd_pr__nfet_01v8_lvt 5 1 1 a_diode fb tail}
+set B {sky130_fd_pr__nfet_01v8_lvt 5 1 1 gate vref tail}
+set P {sky130_fd_pr__nfet_01v8_lvt 5 1 1 vss vss vss}
+set y [level amp_low $y {a_rep a_bufd a_buf tail vss} \
+    {a_buf a_bufd a_rep a_vcn a_diode gate vss fb vss_1 vref vss_2} [list \
+    n [list \
+        [list a_dn3 {*}$D] \
+        [list a_xn4 {*}$N a_buf a_buf vss] [list a_xn3 {*}$N gate a_vcn a_buf] \
+        [list a_xn5 {*}$N a_diode a_vcn a_bufd] [list a_xn6 {*}$N a_bufd a_bufd vss] \
+        [list a_xn11 {*}$N a_vcn a_vcn a_rep] [list a_xn12 {*}$N a_rep a_rep vss] \
+        [list a_dn4 {*}$D]] \
+    n [list \
+        [list a_dn1 {*}$P] [list a_xn1a {*}$A] [list a_xn2a {*}$B] [list a_xn2b {*}$B] \
+        [list a_xn1b {*}$A] [list a_xn1c {*}$A] [list a_xn2c {*}$B] [list a_xn2d {*}$B] \
+        [list a_xn1d {*}$A] [list a_dn2 {*}$P]]]]
 
-# Reference mirror, sensor replica (gate vertical, the orientation that the
-# generator gives the pass array's fingers), its cascode and the cascode's
-# bias diode.
-island b_pmos p {
-    {b_xp1 sky130_fd_pr__pfet_01v8_lvt 4 3 1 nbias pbias vin}
-    {b_xp2 sky130_fd_pr__pfet_01v8_lvt 4 3 1 pbias pbias vin}
-    {b_xp3 sky130_fd_pr__pfet_01v8_lvt 10 0.5 1 b_vcas b_vcas vout}
-    {b_xp4 sky130_fd_pr__pfet_01v8 4.2 0.18 1 b_rdrain gate vin}
-    {b_xp5 sky130_fd_pr__pfet_01v8_lvt 20 0.5 2 b_sense b_vcas b_rdrain}
+# Supply buffer; mirror, 2 + 2 units of 9/4.5 in ABBA with dummies at the
+# ends, then the buffers' bias sources.
+set A {sky130_fd_pr__pfet_01v8_lvt 9 4.5 1 a_diode a_diode vin}
+set B {sky130_fd_pr__pfet_01v8_lvt 9 4.5 1 gate a_diode vin}
+set M {sky130_fd_pr__pfet_01v8_lvt 9 4.5 1 vin vin vin}
+set y [level amp_high $y {a_buf2 a_bufd2 vss vin} \
+    {a_buf2 a_bufd2 a_vcn a_diode gate a_share vss_1 pbias vss_2 vin vss} [list \
+    n [list \
+        [list a_dn5 {*}$D] \
+        [list a_xn8 {*}$N a_buf2 a_buf2 vss] [list a_xn7 {*}$N gate a_vcn a_buf2] \
+        [list a_xn9 {*}$N a_diode a_vcn a_bufd2] [list a_xn10 {*}$N a_bufd2 a_bufd2 vss] \
+        [list a_dn6 {*}$D]] \
+    p [list \
+        [list a_dp1 {*}$M] [list a_xp1a {*}$A] [list a_xp2a {*}$B] [list a_xp2b {*}$B] \
+        [list a_xp1b {*}$A] [list a_dp2 {*}$M] \
+        {a_xp3 sky130_fd_pr__pfet_01v8_lvt 2.4 6 1 a_vcn pbias vin} \
+        {a_xp4 sky130_fd_pr__pfet_01v8_lvt 8 2 1 a_share a_share vin} \
+        {a_xp5 sky130_fd_pr__pfet_01v8_lvt 4 2 1 a_vcn a_share vin}]]]
+set ytop $y
+
+# ============================================================================
+# Inner nets
+# ============================================================================
+# Trunks left of the levels, the boost's small nodes innermost so that
+# their rails stay short. nbias and pbias run between vss trunks, away from
+# the cell's edge.
+
+set x [expr {$XR - 1.5}]
+foreach {net items} {
+    x_droop   {boost_low.hi.x_droop boost_high.hi.x_droop}
+    x_pull    {boost_low.hi.x_pull boost_high.hi.x_pull}
+    x_dzd     {boost_low.hi.x_dzd boost_high.hi.x_dzd}
+    x_gbias   {boost_low.hi.x_gbias boost_high.hi.x_gbias}
+    x_hold    {c2.hi.x_hold boost_low.hi.x_hold boost_high.hi.x_hold}
+    x_rise    {c1.hi.x_rise boost_high.lo.x_rise boost_high.hi.x_rise}
+    x_coupled {c1.hi.x_coupled boost_low.lo.x_coupled boost_low.hi.x_coupled}
+    vss       {boost_low.hi.vss_2 boost_high.hi.vss_3 bias.hi.vss_3 bias.lo.vss amp_high.hi.vss_2}
+    pbias     {boost_high.hi.pbias bias.hi.pbias amp_high.hi.pbias}
+    vss       {boost_high.hi.vss_2 bias.hi.vss_2 bias.lo.vss_1 amp_high.hi.vss_1}
+    nbias     {boost_low.hi.nbias boost_high.hi.nbias bias.hi.nbias}
+    vss       {boost_low.hi.vss_1 boost_high.hi.vss_1 bias.hi.vss_1 bias.hi.vss}
+    s_hold    {c2.hi.s_hold bias.hi.s_hold}
+    a_share   {bias.hi.a_share amp_high.hi.a_share}
+    a_vcn     {amp_low.hi.a_vcn amp_high.hi.a_vcn}
+    a_diode   {amp_low.hi.a_diode amp_high.hi.a_diode}
+    tail      {boost_low.hi.tail bias.hi.tail amp_low.lo.tail}
+    a_buf     {c2.hi.a_buf amp_low.lo.a_buf amp_low.hi.a_buf}
+    a_buf2    {c1.hi.a_buf2 amp_high.lo.a_buf2 amp_high.hi.a_buf2}
+} {
+    set w [expr {$net eq "x_pull" ? 1.0 : 0.6}]
+    trunk $x $w $items
+    set x [expr {$x - 0.6 - $w}]
 }
 
-# -------------------------------------------------------------- start-up
-island s_pmos p {
-    {s_xp1 sky130_fd_pr__pfet_01v8_lvt 0.42 4 1 s_hold pbias vin}
-    {s_xp2 sky130_fd_pr__pfet_01v8 1 1 1 nbias s_hold vin}
-}
-island s_nmos n {
-    {s_xn1 sky130_fd_pr__nfet_01v8_lvt 2 0.15 1 s_hold vss vss}
+# nets that only join their own level's two bands
+foreach {level net} {boost_low x_rbias boost_high x_ceil boost_high x_rrep bias b_rdrain
+                     amp_low a_bufd amp_low a_rep amp_high a_bufd2} {
+    jumper $level.lo.$net $level.hi.$net
 }
 
-route
+# ============================================================================
+# Supplies, gate and pins
+# ============================================================================
+# Heavy currents (the bleeder, the gate pull-down and its mirror) run on
+# their own rails and trunks into the pins. The capacitors, the reference
+# and the amplifier have quiet vss, vout, vin and gate trunks of their own,
+# which meet the heavy ones only on the pin's metal4.
 
-# ------------------------------------------------------------------ ports
-# Each port's track climbs above the islands and steps right to a pin on
-# the top edge. The rightmost track steps lowest and goes farthest, so the
-# steps never cross another port's track.
-set order [lsort -real -decreasing -index 1 [lmap p $ports {list $p [dict get $trackx $p]}]]
-set ystep [expr {$ycur + 2.0}]
-set ytop [expr {$ystep + 2.0 * [llength $ports] + 2.0}]
-set xpin [expr {$XI + 4.0 * [llength $ports]}]
-foreach entry $order {
-    lassign $entry p xt
-    set wide [expr {$p in {vin vss} ? 2.0 : 1.0}]
-    vseg m4 $xt [dict get $::spinetop $p] [expr {$ystep + 0.6}] $TRACK
-    hseg m4 [expr {$xt - 0.3}] [expr {$xpin + $wide / 2}] $ystep 1.2
-    vseg m4 $xpin [expr {$ystep - 0.6}] $ytop $wide
-    box values [i [expr {$xpin - $wide / 2}]] [i [expr {$ytop - 2.0}]] \
-               [i [expr {$xpin + $wide / 2}]] [i $ytop]
-    label $p c metal4
-    port make
-    set ystep [expr {$ystep + 2.0}]
-    set xpin [expr {$xpin - 4.0}]
-}
+lassign $area(boost_low) low_y1 low_y2
+lassign $area(boost_high) high_y1 high_y2
+lassign $area(bias) bias_y1 bias_y2
 
-# The reference's drop, which the start-up benches read, labelled so that
-# a copy with a planted fault can still be probed there
-set xt [dict get $trackx b_src]
-set yt [dict get $::spinetop b_src]
-box values [i [expr {$xt - 0.3}]] [i [expr {$yt - 0.6}]] [i [expr {$xt + 0.3}]] [i $yt]
-label xbias_src c metal4
+set XE [expr {$xmax + 22.0}]
+
+# bleeder, pull-down and boost supplies straight to their pins
+edge boost_low.lo.vss
+edge boost_low.hi.vout
+edge boost_high.lo.vin
+
+# quiet gate, the heavy gate of the pull-down, quiet vout, vss and vin
+set xt [expr {$xmax + 3.0}]
+trunk $xt 1.0 [list c1.hi.gate bias.hi.gate amp_low.hi.gate amp_high.hi.gate [expr {$bias_y1 + 4.0}]]
+trunk [expr {$xt + 2.5}] 2.0 [list boost_low.hi.gate [expr {$bias_y1 + 7.0}]]
+trunk [expr {$xt + 5.0}] 1.0 [list c1.hi.vout c2.hi.vout bias.lo.vout [expr {[y boost_low.hi.vout] - 6.0}]]
+trunk [expr {$xt + 7.5}] 1.0 [list c2.hi.vss bias.lo.vss bias.lo.vss_1 bias.hi.vss bias.hi.vss_1 \
+    bias.hi.vss_2 bias.hi.vss_3 amp_low.lo.vss amp_low.hi.vss amp_low.hi.vss_1 amp_low.hi.vss_2 \
+    amp_high.lo.vss amp_high.hi.vss amp_high.hi.vss_1 amp_high.hi.vss_2 [expr {$low_y1 + 2.0}]]
+trunk [expr {$xt + 10.0}] 1.0 [list c1.hi.vin bias.lo.vin amp_high.lo.vin amp_high.hi.vin [expr {$high_y1 + 3.0}]]
+trunk [expr {$xt + 12.5}] 1.0 [list boost_high.lo.vss [expr {$low_y1 + 4.5}]]
+trunk [expr {$xt + 15.0}] 1.0 [list boost_high.hi.vin [expr {$high_y1 + 6.0}]]
+
+# fb and vref between vss shields straight out to their pins by the pair
+edge amp_low.hi.fb
+edge amp_low.hi.vref
+foreach k {vss vss_1 vss_2} {edge amp_low.hi.$k 0}
+
+set vss_y [y boost_low.lo.vss]
+set vout_y [y boost_low.hi.vout]
+set vin_y [y boost_high.lo.vin]
+set fb_y [y amp_low.hi.fb]
+set vref_y [y amp_low.hi.vref]
+pin vin  [expr {$vin_y - 1.5}] [expr {$vin_y + 8.5}]
+pin vss  [expr {$vss_y - 2.0}] [expr {$vss_y + 8.0}]
+pin vref [expr {$vref_y - 0.7}] [expr {$vref_y + 0.7}]
+pin fb   [expr {$fb_y - 0.7}] [expr {$fb_y + 0.7}]
+pin gate [expr {$bias_y1 + 1.0}] [expr {$bias_y1 + 11.0}]
+pin vout [expr {$vout_y - 8.0}] [expr {$vout_y + 2.0}]
+
+# The reference's drop, which the start-up benches read, labelled so that a
+# copy with a planted fault can still be probed there
+lassign $rail(bias.lo.b_src) yr w a b
+box values [i [expr {$a + 0.1}]] [i [expr {$yr - 0.2}]] [i [expr {$a + 0.5}]] [i [expr {$yr + 0.2}]]
+label xbias_src c metal3
 
 select top cell
 puts "core bbox: [box values]"
