@@ -6,7 +6,7 @@ CONFIG  := signoff/boglet.toml
 BENCHES := regulation quiescent dropout stability psr load_step load_mid startup startup_slow
 PYTHON  ?= python3
 
-.PHONY: typical test layout layout-png signoff check cap plots model-table crossings clean
+.PHONY: typical test layout layout-png ir-drop signoff check cap plots model-table crossings clean
 
 # main benches at the typical corner
 typical:
@@ -31,6 +31,11 @@ layout:
 PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/boglet_core.gds doc/plots/layout.png
+
+# IR drops at the ties of the core's supplies and gate, from Magic's
+# resistance extraction (needs KLayout's Python module)
+ir-drop: layout
+	$(PYTHON_EXE) layout/ir_drop.py build/layout/boglet_core.gds build/ir_drop
 
 # every row at every corner, with the mismatch run: the drawn core alone,
 # then the whole regulator with the core extracted

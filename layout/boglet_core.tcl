@@ -80,12 +80,14 @@ proc gen {inst device x y params} {
 }
 
 # One MOS of nf fingers, total width w. Sources are the even diffusion
-# stripes and leave downwards, drains and the gate leave upwards. A heavy
-# device gets four via1 cuts on each stripe and a 0.6 um riser.
-proc mos {inst device w l nf d g s x y heavy} {
+# stripes and leave downwards, drains and the gate leave upwards, or the
+# other way round in a flipped row. A heavy device gets four via1 cuts on
+# each stripe and a 0.6 um riser; "cuts" gives the cuts alone.
+proc mos {inst device w l nf d g s x y heavy flip} {
     set wf [expr {double($w) / $nf}]
+    set contacts [expr {$flip ? {topc 0 botc 1} : {topc 1 botc 0}}]
     set r [gen $inst $device [expr {$x + 0.8}] $y \
-        [list w $wf l $l nf $nf guard 0 topc 1 botc 0 viagate 0 viasrc 100 viadrn 100]]
+        [list w $wf l $l nf $nf guard 0 {*}$contacts viagate 0 viasrc 100 viadrn 100]]
     foreach rc [dict get $r viali] {
         lassign $rc x1 y1 x2 y2
         set k [format %.3f [expr {($x1+$x2)/2.}]]
@@ -99,21 +101,18 @@ proc mos {inst device w l nf d g s x y heavy} {
     foreach k $stripes {
         set xs [g10 $k]
         set length [expr {min(1.4, $hi($k) - $lo($k) - 0.1)}]
-        if {$n % 2 == 0} {
-            set yt [expr {$lo($k) + 0.16}]
-            if {$heavy} {
-                set yt [g10 [expr {$lo($k) + 0.05}]]
-                cuts via1 [expr {$xs-0.13}] $yt [expr {$xs+0.13}] [expr {$yt+$length}]
-            } else {via1 $xs $yt}
-            lappend terms [list lo $s $xs $yt $heavy]
+        set down [expr {($n % 2 == 0) != $flip}]
+        set net [expr {$n % 2 == 0 ? $s : $d}]
+        set band [expr {$down ? "lo" : "hi"}]
+        if {$heavy eq ""} {
+            set yt [expr {$down ? $lo($k) + 0.16 : $hi($k) - 0.16}]
+            via1 $xs $yt
         } else {
-            set yt [expr {$hi($k) - 0.16}]
-            if {$heavy} {
-                set yt [g10 [expr {$hi($k) - 0.05}]]
-                cuts via1 [expr {$xs-0.13}] [expr {$yt-$length}] [expr {$xs+0.13}] $yt
-            } else {via1 $xs $yt}
-            lappend terms [list hi $d $xs $yt $heavy]
+            set yt [g10 [expr {$down ? $lo($k) + 0.05 : $hi($k) - 0.05}]]
+            set ye [expr {$down ? $yt + $length : $yt - $length}]
+            cuts via1 [expr {$xs-0.13}] [expr {min($yt,$ye)}] [expr {$xs+0.13}] [expr {max($yt,$ye)}]
         }
+        lappend terms [list $band $net $xs $yt [expr {$heavy eq "heavy"}]]
         incr n
     }
     # gate strap along the poly contacts to a riser left of the device
@@ -128,7 +127,7 @@ proc mos {inst device w l nf d g s x y heavy} {
     paint_um li [expr {$xg - 0.085}] [expr {$gy - 0.085}] $gx2 [expr {$gy + 0.085}]
     mcon $xg $gy
     via1 $xg $gy
-    lappend terms [list hi $g [g10 $xg] $gy 0]
+    lappend terms [list [expr {$flip ? "lo" : "hi"}] $g [g10 $xg] $gy 0]
     lassign [lindex [dict get $r bbox] 0] bx1 by1 bx2 by2
     return [list $terms $bx2 $by2]
 }
@@ -192,7 +191,7 @@ proc ring {type x1 y1 x2 y2} {
 # of one net get a suffix (vss_1). Rails are known as LEVEL.lo.NET and
 # LEVEL.hi.NET. Metal4 trunks join them by name.
 
-set XR 24.0    ;# left edge of the levels and capacitors
+set XR 19.0    ;# left edge of the levels and capacitors
 set xmax $XR   ;# right end of the levels so far
 
 proc band {key nets y} {
@@ -200,21 +199,33 @@ proc band {key nets y} {
         lassign $r net w
         if {$w eq ""} {set w 0.5}
         set y [expr {$y + $w / 2.}]
-        set ::rail($key.$net) [list [g10 $y] $w]
+        set ::rail($key.$net) [list [g10 $y] $w {} {}]
         set y [expr {$y + $w / 2. + 0.5}]
     }
     return $y
 }
 
 # Risers from the terminals to their rails, then the rails over the span of
-# their terminals (a rail without terminals, a shield, spans the level).
-proc wire {key terms xa xb {layer m2}} {
-    set span [dict create]
+# their terminals (a rail without terminals, a shield, spans the level). A
+# band can be met from below and from above, so risers of other nets that
+# would overlap there are an error.
+proc wire {terms xa xb {layer m2}} {
+    set bands {}
+    set clash {}
     foreach t $terms {
         lassign $t band net x y heavy
-        set k $key.$band.$net
+        set k $band.$net
         if {![info exists ::rail($k)]} {error "no rail $k"}
-        lassign $::rail($k) yr w
+        lassign $::rail($k) yr w a b
+        set y1 [expr {min($y,$yr)}]; set y2 [expr {max($y,$yr)}]
+        set rw [expr {$heavy ? 0.6 : 0.3}]
+        foreach other [expr {[info exists ::risers($band)] ? $::risers($band) : {}}] {
+            lassign $other xo o1 o2 no ow
+            if {$no ne $net && abs($xo - $x) < ($rw + $ow) / 2. + 0.2 && $o1 < $y2 + 0.3 && $y1 < $o2 + 0.3} {
+                lappend clash "$net and $no at x = $x"
+            }
+        }
+        lappend ::risers($band) [list $x $y1 $y2 $net $rw]
         if {$layer eq "m4"} {
             vseg m4 $x $y $yr 0.6
             via3 $x $yr
@@ -226,29 +237,33 @@ proc wire {key terms xa xb {layer m2}} {
             vseg m2 $x $y $yr 0.3
             via2 $x $yr
         }
-        if {[dict exists $span $k]} {
-            lassign [dict get $span $k] a b
-            dict set span $k [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
-        } else {
-            dict set span $k [list $x $x]
-        }
-    }
-    foreach k [array names ::rail $key.*] {
-        lassign $::rail($k) yr w
-        if {[dict exists $span $k]} {
-            lassign [dict get $span $k] a b
-            set a [expr {$a - 0.3}]; set b [expr {$b + 0.3}]
-        } else {
-            set a $xa; set b $xb
-        }
-        hseg m3 $a $b $yr $w
+        set a [expr {$a eq "" ? $x - 0.3 : min($a, $x - 0.3)}]
+        set b [expr {$b eq "" ? $x + 0.3 : max($b, $x + 0.3)}]
         set ::rail($k) [list $yr $w $a $b]
+        if {$band ni $bands} {lappend bands $band}
+    }
+    if {$clash ne ""} {error "risers meet: [join $clash {; }]"}
+    foreach band $bands {
+        foreach k [array names ::rail $band.*] {
+            lassign $::rail($k) yr w a b
+            if {$a eq ""} {set a $xa; set b $xb}
+            hseg m3 $a $b $yr $w
+            set ::rail($k) [list $yr $w $a $b]
+        }
     }
 }
 
-proc level {name y lo hi groups} {
+# A level is drawn on its own lower band, or, flipped (drains and gates
+# down), on the upper band of the level below, which its lists then name.
+proc level {name y lo hi groups {flip 0}} {
     global XR
-    set ring_y1 [expr {[band $name.lo $lo [expr {$y + 0.5}]] + 0.5}]
+    if {$flip} {
+        set below $lo
+        set ring_y1 $y
+    } else {
+        set below $name.lo
+        set ring_y1 [expr {[band $name.lo $lo [expr {$y + 0.5}]] + 0.5}]
+    }
     set y0 [expr {$ring_y1 + 0.9}]
     set terms {}
     set x $XR
@@ -264,7 +279,7 @@ proc level {name y lo hi groups} {
             if {$dev eq "res"} {
                 lassign [res $inst $l $nf $dn $sn $x $y0] t xe ye
             } else {
-                lassign [mos $inst $dev $w $l $nf $dn $gn $sn $x $y0 [expr {$heavy eq "heavy"}]] t xe ye
+                lassign [mos $inst $dev $w $l $nf $dn $gn $sn $x $y0 $heavy $flip] t xe ye
             }
             set terms [concat $terms $t]
             set x [expr {$xe + 0.5}]
@@ -274,15 +289,17 @@ proc level {name y lo hi groups} {
         set y2 [expr {$gtop + 0.7}]
         ring $type $x1 $ring_y1 $x2 $y2
         set tie [expr {$type eq "p" ? "vin" : "vss"}]
+        set ty [expr {$flip ? $y2 : $ring_y1}]
         foreach tx [list [expr {$x1 + 0.35}] [expr {$x2 - 0.35}]] {
-            via1 $tx $ring_y1
-            lappend terms [list lo $tie [g10 $tx] $ring_y1 0]
+            via1 $tx $ty
+            lappend terms [list [expr {$flip ? "hi" : "lo"}] $tie [g10 $tx] $ty 0]
         }
         set top [expr {max($top, $y2)}]
         set x [expr {$x2 + 2.5}]
     }
     set end [band $name.hi $hi [expr {$top + 0.75}]]
-    wire $name $terms $XR [expr {$x - 2.5}]
+    set terms [lmap t $terms {lreplace $t 0 0 [expr {[lindex $t 0] eq "lo" ? $below : "$name.hi"}]}]
+    wire $terms $XR [expr {$x - 2.5}]
     set ::xmax [expr {max($::xmax, $x - 2.5)}]
     set ::area($name) [list $ring_y1 $top]
     return [expr {$end + 0.5}]
@@ -322,7 +339,7 @@ proc caps {name y columns hi} {
         set top [expr {max($top, $by2)}]
     }
     set end [band $name.hi $hi [expr {$top + 1.5}]]
-    wire $name $terms $XR [expr {$x - 2.0}] m4
+    wire [lmap t $terms {lreplace $t 0 0 $name.hi}] $XR [expr {$x - 2.0}] m4
     set ::xmax [expr {max($::xmax, $x - 2.0)}]
     return [expr {$end + 0.5}]
 }
@@ -400,41 +417,48 @@ set y [caps c2 $y {
 # Boost
 # ============================================================================
 
+# Bleeder and its mirror on a level of their own, at its right end next to
+# the vss and vout pins, so that the droop side's nodes are not stretched
+# to the bleeder's height and its heavy rails stay short
+set y [level bleed $y {{vss 3.0}} {{vout 3.0} x_hold tail} {
+    gap 84.0
+    n {
+        {x_xn41 sky130_fd_pr__nfet_01v8_lvt 0.5 1 1 x_hold x_hold vss}
+        {x_xn43 sky130_fd_pr__nfet_01v8_lvt 12 1 1 tail x_hold vss}
+        {x_xn42 sky130_fd_pr__nfet_01v8_lvt 600 1 24 vout x_hold vss heavy}
+    }
+}]
+
 # Droop side: the detector and the pull-down mirror, the dead-zone copy xn60
 # (3 units) about the detector diode xn2, then the detector's bias diodes.
-# Bleeder and its mirror beside it, nearest the vss and vout pins.
+# Its upper band is shared with the flipped level above, so that the droop
+# mirror's nodes each run on one short rail.
 set X60 {sky130_fd_pr__nfet_01v8_lvt 2 4 1 x_dzd x_coupled vss}
 set y [level boost_low $y {x_rbias x_coupled {vss 3.0}} \
-    {{vout 3.0} {gate 1.4} {x_pull 1.4} x_droop x_dzd x_gbias x_coupled x_rbias
-     x_hold tail vss_1 nbias vss_2} [list \
+    {{gate 1.4} x_coupled x_rbias tail x_pull x_droop x_dzd x_gbias x_hold
+     vss_1 nbias vss_2 pbias vss_3 x_rgate x_trig x_ceil x_rrep x_rise vin} [list \
     n [list \
         {x_xn1 sky130_fd_pr__nfet_01v8_lvt 8 2 1 x_droop x_gbias x_coupled} \
-        {x_xn15 sky130_fd_pr__nfet_01v8 0.7 0.5 1 x_pull x_pull vss heavy} \
+        {x_xn15 sky130_fd_pr__nfet_01v8 0.7 0.5 1 x_pull x_pull vss cuts} \
         {x_xn16 sky130_fd_pr__nfet_01v8 3 0.5 1 gate x_pull vss heavy} \
         {x_xn17 sky130_fd_pr__nfet_01v8 0.7 0.5 1 tail x_pull vss} \
         {x_xn24 sky130_fd_pr__nfet_01v8_lvt 1.6 2 1 x_pull nbias vss} \
         [list x_xn60a {*}$X60] \
         {x_xn2 sky130_fd_pr__nfet_01v8_lvt 2 4 1 x_coupled x_coupled vss} \
         [list x_xn60b {*}$X60] [list x_xn60c {*}$X60] \
-        {x_xn61 sky130_fd_pr__nfet_01v8_lvt 20 1 1 x_dzd x_hold vss} \
+        {x_xn61 sky130_fd_pr__nfet_01v8_lvt 20 1 4 x_dzd x_hold vss} \
         {x_xn8 sky130_fd_pr__nfet_01v8_lvt 8 2 1 x_gbias x_gbias x_rbias} \
-        {x_xn9 sky130_fd_pr__nfet_01v8_lvt 2 4 1 x_rbias x_rbias vss}] \
-    n {
-        {x_xn41 sky130_fd_pr__nfet_01v8_lvt 0.5 1 1 x_hold x_hold vss}
-        {x_xn43 sky130_fd_pr__nfet_01v8_lvt 12 1 1 tail x_hold vss}
-        {x_xn42 sky130_fd_pr__nfet_01v8_lvt 600 1 24 vout x_hold vss heavy}
-    }]]
+        {x_xn9 sky130_fd_pr__nfet_01v8_lvt 2 4 1 x_rbias x_rbias vss}]]]
 
 # The boost's pfets, then the release side: follower and replica stack,
 # and the trigger xn40 (8 units) about the rise diode xn50 and its replica
 # xn53, which sit side by side.
 set X40 {sky130_fd_pr__nfet_01v8_lvt 1 2 1 x_trig x_rise vss}
-set y [level boost_high $y {x_rise x_rrep x_ceil vss {vin 1.4}} \
-    {{x_pull 1.4} x_droop x_dzd x_gbias x_ceil x_hold x_trig x_rgate x_rrep x_rise
-     vin vss_1 pbias vss_2 nbias vss_3} [list \
+set y [level boost_high $y boost_low.hi {{vin 1.4} vss x_ceil x_rrep x_rise} [list \
     p {
+        {gap 0.6}
         {x_xp11 sky130_fd_pr__pfet_01v8_lvt 1.4 0.7 1 x_droop x_droop vin}
-        {x_xp12 sky130_fd_pr__pfet_01v8_lvt 5.6 0.7 1 x_pull x_droop vin heavy}
+        {x_xp12 sky130_fd_pr__pfet_01v8_lvt 5.6 0.7 1 x_pull x_droop vin cuts}
         {x_xp10 sky130_fd_pr__pfet_01v8_lvt 1 1 1 x_droop x_dzd vin}
         {x_xp60 sky130_fd_pr__pfet_01v8_lvt 1 1 1 x_dzd x_dzd vin}
         {x_xp3 sky130_fd_pr__pfet_01v8_lvt 4 3 1 x_gbias pbias vin}
@@ -451,7 +475,7 @@ set y [level boost_high $y {x_rise x_rrep x_ceil vss {vin 1.4}} \
         {x_xn53 sky130_fd_pr__nfet_01v8_lvt 1 2 1 x_rrep x_rrep vss} \
         {x_xn50 sky130_fd_pr__nfet_01v8_lvt 1 2 1 x_rise x_rise vss} \
         [list x_xn40e {*}$X40] [list x_xn40f {*}$X40] [list x_xn40g {*}$X40] [list x_xn40h {*}$X40] \
-        {x_xn44 sky130_fd_pr__nfet_01v8_lvt 0.42 4 1 x_hold nbias vss}]]]
+        {x_xn44 sky130_fd_pr__nfet_01v8_lvt 0.42 4 1 x_hold nbias vss}]] 1]
 
 # ============================================================================
 # Bias and start-up
@@ -466,7 +490,7 @@ set y [level boost_high $y {x_rise x_rrep x_ceil vss {vin 1.4}} \
 set A {sky130_fd_pr__nfet_01v8_lvt 8 2 1 nbias nbias vss}
 set B {sky130_fd_pr__nfet_01v8_lvt 8 2 1 pbias nbias b_src}
 set D {sky130_fd_pr__nfet_01v8_lvt 8 2 1 vss vss vss}
-set y [level bias $y {vout vin b_rdrain vss_1 b_src vss} \
+set y [level bias $y {vout vin b_rdrain vss_1 b_src {vss 1.0}} \
     {gate b_rdrain a_share tail b_vcas b_sense s_hold vss vss_1 nbias vss_2 pbias vss_3} [list \
     n [list \
         [list b_dn1 {*}$D] [list b_xn2a {*}$B] [list b_xn2b {*}$B] [list b_xn1 {*}$A] \
@@ -504,7 +528,7 @@ set D {sky130_fd_pr__nfet_01v8_lvt 8 2 1 vss vss vss}
 set A {sky130_fd_pr__nfet_01v8_lvt 5 1 1 a_diode fb tail}
 set B {sky130_fd_pr__nfet_01v8_lvt 5 1 1 gate vref tail}
 set P {sky130_fd_pr__nfet_01v8_lvt 5 1 1 vss vss vss}
-set y [level amp_low $y {a_rep a_bufd a_buf tail vss} \
+set y [level amp_low $y {a_rep a_bufd a_buf tail {vss 1.0}} \
     {a_buf a_bufd a_rep a_vcn a_diode gate vss fb vss_1 vref vss_2} [list \
     n [list \
         [list a_dn3 {*}$D] \
@@ -522,7 +546,7 @@ set y [level amp_low $y {a_rep a_bufd a_buf tail vss} \
 set A {sky130_fd_pr__pfet_01v8_lvt 9 4.5 1 a_diode a_diode vin}
 set B {sky130_fd_pr__pfet_01v8_lvt 9 4.5 1 gate a_diode vin}
 set M {sky130_fd_pr__pfet_01v8_lvt 9 4.5 1 vin vin vin}
-set y [level amp_high $y {a_buf2 a_bufd2 vss vin} \
+set y [level amp_high $y {a_buf2 a_bufd2 {vss 1.0} {vin 1.0}} \
     {a_buf2 a_bufd2 a_vcn a_diode gate a_share vss_1 pbias vss_2 vin vss} [list \
     n [list \
         [list a_dn5 {*}$D] \
@@ -546,35 +570,32 @@ set ytop $y
 
 set x [expr {$XR - 1.5}]
 foreach {net items} {
-    x_droop   {boost_low.hi.x_droop boost_high.hi.x_droop}
-    x_pull    {boost_low.hi.x_pull boost_high.hi.x_pull}
-    x_dzd     {boost_low.hi.x_dzd boost_high.hi.x_dzd}
-    x_gbias   {boost_low.hi.x_gbias boost_high.hi.x_gbias}
-    x_hold    {c2.hi.x_hold boost_low.hi.x_hold boost_high.hi.x_hold}
-    x_rise    {c1.hi.x_rise boost_high.lo.x_rise boost_high.hi.x_rise}
+    x_hold    {c2.hi.x_hold bleed.hi.x_hold boost_low.hi.x_hold}
+    x_rise    {c1.hi.x_rise boost_low.hi.x_rise boost_high.hi.x_rise}
     x_coupled {c1.hi.x_coupled boost_low.lo.x_coupled boost_low.hi.x_coupled}
-    vss       {boost_low.hi.vss_2 boost_high.hi.vss_3 bias.hi.vss_3 bias.lo.vss amp_high.hi.vss_2}
-    pbias     {boost_high.hi.pbias bias.hi.pbias amp_high.hi.pbias}
-    vss       {boost_high.hi.vss_2 bias.hi.vss_2 bias.lo.vss_1 amp_high.hi.vss_1}
-    nbias     {boost_low.hi.nbias boost_high.hi.nbias bias.hi.nbias}
-    vss       {boost_low.hi.vss_1 boost_high.hi.vss_1 bias.hi.vss_1 bias.hi.vss}
+    vss       {boost_low.hi.vss_3 bias.hi.vss_3 bias.lo.vss amp_high.hi.vss_2}
+    pbias     {boost_low.hi.pbias bias.hi.pbias amp_high.hi.pbias}
+    vss       {boost_low.hi.vss_2 bias.hi.vss_2 bias.lo.vss_1 amp_high.hi.vss_1}
+    nbias     {boost_low.hi.nbias bias.hi.nbias}
+    vss       {boost_low.hi.vss_1 bias.hi.vss_1 bias.hi.vss}
     s_hold    {c2.hi.s_hold bias.hi.s_hold}
     a_share   {bias.hi.a_share amp_high.hi.a_share}
     a_vcn     {amp_low.hi.a_vcn amp_high.hi.a_vcn}
     a_diode   {amp_low.hi.a_diode amp_high.hi.a_diode}
-    tail      {boost_low.hi.tail bias.hi.tail amp_low.lo.tail}
+    tail      {bleed.hi.tail boost_low.hi.tail bias.hi.tail amp_low.lo.tail}
     a_buf     {c2.hi.a_buf amp_low.lo.a_buf amp_low.hi.a_buf}
     a_buf2    {c1.hi.a_buf2 amp_high.lo.a_buf2 amp_high.hi.a_buf2}
 } {
-    set w [expr {$net eq "x_pull" ? 1.0 : 0.6}]
-    trunk $x $w $items
-    set x [expr {$x - 0.6 - $w}]
+    trunk $x 0.6 $items
+    set x [expr {$x - 1.2}]
 }
 
 # nets that only join their own level's two bands
-foreach {level net} {boost_low x_rbias boost_high x_ceil boost_high x_rrep bias b_rdrain
-                     amp_low a_bufd amp_low a_rep amp_high a_bufd2} {
-    jumper $level.lo.$net $level.hi.$net
+foreach {a b} {boost_low.lo.x_rbias boost_low.hi.x_rbias boost_low.hi.x_ceil boost_high.hi.x_ceil
+               boost_low.hi.x_rrep boost_high.hi.x_rrep bias.lo.b_rdrain bias.hi.b_rdrain
+               amp_low.lo.a_bufd amp_low.hi.a_bufd amp_low.lo.a_rep amp_low.hi.a_rep
+               amp_high.lo.a_bufd2 amp_high.hi.a_bufd2} {
+    jumper $a $b
 }
 
 # ============================================================================
@@ -585,40 +606,40 @@ foreach {level net} {boost_low x_rbias boost_high x_ceil boost_high x_rrep bias 
 # and the amplifier have quiet vss, vout, vin and gate trunks of their own,
 # which meet the heavy ones only on the pin's metal4.
 
-lassign $area(boost_low) low_y1 low_y2
+lassign $area(bleed) low_y1 low_y2
 lassign $area(boost_high) high_y1 high_y2
 lassign $area(bias) bias_y1 bias_y2
 
 set XE [expr {$xmax + 22.0}]
 
 # bleeder, pull-down and boost supplies straight to their pins
-edge boost_low.lo.vss
-edge boost_low.hi.vout
-edge boost_high.lo.vin
+edge bleed.lo.vss
+edge bleed.hi.vout
+edge boost_high.hi.vin
 
 # quiet gate, the heavy gate of the pull-down, quiet vout, vss and vin
 set xt [expr {$xmax + 3.0}]
 trunk $xt 1.0 [list c1.hi.gate bias.hi.gate amp_low.hi.gate amp_high.hi.gate [expr {$bias_y1 + 4.0}]]
 trunk [expr {$xt + 2.5}] 2.0 [list boost_low.hi.gate [expr {$bias_y1 + 7.0}]]
-trunk [expr {$xt + 5.0}] 1.0 [list c1.hi.vout c2.hi.vout bias.lo.vout [expr {[y boost_low.hi.vout] - 6.0}]]
-trunk [expr {$xt + 7.5}] 1.0 [list c2.hi.vss bias.lo.vss bias.lo.vss_1 bias.hi.vss bias.hi.vss_1 \
+trunk [expr {$xt + 5.0}] 1.0 [list c1.hi.vout c2.hi.vout bias.lo.vout [expr {[y bleed.hi.vout] - 6.0}]]
+trunk [expr {$xt + 7.5}] 2.0 [list c2.hi.vss bias.lo.vss bias.lo.vss_1 bias.hi.vss bias.hi.vss_1 \
     bias.hi.vss_2 bias.hi.vss_3 amp_low.lo.vss amp_low.hi.vss amp_low.hi.vss_1 amp_low.hi.vss_2 \
     amp_high.lo.vss amp_high.hi.vss amp_high.hi.vss_1 amp_high.hi.vss_2 [expr {$low_y1 + 2.0}]]
-trunk [expr {$xt + 10.0}] 1.0 [list c1.hi.vin bias.lo.vin amp_high.lo.vin amp_high.hi.vin [expr {$high_y1 + 3.0}]]
-trunk [expr {$xt + 12.5}] 1.0 [list boost_high.lo.vss [expr {$low_y1 + 4.5}]]
-trunk [expr {$xt + 15.0}] 1.0 [list boost_high.hi.vin [expr {$high_y1 + 6.0}]]
+trunk [expr {$xt + 10.5}] 1.0 [list c1.hi.vin bias.lo.vin amp_high.lo.vin amp_high.hi.vin [expr {$high_y2 - 2.0}]]
+trunk [expr {$xt + 12.5}] 1.0 [list boost_low.lo.vss boost_high.hi.vss [expr {$low_y1 + 4.5}]]
+trunk [expr {$xt + 15.0}] 1.0 [list boost_low.hi.vin [expr {$high_y2 - 5.0}]]
 
 # fb and vref between vss shields straight out to their pins by the pair
 edge amp_low.hi.fb
 edge amp_low.hi.vref
 foreach k {vss vss_1 vss_2} {edge amp_low.hi.$k 0}
 
-set vss_y [y boost_low.lo.vss]
-set vout_y [y boost_low.hi.vout]
-set vin_y [y boost_high.lo.vin]
+set vss_y [y bleed.lo.vss]
+set vout_y [y bleed.hi.vout]
+set vin_y [y boost_high.hi.vin]
 set fb_y [y amp_low.hi.fb]
 set vref_y [y amp_low.hi.vref]
-pin vin  [expr {$vin_y - 1.5}] [expr {$vin_y + 8.5}]
+pin vin  [expr {$vin_y - 8.5}] [expr {$vin_y + 1.5}]
 pin vss  [expr {$vss_y - 2.0}] [expr {$vss_y + 8.0}]
 pin vref [expr {$vref_y - 0.7}] [expr {$vref_y + 0.7}]
 pin fb   [expr {$fb_y - 0.7}] [expr {$fb_y + 0.7}]
