@@ -656,16 +656,59 @@ from a floor of 0.44 to 0.77 uA to about 18 uA at 10 mA.
 ---------
 
 The core is drawn by ``layout/boglet_core.tcl`` in Magic from the kit's
-device generators and measures 255.5 x 459.2 um (117,320 um²). It was
-185 x 406 um before the current-buffer compensation, whose eight MIM
-units (five more than the former Cc) widen the capacitor band and whose
-buffer devices add rows of transistors above it. Magic's full
-rules and the kit's KLayout deck report no error and netgen matches it to
-the schematic (``signoff run signoff/boglet_core.toml``). The input pair
-is 4 + 4 units in ABBA ABBA with dummies, the mirror 2 + 2 in ABBA and the
-reference's pair BBABB, each group in one guard ring. The MIM columns sit
-at the bottom and a metal4 spine runs down the left side. The ports are
-metal4 pins on the top edge. The picture is drawn by ``make layout-png``.
+device generators and measures 164.8 x 411.5 um. Magic's full rules and
+the kit's KLayout deck report no error and netgen matches it to the
+schematic (``signoff run signoff/boglet_core.toml``). The input pair is
+4 + 4 units in ABBA ABBA with dummies, the mirror 2 + 2 in ABBA and the
+reference's pair BBABB, each group in one guard ring, and the rise diode
+xn50 sits beside its replica xn53. The MIM units sit in two rows at the
+bottom. Above them the bleeder, the droop and release sides of the boost,
+the reference with the gate sensor and start-up, and the amplifier are
+placed in levels of guard rings between bands of metal3 rails. Named
+metal4 trunks join the rails, the inner nets on the left and the supplies
+and the gate on the right. nbias, pbias, fb and vref run between vss
+shields. The bleeder and the gate pull-down have rails of their own into
+the pins, and the quiet lines of the reference, the amplifier and the MIM
+plates meet them only on the pins. The drops at the ties are recorded in
+the note "IR drops of the core's supplies and gate". The picture is drawn
+by ``make layout-png``.
+
+The ports are metal4 pins on the right edge, where the pass array abuts
+the core next to the gate pin. The gate sensor's replica xp4 is the device
+nearest that pin. The pins are listed in the following table (boxes in um,
+in the cell's coordinates).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Box
+     - Carries
+   * - vin
+     - metal4
+     - 163.21, 277.20 to 165.21, 287.20
+     - supply of the core
+   * - vss
+     - metal4
+     - 163.21, 192.60 to 165.21, 202.60
+     - ground, the bleeder's and the pull-down's return
+   * - vref
+     - metal4
+     - 163.21, 379.88 to 165.21, 381.28
+     - reference input, next to the input pair
+   * - fb
+     - metal4
+     - 163.21, 377.88 to 165.21, 379.28
+     - feedback input, next to the input pair
+   * - gate
+     - metal4
+     - 163.21, 299.90 to 165.21, 309.90
+     - pass gate, up to 1.07 mA of pull-down
+   * - vout
+     - metal4
+     - 163.21, 218.52 to 165.21, 228.52
+     - output, up to 2.04 mA of bleeder
 
 .. image:: plots/layout.png
 

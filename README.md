@@ -115,6 +115,11 @@ Build the core's layout (`build/layout/boglet_core.gds`) from its script:
 
     make layout
 
+Read the IR drops at the ties of the core's supplies and gate from Magic's
+resistance extraction (into `build/ir_drop`, with KLayout's Python module):
+
+    make ir-drop
+
 Run the main benches at the typical corner:
 
     make typical
