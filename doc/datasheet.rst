@@ -656,9 +656,9 @@ from a floor of 0.44 to 0.77 uA to about 18 uA at 10 mA.
 ---------
 
 The core is drawn by ``layout/boglet_core.tcl`` in Magic from the kit's
-device generators and measures 164.8 x 411.5 um. Magic's full rules and
-the kit's KLayout deck report no error and netgen matches it to the
-schematic (``signoff run signoff/boglet_core.toml``). The input pair is
+device generators and measures 164.8 x 411.5 um (67,818 um²). Magic's
+full rules and the kit's KLayout deck report no error and netgen matches it
+to the schematic (``signoff run signoff/boglet_core.toml`` on 5bcb82c). The input pair is
 4 + 4 units in ABBA ABBA with dummies, the mirror 2 + 2 in ABBA and the
 reference's pair BBABB, each group in one guard ring, and the rise diode
 xn50 sits beside its replica xn53. The MIM units sit in two rows at the

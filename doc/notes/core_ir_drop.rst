@@ -192,8 +192,7 @@ limit by 16 %.
 ---------
 
 The figures below were made by ``make ir-drop`` (``layout/ir_drop.py``) on
-the layout that was committed with this note. The run folder is
-``build/ir_drop``. The steps are as follows.
+the layout of 5bcb82c. The run folder is ``build/ir_drop``. The steps are as follows.
 
 1. Magic flattens ``build/layout/boglet_core.gds`` and extracts it with
    ``extresist`` (threshold 0, tolerance 1e-6). The resistance network of
