@@ -7,7 +7,7 @@ BENCHES := regulation quiescent dropout stability psr load_step load_mid startup
 PYTHON  ?= python3
 
 .PHONY: typical test layout layout-core layout-pass layout-cap layout-divider layout-macro \
-        pass-merged layout-png cap-resistance signoff check cap plots model-table crossings clean
+        pass-merged layout-png cap-resistance ir-drop signoff check cap plots model-table crossings clean
 
 # main benches at the typical corner
 typical:
@@ -67,6 +67,11 @@ layout-png: layout
 # never by CI (about three minutes, needs KLayout's Python module)
 cap-resistance: layout-cap
 	$(PYTHON_EXE) layout/cap_resistance.py build/layout/boglet_cap.gds build/layout/cap_resistance
+
+# IR drops at the ties of the core's supplies and gate, from Magic's
+# resistance extraction (needs KLayout's Python module)
+ir-drop: layout-core
+	$(PYTHON_EXE) layout/ir_drop.py build/layout/boglet_core.gds build/ir_drop
 
 # ============================================================================
 # Sign-off
