@@ -107,7 +107,11 @@ set pass_vin  [ys [pinbox boglet_pass vin]]
 # capacitor buses on its left edge: vout metal5, vss metal4
 lassign [pinbox boglet_cap vout] - - cap_bus_x2 cap_top
 
-set TOP [expr {$PASS_Y + 72.37}]
+# the top edge is the core's, where vin, vout and vref have their pins
+load boglet_core -silent
+select top cell
+set TOP [expr {[lindex [box values] 3] / 200.}]
+load boglet -silent
 
 # ----------------------------------------------------------- divider shield
 # Metal3 on vss over the divider's body, under every line that crosses it
