@@ -62,6 +62,7 @@ pass-merged: layout-pass
 PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/boglet_core.gds doc/plots/layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/boglet.gds doc/plots/macro.png
 
 # the output capacitor's strap resistance from its GDS, run by hand and
 # never by CI (about three minutes, needs KLayout's Python module)

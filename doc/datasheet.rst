@@ -655,6 +655,107 @@ from a floor of 0.44 to 0.77 uA to about 18 uA at 10 mA.
 6. Layout
 ---------
 
+6.1 The macro
+~~~~~~~~~~~~~
+
+Boglet is delivered as the macro ``boglet``, drawn by ``layout/boglet.tcl``
+in Magic from the GDS of its four leaves, with its LEF written by Magic
+(``build/layout/boglet.lef``, every metal outside the pins an obstruction).
+It measures 601.7 x 411.5 um (247,580 um²). The core sits on the left.
+The divider stands in the channel beside it, with its tap level with the
+core's fb pin, under a metal3 sheet on vss that shields it from the lines
+that cross it. The output capacitor fills the right, and the pass array
+lies above it with its gate strap facing the core. Power runs on metal4
+and metal5. vin is a metal5 sheet over the pass's source bus that forms
+the vin pin, vout a metal5 sheet over its drain bus that drops onto the
+capacitor's bus and runs to the vout pin, and vss a 28 um metal5 strap from
+the core's and the capacitor's returns to the vss pin. The divider's top is
+taken from the vout pin's strap, so the loop holds vout at the pin. Magic's
+full rules and the kit's KLayout deck report no error on the macro, and
+netgen matches its flat extraction to ``circuit/boglet_macro.sp``
+(``signoff run signoff/boglet_macro.toml``, PLACEHOLDER_MACRO_RUN).
+
+.. image:: plots/macro.png
+
+The pins are listed in the following table (boxes in um, in the macro's
+coordinates, as the LEF gives them).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+     - Box
+   * - vin
+     - metal5
+     - top
+     - 225.61, 385.63 to 385.62, 411.49
+   * - vout
+     - metal5
+     - top
+     - 396.12, 393.40 to 416.12, 411.49
+   * - vref
+     - metal4
+     - top
+     - 165.56, 379.88 to 166.06, 411.49
+   * - vss
+     - metal5
+     - bottom
+     - 186.61, 0 to 214.61, 104.99
+
+The leaves are listed in the following table. Each has its own
+configuration of kind analog with one row on that leaf alone, in the whole
+regulator with the other leaves as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Script
+     - Size (um)
+     - Configuration and row
+   * - boglet_core
+     - ``layout/boglet_core.tcl``
+     - 164.8 x 411.5
+     - ``boglet_core.toml``, core_dropout
+   * - boglet_pass
+     - ``layout/boglet_pass.tcl``
+     - 160.5 x 56.0
+     - ``boglet_pass.toml``, pass_dropout
+   * - boglet_divider
+     - ``layout/boglet_divider.tcl``
+     - 17.1 x 276.7
+     - ``boglet_divider.toml``, divider_error
+   * - boglet_cap
+     - ``layout/boglet_cap.tcl``
+     - 376.5 x 319.0
+     - ``boglet_cap.toml``, cap_undershoot
+
+The pass array is one row of 320 fingers of 7.8/0.18 um from the kit's
+generator in one n-well ring, each finger's gate strapped at both ends and
+the gate's two straps joined by a metal3 frame. Its source and drain buses
+are 22 um of metal3 and metal4 joined by via3 arrays. The divider is seven
+res_high_po_1p41 units of 1.41 x 260 um in one row, ordered D L U L U L D
+(U the two units above the tap, L the three below, D a dummy on vss), so
+both halves share a centroid. The capacitor is 110 MIM units of 30 x 30 um
+in 11 columns and 10 rows (199.98 pF in the kit's typical model), with
+the bottom plates joined into one metal3 plane on vss and the top plates
+strapped on metal5 to vout.
+
+The gate sensor's replica xp4 stays in the core, as the device nearest the
+core's gate pin, about 23 um from the pass array's gate strap. The
+sensor's ratio needs only 20 %, while a replica inside the array would
+bring its drain, a node held near vout by the cascode, through the array's
+heavy buses. The array's gradients are set by its own heat, at most
+4.5 mW at ff_hot, and by the 160 um length of the row, and shift the
+ratio by a few percent at most against a single finger's mismatch of about
+6 mV in its threshold. The row sensor_ratio measures the ratio on the
+extracted macro's leaves at every corner.
+
+6.2 The core
+~~~~~~~~~~~~
+
 The core is drawn by ``layout/boglet_core.tcl`` in Magic from the kit's
 device generators and measures 164.8 x 411.5 um (67,818 um²). Magic's
 full rules and the kit's KLayout deck report no error and netgen matches it
@@ -670,12 +771,11 @@ and the gate on the right. nbias, pbias, fb and vref run between vss
 shields. The bleeder and the gate pull-down have rails of their own into
 the pins, and the quiet lines of the reference, the amplifier and the MIM
 plates meet them only on the pins. The drops at the ties are recorded in
-the note "IR drops of the core's supplies and gate". The picture is drawn
-by ``make layout-png``.
+the note "IR drops of the core's supplies and gate".
 
-The ports are metal4 pins on the right edge, where the pass array abuts
-the core next to the gate pin. The gate sensor's replica xp4 is the device
-nearest that pin. The pins are listed in the following table (boxes in um,
+The ports are metal4 pins on the right edge, which faces the divider,
+the pass array and the capacitor in the macro. The gate sensor's replica
+xp4 is the device nearest the gate pin. The pins are listed in the following table (boxes in um,
 in the cell's coordinates).
 
 .. list-table::
@@ -712,9 +812,155 @@ in the cell's coordinates).
 
 .. image:: plots/layout.png
 
-The pass array, the divider and the output capacitor are not drawn. Their
-wire loads are estimated (200 fF on the gate, 300 fF on vout and 20 fF on
-the divider's tap).
+6.3 Currents
+~~~~~~~~~~~~
+
+Every path that carries more than 0.1 mA is sized to the kit's average
+current limits at Tj = 90 C, as the technology LEF of the kit's
+sky130_fd_sc_hd library gives them: 0.36 mA a cut for mcon, 0.29 mA for
+via1, 0.48 mA for via2 and via3 and 2.49 mA for via4, and 2.8 mA/um of
+width for metal1 and metal2, 6.8 mA/um for metal3 and metal4 and
+10.17 mA/um for metal5. The heavy paths are listed in the following table,
+with cuts counted in the written GDS. The core's every stripe and riser is
+listed in the note "IR drops of the core's supplies and gate".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Layer
+     - Width (um)
+     - Cuts
+     - Current (mA)
+     - Limit (mA)
+   * - core, bleeder's vss and vout rails to the pins
+     - metal3, via3
+     - 3.0
+     - 28 each
+     - 2.04
+     - 20.4, 13.4
+   * - core, pull-down's gate rail and trunk
+     - metal3, via3, metal4
+     - 1.4, 2.0
+     - 12, 12
+     - 1.07
+     - 9.52, 5.76, 13.6
+   * - core, pull-down's vss rail to the pin
+     - metal3, via3
+     - 3.0
+     - 14
+     - 1.07
+     - 20.4, 6.72
+   * - core, boost's vin rail to the pin
+     - metal3, via3
+     - 1.4
+     - 12
+     - 0.31
+     - 9.52, 5.76
+   * - pass, each source or drain stripe
+     - metal1, metal2
+     - 0.26
+     - 21 mcon, 22 via1
+     - 0.076
+     - 0.73
+   * - pass, vin and vout buses
+     - metal3, metal4
+     - 22.0
+     - over 8,600 via2, 21,600 via3
+     - 12.1
+     - 149.6
+   * - macro, vin sheet over the pass
+     - metal5, via4
+     - 160
+     - via4 array over the bus
+     - 12.1
+     - 1627
+   * - macro, vout from the pass to the pin
+     - metal5
+     - 20
+     -
+     - 12.1
+     - 203
+   * - macro, core's vin, vout, vss and gate ties
+     - metal4, via4
+     - 10
+     - via4 arrays of 10 x 6 to 28 x 10 um
+     - 2.04 at most
+     - 68
+   * - macro, vss strap to the pin
+     - metal5
+     - 28
+     -
+     - 3.1 (bleeder and pull-down)
+     - 285
+
+6.4 IR drops
+~~~~~~~~~~~~
+
+Extraction is capacitance only, so the drops were found apart from it. In
+the core, Magic's resistance extraction of vin, vout, vss and the gate bus
+(``make ir-drop``) was solved with the devices' currents at tt, 1.85 V and
+10 mA plus the bleeder's 2.04 mA. The worst drops are listed in the
+following table, from the note "IR drops of the core's supplies and gate".
+The former core shared 15.5 Ohm of vss between the bleeder and the pin and
+lifted these ties by 20 to 32 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ties
+     - vss
+     - vin
+     - vout
+   * - reference
+     - +1.10 mV
+     - -0.46 mV
+     -
+   * - amplifier
+     - +1.05 mV
+     - -0.91 mV
+     -
+   * - MIM plates
+     -
+     -
+     - -0.11 mV
+
+The bleeder alone moves the quiet ties by 0.10 mV. The pull-down's drain
+sits 10.4 mV below the gate pin at 1.07 mA. Outside the core, the drops
+are estimated from the kit's sheet resistance (36 mOhm a square of
+metal5, 56 mOhm of metal4). The vss strap is 7 squares of metal5 from the
+core's pin to the macro's, 0.26 Ohm, so the bleeder lifts the core's vss
+by 0.5 mV while it runs, and the gate's path of 12 squares of metal4 adds
+0.7 mV to the pull-down's drop. The capacitor's plates reach its buses
+through at most 151 mOhm on vout and 170 mOhm on vss (note "Strap
+resistance of the output capacitor", joined at the middle of the edge as
+the macro joins them).
+
+6.5 Wiring between the leaves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The regulator's rows simulate each leaf as its extraction. The wiring
+between the leaves is the macro's flat extraction less the leaves' own
+(``layout/wire_loads.py``), and ``circuit/boglet.sp`` keeps it as wire
+loads: 51 fF from the gate to vss and 15 fF to vin, 267 fF from vout to
+vss, 337 fF from vin to vss and 16 fF from vin to vout. fb and vref gain
+under 2 fF. The macro's own row runs the load step on its flat extraction,
+every pass finger included, once at ss_hot.
+
+6.6 The pass array in the regulator's rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts each of the pass array's 320 fingers as a device, which
+makes a load step or a dropout run about eight times slower. The
+regulator's rows therefore simulate the pass as its extraction with the
+fingers, which all join gate, vin and vout, merged into the schematic's
+eight devices by ``layout/merge_pass.py``, keeping every extracted
+capacitor and the drawn junctions. On the same circuits the merged and
+the finger-by-finger netlists gave the same undershoot at ss_hot
+(145.90 mV) and dropouts 0.44 mV apart at ss_cold, at 22 s against 176 s
+of CPU for the load step (note "How the regulator simulates the drawn
+pass array"). The pass array's own row and the macro's row simulate every
+finger.
 
 7. Model
 --------
@@ -788,20 +1034,35 @@ patched copy and on f9902ca).
 8. Verification
 ---------------
 
-Two sign-off configurations are run by CI (``bash .ci/run``), which ends in
-the verdict of ``signoff``; only SIGNOFF PASS is signed off.
+Six sign-off configurations are run by CI (``bash .ci/run``), which ends
+in the verdict of ``signoff``; only SIGNOFF PASS is signed off.
 
-- ``signoff/boglet_core.toml`` checks the drawn core: DRC in Magic and
-  KLayout, LVS in netgen, the extraction, and the core's dropout in the
-  whole regulator.
+- ``signoff/boglet_core.toml``, ``boglet_pass.toml``,
+  ``boglet_divider.toml`` and ``boglet_cap.toml`` check each drawn leaf:
+  DRC in Magic and KLayout, LVS in netgen, the extraction, and one row on
+  that leaf alone in the whole regulator with the other leaves as
+  schematics (the core's and the pass array's dropout, the output error,
+  and the undershoot at ss_hot). Two pair drains swapped in the core's
+  layout are caught by LVS.
+- ``signoff/boglet_macro.toml`` checks the macro: DRC, LVS of its flat
+  extraction against ``circuit/boglet_macro.sp``, its LEF, and the load
+  step's undershoot at ss_hot on that extraction, every pass finger
+  included.
 - ``signoff/boglet.toml`` runs every row of the specification and the
-  project's own rows at the four corners with the core extracted,
-  30-sample mismatch runs where matching matters, and three planted
-  faults. Leaving out the sensor's cascode is caught by the sensor's
-  ratio, leaving out the start-up injector by the reference's state after
-  start-up, and building Cff from one unit by the rejection at 1 mA. A fourth
-  fault, two pair drains swapped in the layout, is caught by LVS in the
-  core's configuration.
+  project's own rows at the four corners on the leaves' extractions (the
+  pass array's fingers merged), 30-sample mismatch runs where matching
+  matters, and three planted faults. Leaving out the sensor's cascode is
+  caught by the sensor's ratio, leaving out the start-up injector by the
+  reference's state after start-up, and building Cff from one unit by the
+  rejection at 1 mA.
+
+The CPU time of each row is listed in the following table, from the
+sign-off run named in the introduction. Each run is one ngspice thread,
+timed from its start to its log's last line. Rows that read the same runs
+(function_typical and function, undershoot and settling, the start-up
+rows) each count them.
+
+.. include:: cpu_table.rst
 
 The block benches were run at the crossings of the ranges and are recorded
 in ``doc/crossings.rst``, the design review's findings in
@@ -812,12 +1073,16 @@ in ``doc/crossings.rst``, the design review's findings in
 
 The following were not run or not checked.
 
-- The pass array, divider and output capacitor are not drawn, so their
-  wiring, the array's gate resistance and the capacitor's series
-  resistance are estimates or absent. No LEF is written, and antenna and
-  density rules were not run on the core.
-- The extraction is capacitance only. Magic counts the metal4 over metal3
-  inside each MIM unit as wiring, which makes every MIM about 4 % larger.
+- The extraction is capacitance only. The core's IR drops come from
+  Magic's resistance extraction at tt and 10 mA, the drops on the
+  macro's straps and the capacitor's series resistance from the kit's
+  sheet resistance, and the pass array's gate resistance across its
+  fingers is not extracted. Antenna and density rules were not run.
+- Magic counts the metal4 over metal3 inside each MIM unit as wiring,
+  which makes every MIM about 4 % larger. On the output capacitor that is
+  8 of the 10.1 pF that its extraction adds, so the undershoot on the
+  drawn capacitor reads about 1 mV low (cap_undershoot 142.6 mV against
+  143.5 mV with the schematic capacitor, the other leaves schematic).
 - Mismatch runs cover the rows named above at ss_cold, ss_hot and ff_hot
   with 30 samples. The records hold no mismatch.
 - Noise is an estimate from ``.noise`` and excludes the reference.

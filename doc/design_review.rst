@@ -925,3 +925,87 @@ signoff/boglet.toml``, core extracted, SIGNOFF PASS).
        0.193 V across it (operating point at ss_cold, 10 mA, 1.75 V, on
        revision b874dbf with the core extracted).
      - phase_margin and psr at 10 mA and ss_cold
+
+10. Review of the regulator drawn whole
+---------------------------------------
+
+The core was read on revision 355cc47 in its GDS, its extracted netlist
+and a resistance extraction of vss made by hand, and the plan to draw
+the regulator whole was read in the architecture's section on the next
+release. The findings are N3 to N5 and P3. The core is now drawn by a
+script of its own, the pass array, divider and capacitor are drawn as
+leaves, and the macro places them. The figures after the fix come from
+the core's resistance extraction on revision 5bcb82c (note "IR drops of
+the core's supplies and gate"), Magic's capacitance extraction of the
+core as merged, and the sign-off run named with each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N3
+     - The bleeder's peak of 2.04 mA at the slow and cold crossing passed
+       single via3 cuts on vout and vss (0.48 mA each in the kit's
+       limits), and shared the core's only 0.6 um vss and vout tracks:
+       15.5 Ohm of vss from the bleeder to the pin lifted the ties of the
+       reference by 20.5 mV and of the pair by 26.2 mV, and the MIM band's
+       vout tap fell about 28 mV, a false droop for the detector.
+     - serious
+     - The bleeder has a level of its own with 3 um metal3 rails on vss
+       and vout straight onto the pins, 28 via3 cuts each. The pull-down
+       and the boost have rails of their own too. The reference, the
+       amplifier and the MIM plates reach the pins over quiet trunks, and
+       the lines meet only on the pins. Every path above 0.1 mA is sized
+       to the kit's limits (datasheet, section 6.3).
+     - Magic's resistance extraction of vin, vout, vss and the gate bus
+       (``make ir-drop``): the ties of the reference and the amplifier
+       move at most 1.10 mV on vss and 0.91 mV on vin, the MIM plates'
+       vout 0.11 mV, and the bleeder alone moves the quiet ties 0.10 mV.
+       The load-step rows on the redrawn core: RUN_N3
+   * - N4
+     - nbias and pbias ran 320 um side by side on the cell's edge
+       (30.9 fF), and the reference started partly through that coupling.
+       fb and vref ran 140 um beside vout and gate to pins on the top edge
+       (vout to vref 13.3 fF, fb to gate 8.5 fF).
+     - moderate
+     - vss shields on both sides of nbias, pbias, fb and vref, the
+       reference's lines inside the cell, and the fb and vref pins on the
+       right edge next to the input pair. In the macro fb meets the
+       divider's tap pin beside it, and vref rises 32 um to the top edge.
+     - Magic's extraction of the core: nbias to pbias 37.1 fF on
+       0868179's core, 15.4 fF now, vout to vref 17.9 fF to 0 fF, fb to
+       gate 5.9 fF to 1.5 fF. RUN_N4
+   * - N5
+     - ``layout/boglet_core.tcl`` had grown into a generic placer and
+       router (terminal requests, a band allocator and spine selection,
+       about 385 of its 592 lines), which gave every net the same rail,
+       track and single cut whatever it carried.
+     - moderate
+     - The script places each level of devices by name and routes each
+       net by name with its own width and cuts (named trunks at given
+       positions, rails listed per level). The matching is kept, and xn50
+       now sits beside xn53. The script is 615 lines besides 67 that it
+       shares with the other leaves (``layout/kit_device.tcl``), so it is
+       hardly shorter than the 618 it replaced; this is listed as pending
+       (core_script_length).
+     - The core's DRC, LVS and rows (``signoff run
+       signoff/boglet_core.toml`` and the whole regulator, RUN_N5)
+   * - P3
+     - Magic extracts each finger, and a drawn pass of 320 fingers makes
+       every run about eight times slower, which takes CI past 30 minutes.
+     - moderate
+     - The regulator's rows simulate the pass as its extraction with its
+       fingers merged into the schematic's eight devices, every extracted
+       capacitor kept (``layout/merge_pass.py``). The pass array's own row
+       and the macro's row simulate every finger. Windows of 1 ns where
+       no figure is read were removed from the benches (note "Time step of
+       the transient benches", section 5).
+     - the merged and finger-by-finger netlists agree to 0.01 mV in
+       undershoot at ss_hot and 0.44 mV in dropout at ss_cold (note "How
+       the regulator simulates the drawn pass array"); CPU of each row in
+       the datasheet's verification section; CI wall time RUN_P3

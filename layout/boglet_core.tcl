@@ -17,22 +17,11 @@ box values 0 0 0 0
 # Units are um. Every via is centred on a 10 nm grid, because Magic writes
 # no cut for a via centred on an odd 5 nm step.
 
-proc i {x} {expr {int(round($x * 200.0))}}
-proc g10 {v} {expr {round($v * 100.0) / 100.0}}
-proc paint_um {layer x1 y1 x2 y2} {
-    box values [i [expr {min($x1,$x2)}]] [i [expr {min($y1,$y2)}]] \
-               [i [expr {max($x1,$x2)}]] [i [expr {max($y1,$y2)}]]
-    paint $layer
-}
+set cell_name boglet_core
+source layout/kit_device.tcl
+
 proc hseg {layer x1 x2 y w} {paint_um $layer $x1 [expr {$y-$w/2.}] $x2 [expr {$y+$w/2.}]}
 proc vseg {layer x y1 y2 w} {paint_um $layer [expr {$x-$w/2.}] $y1 [expr {$x+$w/2.}] $y2}
-proc pad {layer x y wx wy} {
-    paint_um $layer [expr {$x-$wx/2.}] [expr {$y-$wy/2.}] [expr {$x+$wx/2.}] [expr {$y+$wy/2.}]
-}
-proc mcon {x y} {set x [g10 $x]; set y [g10 $y]; pad li $x $y 0.17 0.17; pad m1 $x $y 0.23 0.29; pad mcon $x $y 0.17 0.17}
-proc via1 {x y} {set x [g10 $x]; set y [g10 $y]; pad m1 $x $y 0.26 0.32; pad m2 $x $y 0.26 0.32; pad via1 $x $y 0.26 0.26}
-proc via2 {x y} {set x [g10 $x]; set y [g10 $y]; pad m2 $x $y 0.28 0.37; pad m3 $x $y 0.33 0.33; pad via2 $x $y 0.28 0.28}
-proc via3 {x y} {set x [g10 $x]; set y [g10 $y]; pad m3 $x $y 0.32 0.38; pad m4 $x $y 0.33 0.33; pad via3 $x $y 0.32 0.32}
 
 # via array over a rectangle, both metals 0.05 um beyond it
 proc cuts {via x1 y1 x2 y2} {
@@ -45,39 +34,6 @@ proc cuts {via x1 y1 x2 y2} {
 # ============================================================================
 # Kit devices
 # ============================================================================
-
-# Place a generated cell with its lower left at (x, y) and return the
-# rectangles of its layers in the top cell's coordinates.
-proc gen {inst device x y params} {
-    box values [i $x] [i $y] [i $x] [i $y]
-    magic::gencell sky130::$device $inst {*}$params
-    select cell $inst
-    set bb [box values]
-    set def [instance list celldef]
-    load $def -silent
-    select top cell
-    set cb [box values]
-    set f $::out_dir/cells/$def.mag
-    save $f
-    load boglet_core -silent
-    select clear
-    set dx [expr {[lindex $bb 0] - [lindex $cb 0]}]
-    set dy [expr {[lindex $bb 1] - [lindex $cb 1]}]
-    set rects [dict create]
-    set fh [open $f]
-    set layer ""
-    while {[gets $fh line] >= 0} {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend rects $layer [list [expr {($a+$dx)/200.}] [expr {($b+$dy)/200.}] \
-                                            [expr {($c+$dx)/200.}] [expr {($d+$dy)/200.}]]
-        }
-    }
-    close $fh
-    dict set rects bbox [list [list [expr {[lindex $bb 0]/200.}] [expr {[lindex $bb 1]/200.}] \
-                                    [expr {[lindex $bb 2]/200.}] [expr {[lindex $bb 3]/200.}]]]
-    return $rects
-}
 
 # One MOS of nf fingers, total width w. Sources are the even diffusion
 # stripes and leave downwards, drains and the gate leave upwards, or the

@@ -31,10 +31,19 @@ It is signed off by `signoff`, a tool that this project needs (see
  vss ─────────────────────────────────────────┴───────────────┘
 ```
 
-The core (`boglet_core`: amplifier with its compensation, bias and sensor, boost,
-start-up) is drawn in Magic and every row runs on its extraction. The pass
-array, divider and output capacitor are schematics with estimated wire
-loads.
+Boglet is drawn whole as the macro `boglet`, 601.7 x 411.5 um (0.248 mm²),
+with pins for vin, vout and vref on its top edge and vss on its bottom edge.
+Its views are the GDS (`build/layout/boglet.gds`), the LEF written by Magic
+(`build/layout/boglet.lef`), the netlist `circuit/boglet_macro.sp` and the
+Verilog-A model `model/boglet.va`. The macro places four drawn leaves: the
+core (`boglet_core`: amplifier with its compensation, bias and sensor,
+boost, start-up), the pass array, the divider and the 198 pF output
+capacitor. Every row runs on the leaves' extractions, with the wiring
+between them as wire loads taken from the macro's extraction, and the
+macro's own row runs on its flat extraction. The layout and its picture
+are in the datasheet's layout section.
+
+![The boglet macro](doc/plots/macro.png)
 
 ## Results
 
@@ -111,7 +120,8 @@ scipy and pytest, which `.ci/run` installs into a virtual environment in
 `build/venv` and puts first on PATH; matplotlib draws the plots, and
 KLayout's Python module (in `$PYTHON_EXE`) the layout picture.
 
-Build the core's layout (`build/layout/boglet_core.gds`) from its script:
+Build the four leaves' layouts and the macro (`build/layout/*.gds` and
+`build/layout/boglet.lef`) from their scripts:
 
     make layout
 
@@ -129,15 +139,13 @@ command that CI runs, through `.ci/run`):
 
     make check
 
-`make check` builds the layout, signs off the drawn core
-(`signoff/boglet_core.toml`: DRC, LVS, extraction and core_dropout) and
-then the whole regulator on the extracted core (`signoff/boglet.toml`).
-The sign-off run on f9902ca took 62 minutes with six simulations at a
-time (3 for the core, 58 for the regulator), most of it in the transient
-benches, whose step is held under 1 ns through start-up and every load
-edge, and in their mismatch runs. Its last line is the
-verdict. Each bench's decks, logs and data
-stay in `build/signoff/boglet/spec/`.
+`make check` builds the layout, signs off each drawn leaf alone
+(`signoff/boglet_core.toml`, `boglet_pass.toml`, `boglet_divider.toml` and
+`boglet_cap.toml`: DRC, LVS, extraction and one row each), then the macro
+(`signoff/boglet_macro.toml`: DRC, LVS, LEF and the load step on its flat
+extraction), and then the whole regulator on the extracted leaves
+(`signoff/boglet.toml`). PLACEHOLDER_CI_TIME Its last line is the verdict.
+Each bench's decks, logs and data stay in `build/signoff/NAME/spec/`.
 
 Run the same rows on the core's schematic in place of its extraction:
 
@@ -164,7 +172,7 @@ run:
 | `meas/` | measurement package: each bench's post script, `python3 -m meas BENCH` |
 | `tests/` | pytest tests of the measurements, with their inputs in `tests/cases/` |
 | `tests/faults/` | planted faults, each a patch whose first lines say that it is a deliberate test bug |
-| `layout/` | the Magic layout scripts of the core and the output capacitor, the script that draws the core's picture, and the one that solves the capacitor's strap resistance |
+| `layout/` | the Magic layout scripts of the four leaves and the macro, the pass array's merge of its fingers, the wiring between the leaves from the macro's extraction, the pictures, the core's IR drops and the capacitor's strap resistance |
 | `model/` | the Verilog-A model and its command bench, `python3 -m model` |
 | `bench/model/` | the model bench's decks: closed-loop operating points and the blocks held at them |
 | `bench/records/`, `bench/records.toml` | the records' decks and configuration, kept out of `signoff/` |
