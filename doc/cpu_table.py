@@ -35,11 +35,13 @@ def rows_of(data):
 
 
 def run_seconds(folder):
-    command = folder / "run.log.cmd"
-    log = folder / "run.log"
-    if not command.exists() or not log.exists():
-        raise FileNotFoundError(f"{folder}: no run.log or run.log.cmd")
-    return os.path.getmtime(log) - os.path.getmtime(command)
+    # from the command's start to its log's last write; a deck's log is
+    # run.log, a command bench's command.log
+    for log in ("run.log", "command.log"):
+        command = folder / f"{log}.cmd"
+        if command.exists() and (folder / log).exists():
+            return os.path.getmtime(folder / log) - os.path.getmtime(command)
+    raise FileNotFoundError(f"{folder}: no run.log or command.log with its command")
 
 
 def table(config):

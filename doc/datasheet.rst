@@ -13,19 +13,20 @@ capacitor from vin makes the gate follow the input's ripple, so the output
 stays quiet at every load, not only at full load.
 
 Every figure in this datasheet is marked with its source. *Extracted* is a
-simulation of the whole regulator in which the drawn core is its Magic
-extraction (capacitance only) and the pass array, divider and output
-capacitor are schematics with estimated wire loads. *Model* is the
-Verilog-A model. *Records* are runs that CI does not make. The extracted
-and model figures, the curves drawn from the sign-off and the model table
-come from ``signoff run signoff/boglet.toml`` on revision f9902ca, with
-the core extracted, which ended in SIGNOFF PASS (``make plots
-model-table`` drew the curves and the table from its run folders). The
-closing run of this edition, ``bash .ci/run`` on a fresh clone of
-45896ed, ran the same circuits, benches and measurements and printed the
-same figures. The records come from the record
-targets on revision b874dbf, whose circuits are those of f9902ca, as
-given in the record of rejection, regulation and noise.
+simulation of the whole regulator in which each of the four drawn leaves
+(core, pass array, divider and output capacitor) is its Magic extraction,
+capacitance only, with the pass array's fingers merged into eight devices
+and the wiring between the leaves as wire loads taken from the drawn
+macro. *Model* is the Verilog-A model. *Records* are runs that CI does not
+make. The extracted and model figures, the curves drawn from the sign-off,
+the model table and the CPU table come from ``make signoff`` on revision
+f618ca2, which ran all six sign-off configurations and ended in SIGNOFF
+PASS for each (``make plots model-table`` and ``doc/cpu_table.py`` drew
+the curves and tables from its run folders). The macro's own row was rerun
+with its pins drawn to the top edge on 8e1fa9b. The
+records come from the record targets on revision b874dbf, before the
+leaves were drawn, as given in the record of rejection, regulation and
+noise.
 
 1. Pins
 -------
@@ -207,17 +208,17 @@ where it says so.
      - extracted
    * - Output error, mismatch
      - ss_cold, 30 samples, every input and load
-     - 0.17 (sample 6)
+     - 0.23 (sample 10)
      -
-     - 0.87 (sample 20)
+     - 1.10 (sample 15)
      - %
      - ≤ 2
      - extracted
    * - Output error, mismatch at idle
      - ff_hot, 1.95 V, 10 uA, 30 samples
-     - 0.00 (sample 11)
+     - 0.01 (sample 24)
      -
-     - 0.73 (sample 12)
+     - 0.92 (sample 19)
      - %
      - ≤ 2
      - extracted
@@ -239,33 +240,33 @@ where it says so.
      - extracted
    * - Supply current at idle
      - ff_hot, 1.95 V, 10 uA, 30 samples
-     - 13.1 (sample 26)
+     - 12.7 (sample 24)
      -
-     - 14.5 (sample 10)
+     - 14.6 (sample 18)
      - uA
      - ≤ 30
      - extracted
    * - Phase margin
      - least over 10 uA to 10 mA, 1.75 and 1.95 V
-     - 55.2 (ff_hot)
-     - 57.1
-     - 61.1 (ss_hot)
+     - 54.4 (ff_hot)
+     - 56.2
+     - 60.2 (ss_hot)
      - deg
      - ≥ 45
      - extracted
    * - Supply rejection
      - 50 kHz, 10 mA, 1.75 V
-     - 45.7 (ss_cold)
-     - 47.2
-     - 48.3 (ss_hot)
+     - 45.6 (ss_cold)
+     - 47.0
+     - 47.9 (ss_hot)
      - dB
      - ≥ 26 (36 stretch)
      - extracted
    * - Supply rejection
      - 50 kHz, 1 mA, 1.75 V
-     - 38.1 (ss_hot)
-     - 40.2
-     - 40.6 (ss_cold)
+     - 37.9 (ss_hot)
+     - 40.0
+     - 40.4 (ss_cold)
      - dB
      - ≥ 26
      - extracted
@@ -273,15 +274,15 @@ where it says so.
      - 50 kHz, 100 uA, 1.75 V
      - 24.1 (ss_hot)
      - 27.5
-     - 28.5 (ff_hot)
+     - 28.4 (ff_hot)
      - dB
      - ≥ 16
      - extracted
    * - Supply rejection
      - 50 kHz, 10 uA, 1.75 V
-     - 20.2 (ss_hot)
-     - 23.7
-     - 25.7 (ff_hot)
+     - 20.0 (ss_hot)
+     - 23.5
+     - 25.6 (ff_hot)
      - dB
      - ≥ 10
      - extracted
@@ -311,9 +312,9 @@ where it says so.
      - extracted
    * - Supply rejection
      - 10 kHz, 10 uA, 1.75 V
-     - 41.5 (ff_hot)
+     - 41.4 (ff_hot)
      - 42.7
-     - 43.0 (ss_cold)
+     - 43.1 (ss_cold)
      - dB
      -
      - extracted
@@ -327,39 +328,39 @@ where it says so.
      - records
    * - Undershoot
      - 10 uA to 10 mA in 1 us
-     - 140 (ss_cold)
-     - 143
-     - 154 (ss_hot)
+     - 142 (ss_cold)
+     - 145
+     - 156 (ss_hot)
      - mV
      - ≤ 200
      - extracted
    * - Undershoot, mismatch
      - as above, ss_hot and ff_hot, 30 samples each
-     - 136 (ff_hot sample 17)
+     - 133 (ff_hot sample 3)
      -
-     - 164 (ss_hot sample 21)
+     - 162 (ss_hot sample 22)
      - mV
      - ≤ 200
      - extracted
    * - Peak after the rising edge
      - 10 uA to 10 mA in 1 us, highest vout before the release
-     - 1.615 (ss_cold)
-     - 1.636
-     - 1.646 (ss_hot)
+     - 1.611 (ss_cold)
+     - 1.632
+     - 1.643 (ss_hot)
      - V
      -
      - extracted
    * - Peak after the rising edge, mismatch
      - as above, ss_hot and ff_hot, 30 samples each
-     - 1.620 (ff_hot sample 21)
+     - 1.625 (ff_hot sample 17)
      -
-     - 1.665 (ss_hot sample 17)
+     - 1.657 (ss_hot sample 3)
      - V
      -
      - extracted
    * - Overshoot
      - 10 mA to 10 uA in 1 us
-     - 185 (ss_cold)
+     - 186 (ss_cold)
      - 215
      - 253 (ff_hot)
      - mV
@@ -375,9 +376,9 @@ where it says so.
      - extracted
    * - Peak after the release, mismatch
      - as above, ss_hot and ff_hot, 30 samples each
-     - 1.715 (ss_hot sample 20)
+     - 1.715 (ss_hot sample 15)
      -
-     - 1.767 (ff_hot sample 12)
+     - 1.769 (ff_hot sample 7)
      - V
      -
      - extracted
@@ -385,31 +386,31 @@ where it says so.
      - after either load edge
      - 1.72 (tt)
      - 1.72
-     - 2.11 (ff_hot)
+     - 2.00 (ff_hot)
      - us
      - ≤ 3
      - extracted
    * - Settling to 1 %, mismatch
      - ss_hot and ff_hot, 30 samples each
-     - 1.61 (ff_hot sample 21)
+     - 1.57 (ff_hot sample 2)
      -
-     - 2.37 (ff_hot sample 22)
+     - 2.35 (ff_hot sample 15)
      - us
      - ≤ 3
      - extracted
    * - Undershoot through 1 mA
      - 10 uA to 1 mA to 10 mA and back, 1 us edges
-     - 82 (ff_hot)
-     - 84
-     - 92 (ss_hot)
+     - 83 (ff_hot)
+     - 86
+     - 94 (ss_hot)
      - mV
      - ≤ 200
      - extracted
    * - Settling through 1 mA
      - as above, each edge, to 1 % of the final value
-     - 2.48 (tt)
-     - 2.48
-     - 2.82 (ff_hot)
+     - 2.49 (tt)
+     - 2.49
+     - 2.74 (ff_hot)
      - us
      - ≤ 3
      - extracted
@@ -417,7 +418,7 @@ where it says so.
      - as above, highest vout after any edge (after the release to 10 uA)
      - 1.633 (ss_cold)
      - 1.654
-     - 1.673 (ff_hot)
+     - 1.674 (ff_hot)
      - V
      -
      - extracted
@@ -441,23 +442,23 @@ where it says so.
      - input 0 to 1.75 V in 10 us, 10 mA, to 2 % of 1.5 V
      - 9.3 (ff_hot)
      - 9.5
-     - 9.9 (ss_hot)
+     - 10.0 (ss_hot)
      - us
      - ≤ 50
      - extracted
    * - Start-up peak
      - as above
-     - 1.538 (ff_hot)
-     - 1.549
-     - 1.617 (ss_hot)
+     - 1.539 (ff_hot)
+     - 1.550
+     - 1.618 (ss_hot)
      - V
      - ≤ 1.65
      - extracted
    * - Start-up peak, mismatch
      - as above, ss_hot, 30 samples
-     - 1.599 (sample 26)
+     - 1.594 (sample 16)
      -
-     - 1.634 (sample 6)
+     - 1.638 (sample 23)
      - V
      - ≤ 1.65
      - extracted
@@ -503,33 +504,33 @@ where it says so.
      - extracted
    * - Model agreement
      - supply rejection at 50 kHz, 10 mA, 1.75 V
-     - 0.53 (ff_hot)
-     - 0.58
-     - 1.07 (ss_hot)
+     - 0.50 (ff_hot)
+     - 0.56
+     - 1.00 (ss_hot)
      - dB
      - ≤ 3
      - model and extracted
    * - Model agreement
      - supply rejection at 50 kHz, 1 mA, 1.75 V
-     - 1.14 (ff_hot)
+     - 1.13 (ff_hot)
      - 1.94
-     - 3.25 (ss_hot)
+     - 3.30 (ss_hot)
      - dB
      - aim 3
      - model and extracted
    * - Model agreement
      - supply rejection at 50 kHz, 100 uA, 1.75 V
-     - 0.74 (ff_hot)
-     - 1.26
-     - 1.71 (ss_hot)
+     - 0.75 (ff_hot)
+     - 1.31
+     - 1.78 (ss_hot)
      - dB
      - aim 3
      - model and extracted
    * - Model agreement
      - supply rejection at 50 kHz, 10 uA, 1.75 V
-     - 0.37 (ff_hot)
-     - 0.43
-     - 1.07 (ss_hot)
+     - 0.38 (ff_hot)
+     - 0.45
+     - 1.13 (ss_hot)
      - dB
      - aim 3
      - model and extracted
@@ -553,31 +554,31 @@ load set to each value.
      - Limit (dB)
      - Previous, least (dB)
    * - 10 uA
-     - 23.7
-     - 20.8
-     - 20.2
-     - 25.7
+     - 23.5
+     - 20.7
+     - 20.0
+     - 25.6
      - ≥ 10
      - -0.1 (ss_hot)
    * - 100 uA
      - 27.5
      - 25.2
      - 24.1
-     - 28.5
+     - 28.4
      - ≥ 16
      - 4.2 (ss_hot)
    * - 1 mA
-     - 40.2
-     - 40.6
-     - 38.1
-     - 38.5
+     - 40.0
+     - 40.4
+     - 37.9
+     - 38.3
      - ≥ 26
      - 17.3 (ss_hot)
    * - 10 mA
-     - 47.2
-     - 45.7
-     - 48.3
-     - 48.0
+     - 47.0
+     - 45.6
+     - 47.9
+     - 47.6
      - ≥ 26 (36 stretch)
      - 33.6 (ss_hot)
 
@@ -591,15 +592,16 @@ Both kinds of poly resistor were checked to make their full thermal noise.
 
 Neither peak after a load edge has a limit in the specification. After
 the rising edge the gate pull-down overdrives the pass briefly, and the
-output peaks at up to 1.665 V over mismatch, above the aim of 1.65 V that
+output peaks at up to 1.657 V over mismatch, above the aim of 1.65 V that
 the design review set from the start-up ceiling (listed as open). After
-the release the pass cannot sink, and the output peaks at up to 1.767 V
+the release the pass cannot sink, and the output peaks at up to 1.769 V
 at ff_hot before the release bleeder brings it back within the settling
 time.
 
 Every transient figure comes from a bench that holds ngspice's time step
-under 1 ns through start-up and each load edge, and every measurement
-refuses a record whose step is coarser there. Halving the step moved no
+under 1 ns through each load edge and the start-up that its figures read,
+and every measurement refuses a record whose step is coarser there.
+Benches whose figures are settled readings run at their coarse step. Halving the step moved no
 figure by more than 0.31 mV (the note on the transient benches' time
 step). Each load edge is timed from the end of the plateau before it.
 
@@ -607,7 +609,7 @@ step). Each load edge is timed from the end of the plateau before it.
 -----------------
 
 Each curve below is drawn by ``make plots`` (``doc/plots.py``) from the run
-folders of the sign-off run named at the top, with the core extracted,
+folders of the sign-off run named at the top, with every leaf extracted,
 except the supply rejection against frequency, which comes from
 ``make records-plot`` (``doc/plots_records.py``) after ``make records``.
 
@@ -673,7 +675,7 @@ the core's and the capacitor's returns to the vss pin. The divider's top is
 taken from the vout pin's strap, so the loop holds vout at the pin. Magic's
 full rules and the kit's KLayout deck report no error on the macro, and
 netgen matches its flat extraction to ``circuit/boglet_macro.sp``
-(``signoff run signoff/boglet_macro.toml``, PLACEHOLDER_MACRO_RUN).
+(``signoff run signoff/boglet_macro.toml`` on 8e1fa9b).
 
 .. image:: plots/macro.png
 
@@ -1097,8 +1099,8 @@ The following were not run or not checked.
   in CI, and over frequency at tt and ss_hot in the curve above. It is not
   compared on load steps or on start-up.
 - The peaks after the load edges have no limit. After the release they
-  reach 1.767 V at ff_hot over mismatch, and after the rising edge
-  1.665 V, above the aim of 1.65 V.
+  reach 1.769 V at ff_hot over mismatch, and after the rising edge
+  1.657 V, above the aim of 1.65 V.
 - The start-up bench on the 10 ms input ramp (``startup_slow``) runs its
   ramp at a 2 us step and holds 1 ns only over the last 20 us that its
   figures read, since the ramp has no feature shorter than tens of

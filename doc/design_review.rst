@@ -966,7 +966,7 @@ core as merged, and the sign-off run named with each row.
        (``make ir-drop``): the ties of the reference and the amplifier
        move at most 1.10 mV on vss and 0.91 mV on vin, the MIM plates'
        vout 0.11 mV, and the bleeder alone moves the quiet ties 0.10 mV.
-       The load-step rows on the redrawn core: RUN_N3
+       The load-step rows with every leaf extracted (``make signoff`` on f618ca2): undershoot 156.2 mV at ss_hot (154.4 mV on the former core), 162.4 mV with mismatch (163.9 mV), 94.0 mV through 1 mA (92.2 mV), and 156.1 mV on the macro's flat extraction.
    * - N4
      - nbias and pbias ran 320 um side by side on the cell's edge
        (30.9 fF), and the reference started partly through that coupling.
@@ -979,7 +979,7 @@ core as merged, and the sign-off run named with each row.
        divider's tap pin beside it, and vref rises 32 um to the top edge.
      - Magic's extraction of the core: nbias to pbias 37.1 fF on
        0868179's core, 15.4 fF now, vout to vref 17.9 fF to 0 fF, fb to
-       gate 5.9 fF to 1.5 fF. RUN_N4
+       gate 5.9 fF to 1.5 fF. The fault no_injector is still caught by startup_ref (0.03 mV at ss_cold against 20 mV), and the least phase margin is 54.4 deg and the least rejection 20.0 dB at 10 uA (``make signoff`` on f618ca2).
    * - N5
      - ``layout/boglet_core.tcl`` had grown into a generic placer and
        router (terminal requests, a band allocator and spine selection,
@@ -994,7 +994,8 @@ core as merged, and the sign-off run named with each row.
        hardly shorter than the 618 it replaced; this is listed as pending
        (core_script_length).
      - The core's DRC, LVS and rows (``signoff run
-       signoff/boglet_core.toml`` and the whole regulator, RUN_N5)
+       signoff/boglet_core.toml`` and the whole regulator, ``make signoff``
+       on f618ca2, SIGNOFF PASS)
    * - P3
      - Magic extracts each finger, and a drawn pass of 320 fingers makes
        every run about eight times slower, which takes CI past 30 minutes.
@@ -1008,4 +1009,4 @@ core as merged, and the sign-off run named with each row.
      - the merged and finger-by-finger netlists agree to 0.01 mV in
        undershoot at ss_hot and 0.44 mV in dropout at ss_cold (note "How
        the regulator simulates the drawn pass array"); CPU of each row in
-       the datasheet's verification section; CI wall time RUN_P3
+       the datasheet's verification section; ``make signoff`` on f618ca2 took 18 minutes and 104 CPU-minutes on 8 cores, against 45.7 minutes and 320 CPU-minutes for CI on 0868179

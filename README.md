@@ -49,50 +49,49 @@ are in the datasheet's layout section.
 
 The following table gives the worst figure of each row over the four
 corners (tt, ss_cold, ss_hot, ff_hot) and, where the row says so, over 30
-mismatch samples. Every figure is from `signoff run signoff/boglet.toml`
-on revision f9902ca, with the core extracted, which ended in SIGNOFF
-PASS. `bash .ci/run` on a fresh clone of 45896ed, whose circuits, benches
-and measurements are the same, ended in SIGNOFF PASS for both
-configurations in 47 minutes on 8 cores and printed the same 442 figures.
-Every transient bench holds the time step under 1 ns
-through start-up and each load edge.
+mismatch samples. Every figure is from `make signoff` on revision f618ca2,
+with every leaf drawn and extracted, which ended in SIGNOFF PASS for all
+six configurations in 18 minutes on 8 cores (104 CPU-minutes).
+Every transient bench holds the time step under
+1 ns through each load edge and the start-up that its figures read.
 
 | Row | Limit | Worst | Where |
 |-----|-------|-------|-------|
 | Output error, every input and load | ≤ 2 % | 0.45 % | ss_cold, 1.75 V |
-| Output error, mismatch | ≤ 2 % | 0.87 % | ss_cold, sample 20 |
+| Output error, mismatch | ≤ 2 % | 1.10 % | ss_cold, 1.75 V, sample 15 |
 | Dropout at 10 mA | ≤ 200 mV | 88.9 mV | ss_cold |
-| Phase margin, 10 uA to 10 mA | ≥ 45° | 55.2° | ff_hot, 10 uA, 1.95 V |
-| Supply rejection, 50 kHz, 10 mA | ≥ 26 dB (36 stretch) | 45.7 dB | ss_cold, 1.75 V |
-| Supply rejection, 50 kHz, 1 mA | ≥ 26 dB | 38.1 dB | ss_hot, 1.75 V |
+| Phase margin, 10 uA to 10 mA | ≥ 45° | 54.4° | ff_hot, 10 uA, 1.95 V |
+| Supply rejection, 50 kHz, 10 mA | ≥ 26 dB (36 stretch) | 45.6 dB | ss_cold, 1.75 V |
+| Supply rejection, 50 kHz, 1 mA | ≥ 26 dB | 37.9 dB | ss_hot, 1.75 V |
 | Supply rejection, 50 kHz, 100 uA | ≥ 16 dB | 24.1 dB | ss_hot, 1.75 V |
-| Supply rejection, 50 kHz, 10 uA | ≥ 10 dB | 20.2 dB | ss_hot, 1.75 V |
-| Undershoot, 10 uA to 10 mA in 1 us | ≤ 200 mV | 154.4 mV | ss_hot |
-| Undershoot, mismatch | ≤ 200 mV | 163.9 mV | ss_hot, sample 21 |
-| Settling to 1 % after either edge | ≤ 3 us | 2.11 us | ff_hot |
-| Settling, mismatch | ≤ 3 us | 2.37 us | ff_hot, sample 22 |
-| Peak after the rising edge, mismatch | none (aim 1.65 V) | 1.665 V | ss_hot, sample 17 |
-| Peak after the release, mismatch | none | 1.767 V | ff_hot, sample 12 |
-| Undershoot through 1 mA | ≤ 200 mV | 92.2 mV | ss_hot |
-| Settling through 1 mA | ≤ 3 us | 2.82 us | ff_hot |
-| Start-up time to 2 % | ≤ 50 us | 9.94 us | ss_hot |
-| Start-up peak | ≤ 1.65 V | 1.617 V | ss_hot |
-| Start-up peak, mismatch | ≤ 1.65 V | 1.634 V | ss_hot, sample 6 |
+| Supply rejection, 50 kHz, 10 uA | ≥ 10 dB | 20.0 dB | ss_hot, 1.75 V |
+| Undershoot, 10 uA to 10 mA in 1 us | ≤ 200 mV | 156.2 mV | ss_hot |
+| Undershoot, mismatch | ≤ 200 mV | 162.4 mV | ss_hot, sample 22 |
+| Undershoot on the macro's flat extraction | ≤ 200 mV | 156.1 mV | ss_hot |
+| Settling to 1 % after either edge | ≤ 3 us | 2.00 us | ff_hot |
+| Settling, mismatch | ≤ 3 us | 2.35 us | ff_hot, sample 15 |
+| Peak after the rising edge, mismatch | none (aim 1.65 V) | 1.657 V | ss_hot, sample 3 |
+| Peak after the release, mismatch | none | 1.769 V | ff_hot, sample 7 |
+| Undershoot through 1 mA | ≤ 200 mV | 94.0 mV | ss_hot |
+| Settling through 1 mA | ≤ 3 us | 2.74 us | ff_hot |
+| Start-up time to 2 % | ≤ 50 us | 9.95 us | ss_hot |
+| Start-up peak | ≤ 1.65 V | 1.618 V | ss_hot |
+| Start-up peak, mismatch | ≤ 1.65 V | 1.638 V | ss_hot, sample 23 |
 | Quiescent current at 10 uA | ≤ 30 uA (15 stretch) | 10.9 uA | tt |
-| Supply current at idle, mismatch | ≤ 30 uA | 14.5 uA | ff_hot, sample 10 |
-| Model against transistors, rejection at 10 mA | ≤ 3 dB | 1.07 dB | ss_hot |
-| Model against transistors, rejection at 1 mA | aim 3 dB | 3.25 dB | ss_hot |
+| Supply current at idle, mismatch | ≤ 30 uA | 14.6 uA | ff_hot, sample 18 |
+| Model against transistors, rejection at 10 mA | ≤ 3 dB | 1.00 dB | ss_hot |
+| Model against transistors, rejection at 1 mA | aim 3 dB | 3.30 dB | ss_hot |
 
 The rejection at 50 kHz below 10 mA and the start-up peak with mismatch
 are the project's own rows. The datasheet, `doc/datasheet.rst`, gives
 every characteristic with its least, typical and greatest figure, the
 rejection against load, the curves, the layout and the Verilog-A model.
-Three items stay in `signoff/pending`, which CI prints: no bench of the
+Four items stay in `signoff/pending`, which CI prints: no bench of the
 sign-off checks that the reference runs at the operating point of the
 rejection and stability benches, the model misses the 3 dB aimed at by
-0.25 dB at 1 mA and ss_hot, and the peak after the rising load edge
-passes the aim of 1.65 V in 22 of 60 mismatch samples, which no row
-judges.
+0.30 dB at 1 mA and ss_hot, the peak after the rising load edge passes
+the aim of 1.65 V in 8 of 60 mismatch samples, which no row judges, and
+the core's layout script is not the short script that it is meant to be.
 
 Run the measurement tests, the layout and the whole sign-off (the test
 command that CI runs, through `.ci/run`):
@@ -144,7 +143,9 @@ command that CI runs, through `.ci/run`):
 `boglet_cap.toml`: DRC, LVS, extraction and one row each), then the macro
 (`signoff/boglet_macro.toml`: DRC, LVS, LEF and the load step on its flat
 extraction), and then the whole regulator on the extracted leaves
-(`signoff/boglet.toml`). PLACEHOLDER_CI_TIME Its last line is the verdict.
+(`signoff/boglet.toml`). On revision f618ca2 this took 18 minutes on 8
+cores (104 CPU-minutes), and the datasheet's verification section gives
+the CPU time of each row. Its last line is the verdict.
 Each bench's decks, logs and data stay in `build/signoff/NAME/spec/`.
 
 Run the same rows on the core's schematic in place of its extraction:
