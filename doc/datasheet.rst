@@ -23,7 +23,9 @@ the model table and the CPU table come from ``make signoff`` on revision
 f618ca2, which ran all six sign-off configurations and ended in SIGNOFF
 PASS for each (``make plots model-table`` and ``doc/cpu_table.py`` drew
 the curves and tables from its run folders). The macro's own row was rerun
-with its pins drawn to the top edge on 8e1fa9b. The
+with its pins drawn to the top edge on 8e1fa9b. The closing run of this
+edition, ``bash .ci/run`` on a fresh clone of 9a5e3ae, ran the same
+circuits, benches and measurements and printed the same figures. The
 records come from the record targets on revision b874dbf, before the
 leaves were drawn, as given in the record of rejection, regulation and
 noise.
@@ -662,7 +664,7 @@ from a floor of 0.44 to 0.77 uA to about 18 uA at 10 mA.
 
 Boglet is delivered as the macro ``boglet``, drawn by ``layout/boglet.tcl``
 in Magic from the GDS of its four leaves, with its LEF written by Magic
-(``build/layout/boglet.lef``, every metal outside the pins an obstruction).
+(``build/layout/boglet.lef``).
 It measures 601.7 x 411.5 um (247,580 um²). The core sits on the left.
 The divider stands in the channel beside it, with its tap level with the
 core's fb pin, under a metal3 sheet on vss that shields it from the lines
@@ -705,6 +707,21 @@ coordinates, as the LEF gives them).
      - metal5
      - bottom
      - 186.61, 0 to 214.61, 104.99
+
+Magic writes the LEF with every other shape of the macro as an
+obstruction on its layer. Its size and pins, as written on 8e1fa9b, are (one line a pin):
+
+.. code-block:: text
+
+   MACRO boglet
+     CLASS BLOCK ;
+     FOREIGN boglet ;
+     ORIGIN -0.400 0.000 ;
+     SIZE 601.670 BY 411.490 ;
+     PIN vss     LAYER met5 ;  RECT 186.610   0.000 214.610 104.990 ;
+     PIN vout    LAYER met5 ;  RECT 396.120 393.400 416.120 411.490 ;
+     PIN vin     LAYER met5 ;  RECT 225.610 385.630 385.620 411.490 ;
+     PIN vref    LAYER met4 ;  RECT 165.560 379.880 166.060 411.490 ;
 
 The leaves are listed in the following table. Each has its own
 configuration of kind analog with one row on that leaf alone, in the whole
@@ -1083,8 +1100,10 @@ The following were not run or not checked.
 - Magic counts the metal4 over metal3 inside each MIM unit as wiring,
   which makes every MIM about 4 % larger. On the output capacitor that is
   8 of the 10.1 pF that its extraction adds, so the undershoot on the
-  drawn capacitor reads about 1 mV low (cap_undershoot 142.6 mV against
-  143.5 mV with the schematic capacitor, the other leaves schematic).
+  drawn capacitor reads about 1 mV low (142.6 mV against 143.5 mV with the
+  schematic capacitor at ss_hot, the other leaves schematic, in the
+  capacitor's own configuration before the divider was drawn;
+  cap_undershoot reads 141.4 mV on f618ca2).
 - Mismatch runs cover the rows named above at ss_cold, ss_hot and ff_hot
   with 30 samples. The records hold no mismatch.
 - Noise is an estimate from ``.noise`` and excludes the reference.
