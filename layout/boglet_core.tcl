@@ -13,7 +13,7 @@ box values 0 0 0 0
 source layout/kit_device.tcl
 
 # ============================================================================
-# Devices
+# Devices and wiring
 # ============================================================================
 
 proc hseg {layer x1 x2 y w} {paint_um $layer $x1 [expr {$y-$w/2.}] $x2 [expr {$y+$w/2.}]}
@@ -30,7 +30,7 @@ proc cuts {via x1 y1 x2 y2} {
 
 # One MOS of nf fingers and total width w. Sources (even stripes) leave downwards and
 # drains and gate upwards, or the reverse when flipped. A /heavy kind gets four via1
-# cuts a stripe and a 0.6 um riser, a /cuts kind the cuts alone.
+# cuts on each stripe and a 0.6 um riser, a /cuts kind the cuts alone.
 proc mos {x y flip inst kind w l nf d g s} {
     lassign [split $kind /] kind heavy
     set kind [dict get {nfet nfet_01v8 nlvt nfet_01v8_lvt pfet pfet_01v8 plvt pfet_01v8_lvt} $kind]
@@ -119,9 +119,6 @@ proc ring {type x1 y1 x2 y2 flip} {
     }
 }
 
-# ============================================================================
-# Levels and wiring
-# ============================================================================
 # A level is guard rings side by side between metal3 bands, sources and ring ties
 # below, drains and gates above. Rails are listed bottom up as a net or {net width},
 # a second rail of a net as vss_1, and are known as LEVEL.lo.NET and LEVEL.hi.NET.
@@ -181,8 +178,8 @@ proc wire {terms xa xb {layer m2}} {
 }
 
 # A flipped level (drains and gates down) sits on the upper band of the one below,
-# named in place of its lower band. Rows are a ring (n or p, and an inset), a gap
-# between rings, devices, or instances of the units in the table below.
+# named in place of its lower band. A row is a ring (n or p, with an optional inset
+# of its first device), a gap between rings, devices, or instances of units.
 proc level {name y lo hi rows {flip 0}} {
     set rings {}
     foreach row [split $rows \n] {
@@ -295,31 +292,21 @@ proc trunk {x w items} {
 # Bottom plates sit on vout or vss, and Cff's on vin as its schematic has it.
 
 set y [caps c1 0.0 {
-    x_cb 27 28 4 x_coupled vout
-    x_cr 27 28 4 x_rise    vout
-    a_cf 27 28 4 a_buf2    vin
-    a_cc 27 28 2 gate      vout
+    x_cb 27 28 4 x_coupled vout    x_cr 27 28 4 x_rise vout
+    a_cf 27 28 4 a_buf2    vin     a_cc 27 28 2 gate   vout
 } {vout vin gate a_buf2 x_rise x_coupled}]
-
 set y [caps c2 $y {
-    a_cb 27 28 2 a_buf     vout
-    x_ch 27 28 1 x_hold    vss
-    x_cv 20 20 1 x_hold    vout
-    s_ch 8  8  1 s_hold    vss
+    a_cb 27 28 2 a_buf     vout    x_ch 27 28 1 x_hold vss
+    x_cv 20 20 1 x_hold    vout    s_ch 8  8  1 s_hold vss
 } {vout vss s_hold x_hold a_buf}]
 
 # units of the dead-zone copy, the trigger, the reference (R), pair (P) and mirror (M)
 array set unit {
-    X60 {nlvt 2 4   1 x_dzd   x_coupled vss}
-    X40 {nlvt 1 2   1 x_trig  x_rise    vss}
-    RA  {nlvt 8 2   1 nbias   nbias     vss}
-    RB  {nlvt 8 2   1 pbias   nbias     b_src}
-    RD  {nlvt 8 2   1 vss     vss       vss}
-    PA  {nlvt 5 1   1 a_diode fb        tail}
-    PB  {nlvt 5 1   1 gate    vref      tail}
-    PD  {nlvt 5 1   1 vss     vss       vss}
-    MA  {plvt 9 4.5 1 a_diode a_diode   vin}
-    MB  {plvt 9 4.5 1 gate    a_diode   vin}
+    X60 {nlvt 2 4   1 x_dzd   x_coupled vss}   X40 {nlvt 1 2   1 x_trig x_rise  vss}
+    RA  {nlvt 8 2   1 nbias   nbias     vss}   RB  {nlvt 8 2   1 pbias  nbias   b_src}
+    RD  {nlvt 8 2   1 vss     vss       vss}   PD  {nlvt 5 1   1 vss    vss     vss}
+    PA  {nlvt 5 1   1 a_diode fb        tail}  PB  {nlvt 5 1   1 gate   vref    tail}
+    MA  {plvt 9 4.5 1 a_diode a_diode   vin}   MB  {plvt 9 4.5 1 gate   a_diode vin}
     MD  {plvt 9 4.5 1 vin     vin       vin}
 }
 
