@@ -989,10 +989,12 @@ core as merged, and the sign-off run named with each row.
      - The script places each level of devices by name and routes each
        net by name with its own width and cuts (named trunks at given
        positions, rails listed per level). The matching is kept, and xn50
-       now sits beside xn53. The script is 615 lines besides 67 that it
-       shares with the other leaves (``layout/kit_device.tcl``), so it is
-       hardly shorter than the 618 it replaced; this is listed as pending
-       (core_script_length).
+       now sits beside xn53. Devices, units, trunks and pins are
+       tables. The script is 493 lines besides 67 that it shares with the
+       other leaves (``layout/kit_device.tcl``), against 618 before and an
+       aim of about 350; this is listed as pending (core_script_length).
+       Its last shortening left the GDS and each fault's patched GDS
+       identical to the previous ones by an XOR of every layer and label.
      - The core's DRC, LVS and rows (``signoff run
        signoff/boglet_core.toml`` and the whole regulator, ``make signoff``
        on f618ca2, SIGNOFF PASS)
