@@ -23,9 +23,10 @@ the model table and the CPU table come from ``make signoff`` on revision
 f618ca2, which ran all six sign-off configurations and ended in SIGNOFF
 PASS for each (``make plots model-table`` and ``doc/cpu_table.py`` drew
 the curves and tables from its run folders). The macro's own row was rerun
-with its pins drawn to the top edge on 8e1fa9b. The closing run of this
-edition, ``bash .ci/run`` on a fresh clone of 9a5e3ae, ran the same
-circuits, benches and measurements and printed the same figures. The
+with its pins drawn to the top edge on 8e1fa9b. The closing runs of this
+edition, ``bash .ci/run`` on fresh clones of 9a5e3ae and of 0b155ce (whose
+core script is shorter and draws the same GDS), ran the same circuits,
+benches and measurements and printed the same figures. The
 records come from the record targets on revision b874dbf, before the
 leaves were drawn, as given in the record of rejection, regulation and
 noise.

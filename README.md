@@ -52,9 +52,9 @@ corners (tt, ss_cold, ss_hot, ff_hot) and, where the row says so, over 30
 mismatch samples. Every figure is from `make signoff` on revision f618ca2,
 with every leaf drawn and extracted, which ended in SIGNOFF PASS for all
 six configurations in 18 minutes on 8 cores (104 CPU-minutes).
-`bash .ci/run` on a fresh clone of 9a5e3ae with an empty HOME ran the same
+`bash .ci/run` on a fresh clone of 0b155ce with an empty HOME ran the same
 circuits, benches and measurements, ended in SIGNOFF PASS for all six in
-19 minutes (107 CPU-minutes) and printed the same figures.
+19 minutes (105 CPU-minutes) and printed the same figures.
 Every transient bench holds the time step under
 1 ns through each load edge and the start-up that its figures read.
 
