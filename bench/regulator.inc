@@ -7,9 +7,4 @@ xdut  vin 0 vref fb gate vout boglet_core
 xpass vin gate vout boglet_pass
 xdiv  vout fb 0 boglet_divider
 xcap  vout 0 boglet_cap
-cgate  gate 0    51f
-cgvin  gate vin  15f
-cvout  vout 0    267f
-cvin   vin  0    337f
-cinout vin  vout 16f
-cfb    fb   0    0.1f
+xwire vin 0 gate vout fb boglet_wiring
