@@ -503,3 +503,35 @@ those of the sign-off run on 0868179.
 The 10 uA reading of regulation moved from 0.12159 % to 0.12158 % when
 its start-up window went, and the 1.95 V reading by 1e-5 % when the step
 was halved. No other printed digit moved.
+
+The four decks outside the sign-off were halved once more on the circuits
+of 1d0b2b7 (core schematic for the block benches; the records' regulation
+bench with the core extracted and the pass array, divider and capacitor as
+schematics), each at one corner as committed and halved, ``signoff sim
+bench/crossings.toml`` or ``bench/records.toml ... --samples 0``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - As committed
+     - Halved
+   * - boost (10 ns to 5 ns), slow_cold
+     - pull-down peak, bleeder peak, bleeder decay
+     - 9.0414 uA, 1997.9 uA, 4.4019 us
+     - 9.0435 uA, 1998.1 uA, 4.4039 us
+   * - startup (2 us to 1 us), slow_cold
+     - reference, start voltage, start time
+     - 0.42425 uA, 1.3477 V, 770.13 us
+     - the same to the printed digit
+   * - startup_off (2 us to 1 us), fast_hot_low
+     - reference, start voltage, start time
+     - 0.69378 uA, 1.1545 V, 659.72 us
+     - the same to the printed digit
+   * - regulation record (100 ns to 50 ns), ss_hot
+     - load regulation at 1.75 V, line regulation at 10 mA
+     - -4.9282 mV, 2.735 mV/V
+     - the same to the printed digit
+
+Every figure moved by less than 0.1 %, so the caps stay.
