@@ -22,8 +22,8 @@ EDGES = (("rise_1m", True), ("rise_10m", True),
 
 STEP_CAP = 1e-9   # s
 # spans read under the step cap, s
-STEP_WINDOWS = ((28e-6, 35e-6), (48e-6, 55e-6), (68e-6, 75e-6),
-                (88e-6, 95e-6), (118e-6, 120e-6))
+STEP_WINDOWS = ((1028e-6, 1035e-6), (1048e-6, 1055e-6), (1068e-6, 1075e-6),
+                (1088e-6, 1095e-6), (1118e-6, 1120e-6))
 
 
 def measure(time, vout, load):
@@ -81,7 +81,10 @@ def measure(time, vout, load):
 
 def main(run_dir):
     record = wrdata.read(os.path.join(run_dir, "load_mid.dat"), scale="time")
-    figures = measure(record["time"], record.real_column("v(vout)"),
-                      record.real_column(wrdata.LOAD))
+    load = record.real_column(wrdata.LOAD)
+    figures = measure(record["time"], record.real_column("v(vout)"), load)
+    figures["idle_ua"] = settle.idle_draw(record["time"],
+                                          record.real_column(wrdata.SUPPLY),
+                                          load, NO_LOAD) * 1e6
     largest_step(record["time"], STEP_CAP, STEP_WINDOWS)
     return figures

@@ -19,7 +19,7 @@ EDGE = 0.01            # fraction of the step that marks an edge start
 FINAL_BAND = 0.01      # relative settling band around the final value
 STEP_CAP = 1e-9        # s
 # spans read under the step cap, s
-STEP_WINDOWS = ((58e-6, 65e-6), (69e-6, 76e-6), (98e-6, 100e-6))
+STEP_WINDOWS = ((1058e-6, 1065e-6), (1069e-6, 1076e-6), (1098e-6, 1100e-6))
 
 
 def edge_start(current, level, step, after):
@@ -86,7 +86,10 @@ def measure(time, vout, load):
 
 def main(run_dir):
     record = wrdata.read(os.path.join(run_dir, "load_step.dat"), scale="time")
-    figures = measure(record["time"], record.real_column("v(vout)"),
-                      record.real_column(wrdata.LOAD))
+    load = record.real_column(wrdata.LOAD)
+    figures = measure(record["time"], record.real_column("v(vout)"), load)
+    figures["idle_ua"] = settle.idle_draw(record["time"],
+                                          record.real_column(wrdata.SUPPLY),
+                                          load, NO_LOAD) * 1e6
     largest_step(record["time"], STEP_CAP, STEP_WINDOWS)
     return figures

@@ -13,7 +13,8 @@ LOAD = 10e-6          # A
 LOAD_TOLERANCE = 0.1  # relative
 AVERAGE = 1e-6        # s, averaging window at the end of the record
 STEP_CAP = 1e-9       # s
-STEP_WINDOWS = ((148e-6, 150e-6),)   # s, read under STEP_CAP
+STEP_WINDOWS = ((1098e-6, 1100e-6),)   # s, read under STEP_CAP
+NO_LOAD = 0.1e-6      # A, start-up phase below it
 
 
 def measure(time, vout, supply, load):
@@ -30,12 +31,9 @@ def measure(time, vout, supply, load):
     require_level(last.levels[0], LOAD, LOAD_TOLERANCE, "load current")
 
     value = settle.reading(time, vout, end)
+    settle.idle_draw(time, supply, load, NO_LOAD)
     supply_mean = mean_over(time, supply, start, end, "i(vin)")
     load_mean = mean_over(time, load, start, end, "i(load)")
-    if not supply_mean > load_mean:
-        raise StimulusError(f"supply current {supply_mean:.6g} A is not above "
-                            f"the load current {load_mean:.6g} A; i(vin) must "
-                            f"be the current drawn from vin, positive")
     return {"iq_ua": (supply_mean - load_mean) * 1e6, "vout_v": value,
             "error_pct": abs(value - NOMINAL) / NOMINAL * 100}
 

@@ -2,16 +2,21 @@
 # settle.py  Settling detector for operating readings
 # ============================================================================
 
+import math
+
 import numpy as np
 
-from meas.errors import DataError, NotSettled
-from meas.waveform import interpolate
+from meas.errors import DataError, NotSettled, StimulusError
+from meas.waveform import after_start, interpolate, plateaus
 
 WINDOW = 2e-6        # s
 SLOPE = 1e3          # V/s, that is 1 mV/us
 BAND = 0.005         # relative to the reading
 MIN_SAMPLES = 5      # samples inside the window
 GRID = 1001          # points of the time-uniform resampling
+
+IDLE_WINDOW = 100e-6  # s
+IDLE_BAND = 0.005     # relative to the supply current read
 
 
 def window_slope(time, value, start, stop):
@@ -59,3 +64,22 @@ def reading(time, value, t_read, window=WINDOW, slope=SLOPE, band=BAND,
                          f"{deviation[worst] / abs(value_read) * 100:.3g} % from "
                          f"the reading {value_read:.6g} (band {band * 100:g} %)")
     return value_read
+
+
+def idle_draw(time, supply, load, no_load):
+    # Supply current less the load at the end of the first load plateau after
+    # start-up. The supply must have stayed within IDLE_BAND of its reading
+    # for IDLE_WINDOW, so that a helper still decaying from start-up shows;
+    # the band alone judges it, since the supply has no slope limit of its own.
+    found = after_start(plateaus(time, (load,)), no_load)
+    if not found:
+        raise StimulusError("no load plateau after start-up")
+    first = found[0]
+    load_level = first.levels[0]
+    drawn = reading(time, supply, float(time[first.last]), window=IDLE_WINDOW,
+                    slope=math.inf, band=IDLE_BAND, name="supply current")
+    if not drawn > load_level:
+        raise StimulusError(f"supply current {drawn:.6g} A is not above the "
+                            f"load current {load_level:.6g} A; it must be the "
+                            f"current drawn from vin, positive")
+    return drawn - load_level

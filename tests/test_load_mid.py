@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import test_load_step
 import timegrid
 from meas import load_mid, wrdata
 from meas.errors import DataError, MissingColumn, NotSettled, StimulusError
@@ -20,9 +21,9 @@ CORNERS = (10e-6, 20e-6, 30e-6, 40e-6)              # ramp corners
 LOADS = (10e-6, 1e-3, 10e-3, 1e-3, 10e-6)           # A
 LEVELS = (1.502, 1.5, 1.49)                         # V at 10 uA, 1 mA, 10 mA
 
-# as the bench deck: corners at 30, 50, 70 and 90 us, end at 120 us
-DECK_CORNERS = (30e-6, 50e-6, 70e-6, 90e-6)
-CAPPED_TIME = timegrid.capped(120e-6, load_mid.STEP_WINDOWS)
+# as the bench deck: corners at 1030, 1050, 1070 and 1090 us, end at 1120 us
+DECK_CORNERS = (1030e-6, 1050e-6, 1070e-6, 1090e-6)
+CAPPED_TIME = timegrid.capped(1120e-6, load_mid.STEP_WINDOWS)
 
 # Edges are timed from the last sample of the plateau before them, the
 # ramp's corner
@@ -96,9 +97,11 @@ def measure(load, vout):
     return load_mid.measure(TIME, vout, load)
 
 
-def write(path, load, vout, load_name="i(vload)", time=TIME):
-    wrdata.write(path, {"time": time, "v(vout)": vout, load_name: load},
-                 digits=8)
+def write(path, load, vout, load_name="i(vload)", time=TIME, supply=None):
+    columns = {"time": time, "v(vout)": vout, load_name: load}
+    if supply is not None:
+        columns["i(vmeter)"] = supply
+    wrdata.write(path, columns, digits=8)
 
 
 # ============================================================================
@@ -286,7 +289,7 @@ def test_peak_ends_at_the_next_edge():
 
 def test_deck_stimulus_with_start_up_at_no_load():
     # 20 ns steps throughout
-    time = np.arange(6001) * 20e-9
+    time = np.arange(56001) * 20e-9
     load, vout = deck_build(time)
     figures = load_mid.measure(time, vout, load)
     level_10u, level_1m, level_10m = LEVELS
@@ -306,7 +309,8 @@ def test_deck_stimulus_with_start_up_at_no_load():
 def test_main_reads_the_deck_columns(tmp_path):
     # The figures of test_known_figures, on the deck's timing and step
     load, vout = deck_build()
-    write(tmp_path / "load_mid.dat", load, vout, time=CAPPED_TIME)
+    write(tmp_path / "load_mid.dat", load, vout, time=CAPPED_TIME,
+          supply=test_load_step.deck_supply(CAPPED_TIME, load))
     figures = load_mid.main(str(tmp_path))
     level_10u, level_1m, level_10m = LEVELS
     rise_10m = settle_after(1.2e-6, level_1m - 0.12, level_10m, 2e-6)
@@ -329,6 +333,7 @@ def test_main_reads_the_deck_columns(tmp_path):
         "settle_us": rise_10m,
         "dip_mv": 30.0,
         "peak_v": 1.58,
+        "idle_ua": test_load_step.IDLE * 1e6,
     }
     assert list(figures) == list(expected)
     for name, value in expected.items():
@@ -399,6 +404,22 @@ def test_missing_load_column(tmp_path):
     load, vout = build()
     write(tmp_path / "load_mid.dat", load, vout, load_name="i(vin)")
     with pytest.raises(MissingColumn, match=r"'i\(load\)' or 'i\(vload\)'"):
+        load_mid.main(str(tmp_path))
+
+
+def test_supply_still_decaying_at_the_first_edge(tmp_path):
+    # 400 us decay: 4 % over the last 100 us before the edge at 1030 us
+    load, vout = deck_build()
+    write(tmp_path / "load_mid.dat", load, vout, time=CAPPED_TIME,
+          supply=test_load_step.deck_supply(CAPPED_TIME, load, decay=400e-6))
+    with pytest.raises(NotSettled, match="supply current not settled at t = 1030 us"):
+        load_mid.main(str(tmp_path))
+
+
+def test_missing_supply_column(tmp_path):
+    load, vout = deck_build()
+    write(tmp_path / "load_mid.dat", load, vout, time=CAPPED_TIME)
+    with pytest.raises(MissingColumn, match=r"'i\(vin\)' or 'i\(vmeter\)'"):
         load_mid.main(str(tmp_path))
 
 

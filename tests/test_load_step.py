@@ -9,8 +9,8 @@ import pytest
 from scipy.special import lambertw
 
 import timegrid
-from meas import load_step
-from meas.errors import NotSettled, StimulusError
+from meas import load_step, wrdata
+from meas.errors import MissingColumn, NotSettled, StimulusError
 
 STEP = 4e-9
 TIME = np.arange(10001) * STEP         # 0 to 40 us
@@ -18,10 +18,11 @@ RISE = 10e-6                           # ramp corners
 FALL = 25e-6
 VOUT = 1.5
 
-# as the bench deck: ramp corners at 60 us and 71 us, end at 100 us
-DECK_RISE = 60e-6
-DECK_FALL = 71e-6
-CAPPED_TIME = timegrid.capped(100e-6, load_step.STEP_WINDOWS)
+# as the bench deck: ramp corners at 1060 us and 1071 us, end at 1100 us
+DECK_RISE = 1060e-6
+DECK_FALL = 1071e-6
+CAPPED_TIME = timegrid.capped(1100e-6, load_step.STEP_WINDOWS)
+IDLE = 12e-6                           # A drawn beyond the load at idle
 
 
 def bump(time, corner, peak, width):
@@ -51,12 +52,18 @@ def build(dip=0.1, rise_width=0.5e-6, jump=0.06, fall_width=0.3e-6, ring=0.0):
 def deck_build(time=CAPPED_TIME, dip=0.1, rise_width=0.5e-6, jump=0.06,
                fall_width=0.3e-6):
     # No load while vin rises in 10 us, 10 uA from 11 us, then the edges
-    load = np.interp(time, np.array([0, 10, 11, 60, 61, 71, 72, 100]) * 1e-6,
+    load = np.interp(time, np.array([0, 10, 11, 1060, 1061, 1071, 1072, 1100]) * 1e-6,
                      [0, 0, 10e-6, 10e-6, 10e-3, 10e-3, 10e-6, 10e-6])
     vout = (np.interp(time, [0, 10e-6], [0, VOUT])
             - bump(time, DECK_RISE, dip, rise_width)
             + bump(time, DECK_FALL, jump, fall_width))
     return load, vout
+
+
+def deck_supply(time, load, idle=IDLE, decay=100e-6):
+    # Load plus the idle draw, five times higher at start-up and decaying
+    # with `decay`
+    return load + idle * (1 + 4 * np.exp(-time / decay))
 
 
 # Edges are timed from the last sample of the plateau before them, the
@@ -157,7 +164,7 @@ def test_wrong_stimulus():
 
 def test_deck_stimulus_with_start_up_at_no_load():
     # 20 ns steps throughout
-    time = np.arange(5001) * 20e-9
+    time = np.arange(55001) * 20e-9
     load, vout = deck_build(time)
     figures = load_step.measure(time, vout, load)
     assert figures["settle_rise_us"] == pytest.approx(
@@ -165,3 +172,31 @@ def test_deck_stimulus_with_start_up_at_no_load():
     assert figures["settle_fall_us"] == pytest.approx(
         bump_settle(0.06, 0.3e-6) * 1e6, abs=2e-3)
     assert figures["undershoot_mv"] == pytest.approx(100.0, abs=1e-3)
+
+
+def write_deck(tmp_path, decay=100e-6, supply=True):
+    load, vout = deck_build()
+    columns = {"time": CAPPED_TIME, "v(vout)": vout, "i(vload)": load}
+    if supply:
+        columns["i(vmeter)"] = deck_supply(CAPPED_TIME, load, decay=decay)
+    wrdata.write(tmp_path / "load_step.dat", columns, digits=10)
+
+
+def test_idle_draw_read_before_the_rising_edge(tmp_path):
+    write_deck(tmp_path)
+    figures = load_step.main(str(tmp_path))
+    assert figures["idle_ua"] == pytest.approx(IDLE * 1e6, rel=1e-3)
+    assert figures["undershoot_mv"] == pytest.approx(100.0, abs=1e-3)
+
+
+def test_supply_still_decaying_at_the_rising_edge(tmp_path):
+    # 400 us decay: 4 % over the last 100 us before the edge
+    write_deck(tmp_path, decay=400e-6)
+    with pytest.raises(NotSettled, match="supply current not settled at t = 1060 us"):
+        load_step.main(str(tmp_path))
+
+
+def test_supply_column_required(tmp_path):
+    write_deck(tmp_path, supply=False)
+    with pytest.raises(MissingColumn, match="i\\(vmeter\\)"):
+        load_step.main(str(tmp_path))

@@ -92,14 +92,21 @@ def write_bench(bench, run_dir):
     elif bench == "load_step":
         load, vout = test_load_step.deck_build()
         columns = {"time": test_load_step.CAPPED_TIME, "v(vout)": vout,
-                   "i(load)": load}
+                   "i(load)": load,
+                   "i(vin)": test_load_step.deck_supply(
+                       test_load_step.CAPPED_TIME, load)}
     else:
         time, vin, vout, reference = test_startup.build(
             time=test_startup.CAPPED_TIME)
         columns = {"time": time, "v(vin)": vin, "v(vout)": vout,
                    startup.REFERENCE[1]: reference}
+    # Times to 10 digits keep 0.8 ns steps near 1 ms apart; the injection
+    # runs' frequencies must match their probe file's
     path = run_dir / f"{bench}.dat"
-    wrdata.write(path, columns)
+    if "time" in columns:
+        wrdata.write(path, columns, digits=10)
+    else:
+        wrdata.write(path, columns)
     return path
 
 
@@ -121,7 +128,8 @@ EXPECTED = {
         "settle_fall_us": (test_load_step.bump_settle(0.06, 0.3e-6)
                            - test_load_step.DELAY) * 1e6,
         "rise_peak_v": test_load_step.VOUT,
-        "release_peak_v": test_load_step.VOUT + 0.06},
+        "release_peak_v": test_load_step.VOUT + 0.06,
+        "idle_ua": test_load_step.IDLE * 1e6},
     # On the fine grid vin's last sample at or below 1 mV lies 1 mV /
     # (0.175 V/us) after the ramp's start
     "startup": {
@@ -211,7 +219,9 @@ def test_unsettled_reading_prints_nothing(tmp_path):
     load, vout = test_load_step.deck_build(rise_width=4e-6)
     wrdata.write(tmp_path / "load_step.dat",
                  {"time": test_load_step.CAPPED_TIME, "v(vout)": vout,
-                  "i(load)": load})
+                  "i(load)": load,
+                  "i(vin)": test_load_step.deck_supply(
+                      test_load_step.CAPPED_TIME, load)}, digits=10)
     result = run("load_step", tmp_path)
     failed(result, "load_step")
     assert "not settled" in result.stderr
@@ -251,7 +261,8 @@ def test_deck_column_names(tmp_path):
     columns = test_quiescent.build(iq=12e-6, time=test_quiescent.CAPPED_TIME)
     wrdata.write(tmp_path / "quiescent.dat", {
         "time": columns["time"], "v(vout)": columns["v(vout)"],
-        "i(vmeter)": columns["i(vin)"], "i(vload)": columns["i(load)"]})
+        "i(vmeter)": columns["i(vin)"], "i(vload)": columns["i(load)"]},
+        digits=10)
     assert figures(run("quiescent", tmp_path))["iq_ua"] == pytest.approx(
         12.0, abs=1e-3)
 

@@ -7,19 +7,20 @@ import pytest
 
 import timegrid
 from meas import quiescent
-from meas.errors import NotSettled, StimulusError
+from meas.errors import DataError, NotSettled, StimulusError
 
-TIME = np.linspace(0, 20e-6, 2001)
-# as the bench deck: end at 150 us, under the step cap at the reading
-CAPPED_TIME = timegrid.capped(150e-6, quiescent.STEP_WINDOWS)
+TIME = np.linspace(0, 200e-6, 20001)
+# as the bench deck: end at 1100 us, under the step cap at the reading
+CAPPED_TIME = timegrid.capped(1100e-6, quiescent.STEP_WINDOWS)
 
 
 def build(iq=12e-6, load=10e-6, early=50e-6, vout=1.5, time=TIME):
-    # Supply current settles from `early` to load + iq by 18 us
+    # Supply current settles from `early` to load + iq by 18 us, with a
+    # ripple of 0.1 % of it
     supply = np.where(time < 18e-6, early, load + iq)
     return {"time": time,
             "v(vout)": vout - 0.2 * np.exp(-time / 1e-6),
-            "i(vin)": supply + 1e-7 * np.sin(2 * np.pi * time / 0.1e-6),
+            "i(vin)": supply + 2e-8 * np.sin(2 * np.pi * time / 0.1e-6),
             "i(load)": np.full_like(time, load)}
 
 
@@ -60,6 +61,21 @@ def test_load_must_be_10ua():
 
 def test_unsettled_output():
     columns = build()
-    columns["v(vout)"] = 1.5 - 0.2 * np.exp(-TIME / 8e-6)   # 2 mV/us at the end
-    with pytest.raises(NotSettled):
+    # 2 mV/us at the end
+    columns["v(vout)"] = 1.5 - 0.2 * np.exp(-(TIME - TIME[-1] + 20e-6) / 8e-6)
+    with pytest.raises(NotSettled, match="vout not settled"):
+        measure(columns)
+
+
+def test_supply_still_decaying():
+    # falls by 1 % over the last 100 us, vout settled
+    columns = build()
+    columns["i(vin)"] = columns["i(vin)"] * (1 + 0.01 * (TIME[-1] - TIME) / 100e-6)
+    with pytest.raises(NotSettled, match="supply current not settled at t = 200 us"):
+        measure(columns)
+
+
+def test_supply_read_over_the_last_100_us():
+    columns = build(time=np.linspace(0, 80e-6, 8001))
+    with pytest.raises(DataError, match="100 us settling window"):
         measure(columns)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from meas import settle
-from meas.errors import DataError, NotSettled
+from meas.errors import DataError, NotSettled, StimulusError
 
 TIME = np.linspace(0, 20e-6, 2001)   # 10 ns steps
 
@@ -75,3 +75,55 @@ def test_too_few_samples():
     time = np.array([0.0, 1e-6, 3e-6, 4e-6])
     with pytest.raises(DataError, match="samples"):
         settle.reading(time, np.full(4, 1.5), 4e-6)
+
+
+# ============================================================================
+# Supply current at idle
+# ============================================================================
+
+IDLE_TIME = np.linspace(0, 300e-6, 3001)    # 100 ns steps
+IDLE_LOAD = np.where(IDLE_TIME < 10e-6, 0.0, 10e-6)
+
+
+def test_idle_draw_is_supply_less_load():
+    supply = IDLE_LOAD + 12e-6
+    assert settle.idle_draw(IDLE_TIME, supply, IDLE_LOAD, 0.1e-6) == pytest.approx(
+        12e-6, rel=1e-9)
+
+
+def test_idle_draw_reads_the_first_plateau_after_start_up():
+    # 10 uA to 200 us, then 1 mA; the supply steps with the load
+    load = np.where(IDLE_TIME < 200e-6, IDLE_LOAD, 1e-3)
+    supply = load + np.where(IDLE_TIME < 200e-6, 12e-6, 30e-6)
+    assert settle.idle_draw(IDLE_TIME, supply, load, 0.1e-6) == pytest.approx(
+        12e-6, rel=1e-9)
+
+
+def test_idle_draw_refuses_a_decaying_supply():
+    # A 50 us decay moves the supply 0.9 % over the last 100 us, a 20 us
+    # decay stays within the band
+    supply = IDLE_LOAD + 12e-6 * (1 + np.exp(-IDLE_TIME / 50e-6))
+    with pytest.raises(NotSettled, match="supply current not settled at t = 300 us"):
+        settle.idle_draw(IDLE_TIME, supply, IDLE_LOAD, 0.1e-6)
+    supply = IDLE_LOAD + 12e-6 * (1 + np.exp(-IDLE_TIME / 20e-6))
+    assert settle.idle_draw(IDLE_TIME, supply, IDLE_LOAD, 0.1e-6) == pytest.approx(
+        12e-6, rel=1e-5)
+
+
+def test_idle_draw_refuses_a_supply_below_the_load():
+    with pytest.raises(StimulusError, match="positive"):
+        settle.idle_draw(IDLE_TIME, -(IDLE_LOAD + 12e-6), IDLE_LOAD, 0.1e-6)
+    with pytest.raises(StimulusError, match="not above the load"):
+        settle.idle_draw(IDLE_TIME, IDLE_LOAD * 0.5, IDLE_LOAD, 0.1e-6)
+
+
+def test_idle_draw_without_a_loaded_plateau():
+    with pytest.raises(StimulusError, match="no load plateau"):
+        settle.idle_draw(IDLE_TIME, IDLE_LOAD + 12e-6, np.zeros_like(IDLE_TIME), 0.1e-6)
+
+
+def test_idle_draw_with_a_nan_supply():
+    supply = IDLE_LOAD + 12e-6
+    supply[-1] = np.nan
+    with pytest.raises(NotSettled):
+        settle.idle_draw(IDLE_TIME, supply, IDLE_LOAD, 0.1e-6)

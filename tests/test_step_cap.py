@@ -168,12 +168,14 @@ def dropout_record(time):
 
 def load_mid_record(time):
     load, vout = test_load_mid.deck_build(time)
-    return {"time": time, "v(vout)": vout, "i(vload)": load}
+    return {"time": time, "v(vout)": vout, "i(vload)": load,
+            "i(vmeter)": test_load_step.deck_supply(time, load)}
 
 
 def load_step_record(time):
     load, vout = test_load_step.deck_build(time)
-    return {"time": time, "v(vout)": vout, "i(vload)": load}
+    return {"time": time, "v(vout)": vout, "i(vload)": load,
+            "i(vmeter)": test_load_step.deck_supply(time, load)}
 
 
 def regulation_record(time):
