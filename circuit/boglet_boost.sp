@@ -6,9 +6,9 @@
 * tail), so the gate is pulled down once per edge.
 * Release: a rise of vout charges a hold node that drives a bleeder at vout.
 * The bleeder starts at a few hundred uA and decays over a few us as the
-* hold node discharges. While it runs the pass carries its current, the gate
-* sensor raises the tail, and the loop itself places the gate for the load
-* that remains; nothing here ties the gate to a fixed level.
+* hold node discharges to its idle level. While it runs the pass carries its
+* current, the gate sensor raises the tail, and the loop itself places the
+* gate for the load that remains; nothing here ties the gate to a fixed level.
 
 .subckt boglet_boost vin vss vout gate tail nbias pbias
 
@@ -82,9 +82,15 @@ xp41 trig  pbias vin  vin sky130_fd_pr__pfet_01v8_lvt w=2.4 l=3 nf=1 ad=0.7 as=0
 xp43 ceil  pbias vin  vin sky130_fd_pr__pfet_01v8_lvt w=48 l=3 nf=4 ad=6.96 as=6.96 pd=49.2 ps=49.2
 xp42 hold  trig  ceil vin sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hold node: diode xn41 and the 13 nA sink xn44 set the 1/t decay
+* hold node: the diode xn41 sets the 1/t decay
 xn41 hold  hold  vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xn44 hold  nbias vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* keep-alive: 0.8 to 3 nA into xn41, a copy of the replica's 8 nA, holds
+* hold just below the bleeder's turn-on (1.7 to 4 uA of bleeder at idle).
+* From 0 V, hold takes the first 0.8 us of a release to charge, and vout
+* peaks 30 mV higher.
+xn45 keep  rrep  vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=12 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp44 keep  keep  vin  vin sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp45 hold  keep  vin  vin sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vout couples into hold, so the rise itself starts the bleeder at once
 xc9  hold vout sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Ch about 1.5 pF: larger Ch slows the decay, which the gate must track

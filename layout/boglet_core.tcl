@@ -312,9 +312,13 @@ array set unit {
 
 # The bleeder has a level of its own by the vss and vout pins, so that its heavy
 # rails stay short and the droop side's nodes are not stretched to its height.
-set y [level bleed $y {{vss 3.0}} {{vout 3.0} x_hold tail} {
-    gap 84.0
+# The hold node's keep-alive fills the gap at its left.
+set y [level bleed $y {{vss 3.0} vin} {x_rrep x_keep {vout 3.0} x_hold tail} {
+    gap 58.1
+    p
+    x_xp44 plvt       1   2 1  x_keep x_keep vin    x_xp45 plvt 1 2 1 x_hold x_keep vin
     n
+    x_xn45 nlvt       0.42 12 1 x_keep x_rrep vss
     x_xn41 nlvt       0.5 1 1  x_hold x_hold vss    x_xn43 nlvt 12 1 1 tail x_hold vss
     x_xn42 nlvt/heavy 600 1 24 vout   x_hold vss
 }]
@@ -348,7 +352,6 @@ set y [level boost_high $y boost_low.hi {{vin 1.4} vss x_ceil x_rrep x_rise} {
     x_xn40a X40  x_xn40b X40  x_xn40c X40  x_xn40d X40
     x_xn53 nlvt      1    2   1 x_rrep  x_rrep  vss     x_xn50 nlvt      1    2   1 x_rise  x_rise  vss
     x_xn40e X40  x_xn40f X40  x_xn40g X40  x_xn40h X40
-    x_xn44 nlvt      0.42 4   1 x_hold  nbias   vss
 } 1]
 
 # Reference, start-up and gate sensor. The gap puts the replica xp4 nearest the gate
@@ -433,6 +436,7 @@ foreach {net items} {
 foreach {k1 k2} {
     boost_low.lo.x_rbias boost_low.hi.x_rbias    boost_low.hi.x_ceil boost_high.hi.x_ceil
     boost_low.hi.x_rrep  boost_high.hi.x_rrep    bias.lo.b_rdrain    bias.hi.b_rdrain
+    bleed.hi.x_rrep      boost_low.hi.x_rrep
     amp_low.lo.a_bufd    amp_low.hi.a_bufd       amp_low.lo.a_rep    amp_low.hi.a_rep
     amp_high.lo.a_bufd2  amp_high.hi.a_bufd2
 } {
@@ -456,7 +460,7 @@ trunk [expr {$xt + 5.0}] 1.0 [list c1.hi.vout c2.hi.vout bias.lo.vout [expr {[y 
 trunk [expr {$xt + 7.5}] 2.0 [list c2.hi.vss bias.lo.vss bias.lo.vss_1 bias.hi.vss bias.hi.vss_1 \
     bias.hi.vss_2 bias.hi.vss_3 amp_low.lo.vss amp_low.hi.vss amp_low.hi.vss_1 amp_low.hi.vss_2 \
     amp_high.lo.vss amp_high.hi.vss amp_high.hi.vss_1 amp_high.hi.vss_2 [expr {$low_y1 + 2.0}]]
-trunk [expr {$xt + 10.5}] 1.0 [list c1.hi.vin bias.lo.vin amp_high.lo.vin amp_high.hi.vin \
+trunk [expr {$xt + 10.5}] 1.0 [list c1.hi.vin bleed.lo.vin bias.lo.vin amp_high.lo.vin amp_high.hi.vin \
     [expr {$high_y2 - 2.0}]]
 trunk [expr {$xt + 12.5}] 1.0 [list boost_low.lo.vss boost_high.hi.vss [expr {$low_y1 + 4.5}]]
 trunk [expr {$xt + 15.0}] 1.0 [list boost_low.hi.vin [expr {$high_y2 - 5.0}]]
