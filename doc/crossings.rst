@@ -708,3 +708,213 @@ slow_cold (10 ns to 5 ns) moved its pull-down peak from 9.0414 to
 4.4019 to 4.4039 us, all by less than 0.1 %. The start-up at slow_cold and
 the start-up without the injector at fast_hot_low (2 us to 1 us) printed
 the same figures to five digits.
+
+10. Boost with the keep-alive, and the load edges at the crossings
+------------------------------------------------------------------
+
+The hold node of the release bleeder now idles on a keep-alive current of
+0.8 to 3 nA instead of falling to 0 V (the note on the release edge from a
+long idle). The boost bench was run again at the four crossings with
+``make crossings BLOCKS=boost`` on the circuits of revision 713b8ee, and
+no run failed. The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Pull-down peak (uA)
+     - Pulses, droop
+     - Pulses, return
+     - Bleeder peak (uA)
+     - Bleeder decay to 1/e (us)
+     - Idle from vin (uA)
+     - Idle at vout (nA)
+   * - slow_cold
+     - 8.75
+     - 1
+     - 1
+     - 2137
+     - 4.31
+     - 2.44
+     - 1851
+   * - fast_hot_low
+     - 1.33
+     - 1
+     - 1
+     - 694
+     - 2.64
+     - 4.12
+     - 3810
+   * - ss_passives_low
+     - 0.08
+     - 0
+     - 0
+     - 2222
+     - 2.99
+     - 3.26
+     - 2438
+   * - ff_passives_high
+     - 5.05
+     - 1
+     - 1
+     - 795
+     - 3.80
+     - 3.34
+     - 3489
+
+The bleeder now draws 1.9 to 3.8 uA at vout at idle. Its peak rose to
+0.69 to 2.22 mA, because hold starts near the bleeder's threshold. The
+pull-down's peaks are 3 to 12 % lower than in section 7 where it fires,
+because xn61 carries 40 times the keep-alive at idle and widens the dead
+zone a little. It still does not fire at ss_passives_low on the bench's
+slow edge.
+
+The load-step and mid-load benches of the whole regulator were run once
+at the twelve crossings of 1.75 and 1.95 V with -20 and 85 C for the tt,
+ss and ff processes, each with its corner's resistors and capacitors
+(nominal, high and low), every leaf extracted and every edge taken from
+the settled idle state. The command was ``signoff sim
+signoff/boglet.toml load_step load_mid --corner tt,ss_cold,ff_hot --at
+vdd=1.75,1.95 --at temp=-20,85 --samples 0`` on revision 713b8ee, and no
+run failed. Settling through 1 mA and the dip are the worst over the four
+edges of load_mid. The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Temperature (C)
+     - Input (V)
+     - Undershoot (mV)
+     - Settling (us)
+     - Peak after the rise (V)
+     - Peak after the release (V)
+     - Settling through 1 mA (us)
+     - Dip through 1 mA (mV)
+     - Idle draw (uA)
+   * - tt
+     - -20
+     - 1.75
+     - 137.9
+     - 1.70
+     - 1.605
+     - 1.674
+     - 2.20
+     - 1.04
+     - 13.0
+   * - tt
+     - -20
+     - 1.95
+     - 134.3
+     - 1.63
+     - 1.614
+     - 1.672
+     - 2.08
+     - 1.11
+     - 13.7
+   * - tt
+     - 85
+     - 1.75
+     - 152.9
+     - 1.78
+     - 1.639
+     - 1.717
+     - 2.23
+     - 2.11
+     - 13.9
+   * - tt
+     - 85
+     - 1.95
+     - 149.6
+     - 1.62
+     - 1.651
+     - 1.728
+     - 2.13
+     - 3.34
+     - 14.4
+   * - ss
+     - -20
+     - 1.75
+     - 143.3
+     - 1.92
+     - 1.614
+     - 1.683
+     - 2.56
+     - 1.26
+     - 10.9
+   * - ss
+     - -20
+     - 1.95
+     - 139.3
+     - 1.81
+     - 1.625
+     - 1.681
+     - 2.42
+     - 1.21
+     - 11.5
+   * - ss
+     - 85
+     - 1.75
+     - 157.1
+     - 2.11
+     - 1.647
+     - 1.724
+     - 2.68
+     - 1.15
+     - 11.6
+   * - ss
+     - 85
+     - 1.95
+     - 153.6
+     - 1.82
+     - 1.662
+     - 1.739
+     - 2.53
+     - 1.12
+     - 12.1
+   * - ff
+     - -20
+     - 1.75
+     - 131.7
+     - 1.56
+     - 1.590
+     - 1.665
+     - 1.95
+     - 1.84
+     - 15.8
+   * - ff
+     - -20
+     - 1.95
+     - 128.5
+     - 1.50
+     - 1.597
+     - 1.666
+     - 1.85
+     - 2.25
+     - 16.6
+   * - ff
+     - 85
+     - 1.75
+     - 146.5
+     - 1.59
+     - 1.624
+     - 1.709
+     - 1.96
+     - 0.92
+     - 17.4
+   * - ff
+     - 85
+     - 1.95
+     - 143.3
+     - 1.49
+     - 1.632
+     - 1.717
+     - 1.87
+     - 1.13
+     - 18.1
+
+Every crossing settles within 3 us, at most 2.11 us in load_step and
+2.68 us through 1 mA, both at ss, 85 C and 1.75 V, which is the sign-off's
+ss_hot corner. The peak after the rising edge passes the aim of 1.65 V at
+85 C and 1.95 V for ss (1.662 V) and tt (1.651 V), as it does over
+mismatch at ss_hot (listed as pending).

@@ -20,16 +20,11 @@ and the wiring between the leaves as wire loads taken from the drawn
 macro. *Model* is the Verilog-A model. *Records* are runs that CI does not
 make. The extracted and model figures, the curves drawn from the sign-off,
 the model table and the CPU table come from ``make signoff`` on revision
-f618ca2, which ran all six sign-off configurations and ended in SIGNOFF
+713b8ee, which ran all six sign-off configurations and ended in SIGNOFF
 PASS for each (``make plots model-table`` and ``doc/cpu_table.py`` drew
-the curves and tables from its run folders). The macro's own row was rerun
-with its pins drawn to the top edge on 8e1fa9b. The closing runs of this
-edition, ``bash .ci/run`` on fresh clones of 9a5e3ae and of 0b155ce (whose
-core script is shorter and draws the same GDS), ran the same circuits,
-benches and measurements and printed the same figures. The
-records come from the record targets on revision b874dbf, before the
-leaves were drawn, as given in the record of rejection, regulation and
-noise.
+the curves and tables from its run folders). The records come from the
+record targets on revision b874dbf, before the leaves were drawn, as given
+in the record of rejection, regulation and noise.
 
 1. Pins
 -------
@@ -109,7 +104,9 @@ SPICE file in ``circuit/``.
    * - boglet_boost
      - droop side, a capacitive common-gate detector that pulls the gate
        down once for each falling edge of vout; release side, a rise
-       detector charging a hold node that drives a decaying bleeder at vout
+       detector charging a hold node that drives a decaying bleeder at
+       vout, with a keep-alive of a few nA that holds the node just below
+       the bleeder's turn-on
    * - boglet_startup
      - current injection into the reference's diode, cut off by the
        reference's own mirror
@@ -205,29 +202,29 @@ where it says so.
      - 1.75, 1.85, 1.95 V; 10 uA, 1 mA, 10 mA
      - 0.28 (ss_hot)
      - 0.43
-     - 0.45 (ss_cold)
+     - 0.44 (ss_cold)
      - %
      - ≤ 2
      - extracted
    * - Output error, mismatch
      - ss_cold, 30 samples, every input and load
-     - 0.23 (sample 10)
+     - 0.23 (sample 3)
      -
-     - 1.10 (sample 15)
+     - 1.03 (sample 30)
      - %
      - ≤ 2
      - extracted
    * - Output error, mismatch at idle
      - ff_hot, 1.95 V, 10 uA, 30 samples
-     - 0.01 (sample 24)
+     - 0.003 (sample 20)
      -
-     - 0.92 (sample 19)
+     - 0.82 (sample 19)
      - %
      - ≤ 2
      - extracted
    * - Dropout
      - 10 mA, output 1 % below its value at 1.95 V
-     - 43.2 (ff_hot)
+     - 43.3 (ff_hot)
      - 54.1
      - 88.9 (ss_cold)
      - mV
@@ -236,24 +233,24 @@ where it says so.
    * - Quiescent current
      - 10 uA load, tt
      -
-     - 10.9
+     - 13.6
      -
      - uA
      - ≤ 30
      - extracted
    * - Supply current at idle
      - ff_hot, 1.95 V, 10 uA, 30 samples
-     - 12.7 (sample 24)
+     - 16.7 (sample 8)
      -
-     - 14.6 (sample 18)
+     - 21.6 (sample 21)
      - uA
      - ≤ 30
      - extracted
    * - Phase margin
      - least over 10 uA to 10 mA, 1.75 and 1.95 V
-     - 54.4 (ff_hot)
-     - 56.2
-     - 60.2 (ss_hot)
+     - 59.3 (ff_hot)
+     - 60.2
+     - 63.4 (ss_cold)
      - deg
      - ≥ 45
      - extracted
@@ -267,25 +264,25 @@ where it says so.
      - extracted
    * - Supply rejection
      - 50 kHz, 1 mA, 1.75 V
-     - 37.9 (ss_hot)
-     - 40.0
-     - 40.4 (ss_cold)
+     - 38.0 (ss_hot)
+     - 40.2
+     - 40.5 (ss_cold)
      - dB
      - ≥ 26
      - extracted
    * - Supply rejection
      - 50 kHz, 100 uA, 1.75 V
-     - 24.1 (ss_hot)
-     - 27.5
-     - 28.4 (ff_hot)
+     - 24.4 (ss_hot)
+     - 27.9
+     - 29.0 (ff_hot)
      - dB
      - ≥ 16
      - extracted
    * - Supply rejection
      - 50 kHz, 10 uA, 1.75 V
-     - 20.0 (ss_hot)
-     - 23.5
-     - 25.6 (ff_hot)
+     - 20.6 (ss_hot)
+     - 24.3
+     - 26.5 (ff_hot)
      - dB
      - ≥ 10
      - extracted
@@ -307,17 +304,17 @@ where it says so.
      - extracted
    * - Supply rejection
      - 1 kHz, 10 uA, 1.75 V
-     - 47.0 (ff_hot)
-     - 49.7
-     - 54.0 (ss_hot)
+     - 47.6 (ff_hot)
+     - 49.9
+     - 54.3 (ss_hot)
      - dB
      -
      - extracted
    * - Supply rejection
      - 10 kHz, 10 uA, 1.75 V
-     - 41.4 (ff_hot)
-     - 42.7
-     - 43.1 (ss_cold)
+     - 42.2 (ff_hot)
+     - 43.4
+     - 43.7 (ss_cold)
      - dB
      -
      - extracted
@@ -331,97 +328,97 @@ where it says so.
      - records
    * - Undershoot
      - 10 uA to 10 mA in 1 us
-     - 142 (ss_cold)
-     - 145
-     - 156 (ss_hot)
+     - 143 (ss_cold)
+     - 144
+     - 157 (ss_hot)
      - mV
      - ≤ 200
      - extracted
    * - Undershoot, mismatch
      - as above, ss_hot and ff_hot, 30 samples each
-     - 133 (ff_hot sample 3)
+     - 138 (ff_hot sample 13)
      -
-     - 162 (ss_hot sample 22)
+     - 169 (ss_hot sample 27)
      - mV
      - ≤ 200
      - extracted
    * - Peak after the rising edge
      - 10 uA to 10 mA in 1 us, highest vout before the release
-     - 1.611 (ss_cold)
-     - 1.632
-     - 1.643 (ss_hot)
+     - 1.614 (ss_cold)
+     - 1.630
+     - 1.647 (ss_hot)
      - V
      -
      - extracted
    * - Peak after the rising edge, mismatch
      - as above, ss_hot and ff_hot, 30 samples each
-     - 1.625 (ff_hot sample 17)
+     - 1.602 (ff_hot sample 30)
      -
-     - 1.657 (ss_hot sample 3)
+     - 1.666 (ss_hot sample 11)
      - V
      -
      - extracted
    * - Overshoot
      - 10 mA to 10 uA in 1 us
-     - 186 (ss_cold)
-     - 215
-     - 253 (ff_hot)
+     - 188 (ss_cold)
+     - 203
+     - 227 (ss_hot)
      - mV
      -
      - extracted
    * - Peak after the release
      - 10 mA to 10 uA in 1 us
-     - 1.681 (ss_cold)
-     - 1.712
-     - 1.750 (ff_hot)
+     - 1.683 (ss_cold)
+     - 1.699
+     - 1.724 (ss_hot)
      - V
      -
      - extracted
    * - Peak after the release, mismatch
      - as above, ss_hot and ff_hot, 30 samples each
-     - 1.715 (ss_hot sample 15)
+     - 1.697 (ff_hot sample 21)
      -
-     - 1.769 (ff_hot sample 7)
+     - 1.737 (ff_hot sample 19)
      - V
      -
      - extracted
    * - Settling to 1 %
      - after either load edge
-     - 1.72 (tt)
-     - 1.72
-     - 2.00 (ff_hot)
+     - 1.49 (ff_hot)
+     - 1.64
+     - 2.11 (ss_hot)
      - us
      - ≤ 3
      - extracted
    * - Settling to 1 %, mismatch
      - ss_hot and ff_hot, 30 samples each
-     - 1.57 (ff_hot sample 2)
+     - 1.41 (ff_hot sample 25)
      -
-     - 2.35 (ff_hot sample 15)
+     - 2.54 (ss_hot sample 12)
      - us
      - ≤ 3
      - extracted
    * - Undershoot through 1 mA
      - 10 uA to 1 mA to 10 mA and back, 1 us edges
-     - 83 (ff_hot)
-     - 86
-     - 94 (ss_hot)
+     - 82 (ss_cold)
+     - 84
+     - 89 (ss_hot)
      - mV
      - ≤ 200
      - extracted
    * - Settling through 1 mA
      - as above, each edge, to 1 % of the final value
-     - 2.49 (tt)
-     - 2.49
-     - 2.74 (ff_hot)
+     - 1.87 (ff_hot)
+     - 2.12
+     - 2.68 (ss_hot)
      - us
      - ≤ 3
      - extracted
    * - Peak through 1 mA
      - as above, highest vout after any edge (after the release to 10 uA)
-     - 1.633 (ss_cold)
-     - 1.654
-     - 1.674 (ff_hot)
+     - 1.629 (ss_cold)
+     - 1.638
+     - 1.668 (ss_hot)
      - V
      -
      - extracted
@@ -452,16 +449,16 @@ where it says so.
    * - Start-up peak
      - as above
      - 1.539 (ff_hot)
-     - 1.550
-     - 1.618 (ss_hot)
+     - 1.551
+     - 1.619 (ss_hot)
      - V
      - ≤ 1.65
      - extracted
    * - Start-up peak, mismatch
      - as above, ss_hot, 30 samples
-     - 1.594 (sample 16)
+     - 1.594 (sample 12)
      -
-     - 1.638 (sample 23)
+     - 1.636 (sample 21)
      - V
      - ≤ 1.65
      - extracted
@@ -499,41 +496,41 @@ where it says so.
      - extracted
    * - Tail at full load
      - 10 mA of pass current
-     - 17.3 (ss_cold)
-     - 18.1
+     - 17.4 (ss_cold)
+     - 18.2
      - 18.2 (ss_hot)
      - uA
      -
      - extracted
    * - Model agreement
      - supply rejection at 50 kHz, 10 mA, 1.75 V
-     - 0.50 (ff_hot)
-     - 0.56
-     - 1.00 (ss_hot)
+     - 0.49 (ff_hot)
+     - 0.55
+     - 0.98 (ss_hot)
      - dB
      - ≤ 3
      - model and extracted
    * - Model agreement
      - supply rejection at 50 kHz, 1 mA, 1.75 V
-     - 1.13 (ff_hot)
-     - 1.94
-     - 3.30 (ss_hot)
+     - 1.10 (ff_hot)
+     - 1.89
+     - 3.25 (ss_hot)
      - dB
      - aim 3
      - model and extracted
    * - Model agreement
      - supply rejection at 50 kHz, 100 uA, 1.75 V
-     - 0.75 (ff_hot)
-     - 1.31
-     - 1.78 (ss_hot)
+     - 0.73 (ff_hot)
+     - 1.27
+     - 1.74 (ss_hot)
      - dB
      - aim 3
      - model and extracted
    * - Model agreement
      - supply rejection at 50 kHz, 10 uA, 1.75 V
-     - 0.38 (ff_hot)
-     - 0.45
-     - 1.13 (ss_hot)
+     - 0.45 (ff_hot)
+     - 0.53
+     - 1.16 (ss_hot)
      - dB
      - aim 3
      - model and extracted
@@ -557,24 +554,24 @@ load set to each value.
      - Limit (dB)
      - Previous, least (dB)
    * - 10 uA
-     - 23.5
-     - 20.7
-     - 20.0
-     - 25.6
+     - 24.3
+     - 21.4
+     - 20.6
+     - 26.5
      - ≥ 10
      - -0.1 (ss_hot)
    * - 100 uA
-     - 27.5
-     - 25.2
-     - 24.1
-     - 28.4
+     - 27.9
+     - 25.6
+     - 24.4
+     - 29.0
      - ≥ 16
      - 4.2 (ss_hot)
    * - 1 mA
-     - 40.0
-     - 40.4
-     - 37.9
-     - 38.3
+     - 40.2
+     - 40.5
+     - 38.0
+     - 38.5
      - ≥ 26
      - 17.3 (ss_hot)
    * - 10 mA
@@ -595,9 +592,9 @@ Both kinds of poly resistor were checked to make their full thermal noise.
 
 Neither peak after a load edge has a limit in the specification. After
 the rising edge the gate pull-down overdrives the pass briefly, and the
-output peaks at up to 1.657 V over mismatch, above the aim of 1.65 V that
+output peaks at up to 1.666 V over mismatch, above the aim of 1.65 V that
 the design review set from the start-up ceiling (listed as open). After
-the release the pass cannot sink, and the output peaks at up to 1.769 V
+the release the pass cannot sink, and the output peaks at up to 1.737 V
 at ff_hot before the release bleeder brings it back within the settling
 time.
 
@@ -607,6 +604,10 @@ and every measurement refuses a record whose step is coarser there.
 Benches whose figures are settled readings run at their coarse step. Halving the step moved no
 figure by more than 0.31 mV (the note on the transient benches' time
 step). Each load edge is timed from the end of the plateau before it.
+The load-step benches apply their first edge, and the quiescent bench takes
+its reading, 1 ms after start-up at 10 uA, from the settled idle state. The
+measurement refuses the reading unless the supply current has stayed within
+0.5 % over the 100 us before it.
 
 5. Typical curves
 -----------------
@@ -653,7 +654,7 @@ The output against a falling input at 10 mA is shown at the four corners.
 
 The gate sensor's tail against the pass current is shown at the four
 corners. It is the technique's curve, in which the tail follows the load
-from a floor of 0.44 to 0.77 uA to about 18 uA at 10 mA.
+from a floor of 0.47 to 0.84 uA to about 18 uA at 10 mA.
 
 .. image:: plots/sensor.png
 
@@ -666,7 +667,7 @@ from a floor of 0.44 to 0.77 uA to about 18 uA at 10 mA.
 Boglet is delivered as the macro ``boglet``, drawn by ``layout/boglet.tcl``
 in Magic from the GDS of its four leaves, with its LEF written by Magic
 (``build/layout/boglet.lef``).
-It measures 601.7 x 411.5 um (247,580 um²). The core sits on the left.
+It measures 601.0 x 414.5 um (249,117 um²). The core sits on the left.
 The divider stands in the channel beside it, with its tap level with the
 core's fb pin, under a metal3 sheet on vss that shields it from the lines
 that cross it. The output capacitor fills the right, and the pass array
@@ -678,7 +679,7 @@ the core's and the capacitor's returns to the vss pin. The divider's top is
 taken from the vout pin's strap, so the loop holds vout at the pin. Magic's
 full rules and the kit's KLayout deck report no error on the macro, and
 netgen matches its flat extraction to ``circuit/boglet_macro.sp``
-(``signoff run signoff/boglet_macro.toml`` on 8e1fa9b).
+(``make signoff`` on 713b8ee).
 
 .. image:: plots/macro.png
 
@@ -695,22 +696,23 @@ coordinates, as the LEF gives them).
    * - vin
      - metal5
      - top
-     - 225.61, 385.63 to 385.62, 411.49
+     - 224.96, 385.63 to 384.97, 414.49
    * - vout
      - metal5
      - top
-     - 396.12, 393.40 to 416.12, 411.49
+     - 395.47, 393.40 to 415.47, 414.49
    * - vref
      - metal4
      - top
-     - 165.56, 379.88 to 166.06, 411.49
+     - 164.91, 382.88 to 165.41, 414.49
    * - vss
      - metal5
      - bottom
-     - 186.61, 0 to 214.61, 104.99
+     - 185.96, 0 to 213.96, 107.99
 
 Magic writes the LEF with every other shape of the macro as an
-obstruction on its layer. Its size and pins, as written on 8e1fa9b, are (one line a pin):
+obstruction on its layer. Its size and pins, as ``make layout`` writes
+them on 713b8ee, are (one line a pin):
 
 .. code-block:: text
 
@@ -718,11 +720,11 @@ obstruction on its layer. Its size and pins, as written on 8e1fa9b, are (one lin
      CLASS BLOCK ;
      FOREIGN boglet ;
      ORIGIN -0.400 0.000 ;
-     SIZE 601.670 BY 411.490 ;
-     PIN vss     LAYER met5 ;  RECT 186.610   0.000 214.610 104.990 ;
-     PIN vout    LAYER met5 ;  RECT 396.120 393.400 416.120 411.490 ;
-     PIN vin     LAYER met5 ;  RECT 225.610 385.630 385.620 411.490 ;
-     PIN vref    LAYER met4 ;  RECT 165.560 379.880 166.060 411.490 ;
+     SIZE 601.020 BY 414.490 ;
+     PIN vss     LAYER met5 ;  RECT 185.960   0.000 213.960 107.990 ;
+     PIN vout    LAYER met5 ;  RECT 395.470 393.400 415.470 414.490 ;
+     PIN vin     LAYER met5 ;  RECT 224.960 385.630 384.970 414.490 ;
+     PIN vref    LAYER met4 ;  RECT 164.910 382.880 165.410 414.490 ;
 
 The leaves are listed in the following table. Each has its own
 configuration of kind analog with one row on that leaf alone, in the whole
@@ -737,7 +739,7 @@ regulator with the other leaves as schematics.
      - Configuration and row
    * - boglet_core
      - ``layout/boglet_core.tcl``
-     - 164.8 x 411.5
+     - 164.2 x 414.5
      - ``boglet_core.toml``, core_dropout
    * - boglet_pass
      - ``layout/boglet_pass.tcl``
@@ -777,9 +779,9 @@ extracted macro's leaves at every corner.
 ~~~~~~~~~~~~
 
 The core is drawn by ``layout/boglet_core.tcl`` in Magic from the kit's
-device generators and measures 164.8 x 411.5 um (67,818 um²). Magic's
+device generators and measures 164.2 x 414.5 um (68,043 um²). Magic's
 full rules and the kit's KLayout deck report no error and netgen matches it
-to the schematic (``signoff run signoff/boglet_core.toml`` on 5bcb82c). The input pair is
+to the schematic (``make signoff`` on 713b8ee). The input pair is
 4 + 4 units in ABBA ABBA with dummies, the mirror 2 + 2 in ABBA and the
 reference's pair BBABB, each group in one guard ring, and the rise diode
 xn50 sits beside its replica xn53. The MIM units sit in two rows at the
@@ -807,28 +809,28 @@ in the cell's coordinates).
      - Carries
    * - vin
      - metal4
-     - 163.21, 277.20 to 165.21, 287.20
+     - 162.56, 280.20 to 164.56, 290.20
      - supply of the core
    * - vss
      - metal4
-     - 163.21, 192.60 to 165.21, 202.60
+     - 162.56, 192.60 to 164.56, 202.60
      - ground, the bleeder's and the pull-down's return
    * - vref
      - metal4
-     - 163.21, 379.88 to 165.21, 381.28
+     - 162.56, 382.88 to 164.56, 384.28
      - reference input, next to the input pair
    * - fb
      - metal4
-     - 163.21, 377.88 to 165.21, 379.28
+     - 162.56, 380.88 to 164.56, 382.28
      - feedback input, next to the input pair
    * - gate
      - metal4
-     - 163.21, 299.90 to 165.21, 309.90
+     - 162.56, 302.90 to 164.56, 312.90
      - pass gate, up to 1.07 mA of pull-down
    * - vout
      - metal4
-     - 163.21, 218.52 to 165.21, 228.52
-     - output, up to 2.04 mA of bleeder
+     - 162.56, 221.52 to 164.56, 231.52
+     - output, up to 2.22 mA of bleeder
 
 .. image:: plots/layout.png
 
@@ -857,7 +859,7 @@ listed in the note "IR drops of the core's supplies and gate".
      - metal3, via3
      - 3.0
      - 28 each
-     - 2.04
+     - 2.22
      - 20.4, 13.4
    * - core, pull-down's gate rail and trunk
      - metal3, via3, metal4
@@ -905,13 +907,13 @@ listed in the note "IR drops of the core's supplies and gate".
      - metal4, via4
      - 10
      - via4 arrays of 10 x 6 to 28 x 10 um
-     - 2.04 at most
+     - 2.22 at most
      - 68
    * - macro, vss strap to the pin
      - metal5
      - 28
      -
-     - 3.1 (bleeder and pull-down)
+     - 3.3 (bleeder and pull-down)
      - 285
 
 6.4 IR drops
@@ -919,9 +921,10 @@ listed in the note "IR drops of the core's supplies and gate".
 
 Extraction is capacitance only, so the drops were found apart from it. In
 the core, Magic's resistance extraction of vin, vout, vss and the gate bus
-(``make ir-drop``) was solved with the devices' currents at tt, 1.85 V and
-10 mA plus the bleeder's 2.04 mA. The worst drops are listed in the
-following table, from the note "IR drops of the core's supplies and gate".
+(``make ir-drop`` on the layout of 713b8ee) was solved with the devices'
+currents at tt, 1.85 V and 10 mA plus the bleeder's 2.22 mA. The worst drops are
+listed in the following table, from the note "IR drops of the core's
+supplies and gate".
 The former core shared 15.5 Ohm of vss between the bleeder and the pin and
 lifted these ties by 20 to 32 mV.
 
@@ -933,24 +936,24 @@ lifted these ties by 20 to 32 mV.
      - vin
      - vout
    * - reference
-     - +1.10 mV
-     - -0.46 mV
+     - +1.13 mV
+     - -0.47 mV
      -
    * - amplifier
-     - +1.05 mV
-     - -0.91 mV
+     - +1.08 mV
+     - -0.95 mV
      -
    * - MIM plates
      -
      -
-     - -0.11 mV
+     - -0.12 mV
 
-The bleeder alone moves the quiet ties by 0.10 mV. The pull-down's drain
-sits 10.4 mV below the gate pin at 1.07 mA. Outside the core, the drops
+The bleeder alone moves the quiet ties by 0.11 mV. The pull-down's drain
+sits 10.3 mV below the gate pin at 1.07 mA. Outside the core, the drops
 are estimated from the kit's sheet resistance (36 mOhm a square of
 metal5, 56 mOhm of metal4). The vss strap is 7 squares of metal5 from the
 core's pin to the macro's, 0.26 Ohm, so the bleeder lifts the core's vss
-by 0.5 mV while it runs, and the gate's path of 12 squares of metal4 adds
+by 0.6 mV while it runs, and the gate's path of 12 squares of metal4 adds
 0.7 mV to the pull-down's drop. The capacitor's plates reach its buses
 through at most 151 mOhm on vout and 170 mOhm on vss (note "Strap
 resistance of the output capacitor", joined at the middle of the edge as
@@ -1032,8 +1035,8 @@ prints ``psr_model_db``, ``psr_transistor_db``, ``psr_error_db`` and
 
 .. include:: model_parameters.rst
 
-The low-frequency rejection agrees within 1.3 dB (47.93 against 47.30 dB at
-1 kHz and tt, 49.61 against 48.38 dB at ss_hot),
+The low-frequency rejection agrees within 1.3 dB (47.94 against 47.30 dB at
+1 kHz and tt, 49.62 against 48.38 dB at ss_hot),
 as the comparison below shows for tt and ss_hot.
 
 .. image:: plots/model_psr.png
@@ -1104,7 +1107,7 @@ The following were not run or not checked.
   drawn capacitor reads about 1 mV low (142.6 mV against 143.5 mV with the
   schematic capacitor at ss_hot, the other leaves schematic, in the
   capacitor's own configuration before the divider was drawn;
-  cap_undershoot reads 141.4 mV on f618ca2).
+  cap_undershoot reads 142.2 mV on 713b8ee).
 - Mismatch runs cover the rows named above at ss_cold, ss_hot and ff_hot
   with 30 samples. The records hold no mismatch.
 - Noise is an estimate from ``.noise`` and excludes the reference.
@@ -1119,8 +1122,8 @@ The following were not run or not checked.
   in CI, and over frequency at tt and ss_hot in the curve above. It is not
   compared on load steps or on start-up.
 - The peaks after the load edges have no limit. After the release they
-  reach 1.769 V at ff_hot over mismatch, and after the rising edge
-  1.657 V, above the aim of 1.65 V.
+  reach 1.737 V at ff_hot over mismatch, and after the rising edge
+  1.666 V, above the aim of 1.65 V.
 - The start-up bench on the 10 ms input ramp (``startup_slow``) runs its
   ramp at a 2 us step and holds 1 ns only over the last 20 us that its
   figures read, since the ramp has no feature shorter than tens of

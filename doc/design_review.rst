@@ -334,6 +334,12 @@ The cases that failed and their cover are listed in the following table.
      - ``load_step_mismatch_undershoot`` at ss_hot: 157.6 to 186.6 mV over
        30 samples, a margin of 6.7 %, short of the 10 % aim. Now 150.2 to
        172.4 mV, a margin of 13.8 % (the sign-off run on 79098ca)
+   * - R6
+     - On the landed release, hold reaches 0 V after 1 ms of idle, and a
+       release from 10 mA settles in 3.54 us at ss_cold.
+     - serious
+     - A 0.8 to 3 nA keep-alive.
+     - settling from idle (``make signoff`` on 713b8ee)
 
 The reviewer also ran cases that did not fail: 50 kHz ripple on vin at
 10 uA, where no helper fired; the tail share of the bleeder at about 1/60,

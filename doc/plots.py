@@ -43,10 +43,10 @@ def figure(name, draw, twin=False):
 def load_step(axis):
     for corner in CORNERS:
         data = record("load_step", corner, "load_step.dat")
-        time = data["time"] * 1e6
-        keep = (time > 58) & (time < 82)
+        time = data["time"] * 1e6 - 1060
+        keep = (time > -2) & (time < 22)
         axis.plot(time[keep], data.real_column("v(vout)")[keep], label=corner)
-    axis.set_xlabel("time (us)")
+    axis.set_xlabel("time from the first edge (us)")
     axis.set_ylabel("vout (V)")
     axis.set_title("Load step 10 uA to 10 mA and back, 1 us edges", fontsize=9)
 

@@ -17,7 +17,7 @@ NETS = ("vss", "vin", "vout", "gate")
 BLOCKS = {"xamp": "boglet_error_amp", "xbias": "boglet_bias", "xboost": "boglet_boost", "xstart": "boglet_startup"}
 PREFIX = {"a": "xamp", "b": "xbias", "x": "xboost", "s": "xstart"}
 GROUP = {"a": "amplifier", "b": "reference and sensor", "x": "boost", "s": "start-up"}
-BLEEDER = 2.04e-3    # peak at the slow and cold crossing
+BLEEDER = 2.22e-3    # peak at the ss_passives_low crossing
 PULLDOWN = 1.07e-3   # xn16 saturated, gate at 1.95 V, ff, -40 C
 
 # ============================================================================

@@ -44,43 +44,43 @@ saturation current of xn16 with gate and drain at 1.95 V at ff and -40 C
      - via1
      -
      - 4
-     - 0.17
+     - 0.19
      - 1.16
    * - bleeder xn42, each riser
      - metal2
      - 0.6
      -
-     - 0.17
+     - 0.19
      - 1.68
    * - bleeder xn42, each riser onto its rail
      - via2
      -
      - 3
-     - 0.17
+     - 0.19
      - 1.44
    * - bleeder's vss rail to the pin
      - metal3
      - 3.0
      -
-     - 2.04
+     - 2.22
      - 20.4
    * - bleeder's vss rail onto the pin
      - via3
      -
      - 28
-     - 2.04
+     - 2.22
      - 13.4
    * - bleeder's vout rail to the pin
      - metal3
      - 3.0
      -
-     - 2.04
+     - 2.22
      - 20.4
    * - bleeder's vout rail onto the pin
      - via3
      -
      - 28
-     - 2.04
+     - 2.22
      - 13.4
    * - pull-down xn16, each stripe
      - mcon
@@ -192,7 +192,7 @@ limit by 16 %.
 ---------
 
 The figures below were made by ``make ir-drop`` (``layout/ir_drop.py``) on
-the layout of 5bcb82c. The run folder is ``build/ir_drop``. The steps are as follows.
+the layout of 713b8ee. The run folder is ``build/ir_drop``. The steps are as follows.
 
 1. Magic flattens ``build/layout/boglet_core.gds`` and extracts it with
    ``extresist`` (threshold 0, tolerance 1e-6). The resistance network of
@@ -212,8 +212,8 @@ the layout of 5bcb82c. The run folder is ``build/ir_drop``. The steps are as fol
    The drop at a tie leaves out the device's own diffusion and contacts.
    The table gives the worst tie of each group.
 
-The cases are these. The bleeder's peak is 2.04 mA (slow and cold
-crossing). With it, the tail share xn43 carries 2.04 mA / 50, and each half
+The cases are these. The bleeder's peak is 2.22 mA (ss_passives_low
+crossing). With it, the tail share xn43 carries 2.22 mA / 50, and each half
 of the input pair and of the mirror carries half of that share on top of
 its operating current. The pull-down case drives xn16 at its bound of
 1.07 mA. Adding the currents at 10 mA to the bleeder's peak is
@@ -237,80 +237,80 @@ in mV against the pin, for the case named in each column.
      - Pull-down with the operating point
    * - reference and sensor
      - vss
-     - +0.940
-     - +0.098
-     - +1.039
-     - +1.102
+     - +0.944
+     - +0.106
+     - +1.052
+     - +1.132
    * - reference and sensor
      - vin
-     - -0.368
+     - -0.367
      - 0.000
-     - -0.460
-     - -0.368
+     - -0.468
+     - -0.367
    * - reference and sensor
      - vout
      - -0.390
-     - -0.096
-     - -0.486
+     - -0.104
+     - -0.494
      - -0.390
    * - amplifier
      - vss
-     - +0.888
-     - +0.098
-     - +0.987
-     - +1.050
+     - +0.891
+     - +0.107
+     - +0.999
+     - +1.080
    * - amplifier
      - vin
      - -0.391
      - 0.000
-     - -0.905
+     - -0.950
      - -0.391
    * - start-up
      - vss
-     - +0.315
-     - +0.098
-     - +0.415
-     - +0.478
+     - +0.319
+     - +0.106
+     - +0.427
+     - +0.507
    * - MIM plates
      - vss
-     - +0.060
-     - +0.098
-     - +0.160
-     - +0.219
+     - +0.062
+     - +0.106
+     - +0.169
+     - +0.248
    * - MIM plates
      - vout
      - -0.017
-     - -0.096
-     - -0.113
+     - -0.104
+     - -0.121
      - -0.017
    * - boost
      - vss
-     - +0.029
-     - +1.878
-     - +2.352
-     - +7.914
+     - +0.032
+     - +2.069
+     - +2.565
+     - +8.113
    * - boost
      - vout
-     - 0.000
-     - -2.184
-     - -2.184
-     - 0.000
+     - -0.006
+     - -2.432
+     - -2.433
+     - -0.006
    * - boost (xn16's drain)
      - gate
      - 0.000
      - 0.000
      - 0.000
-     - -10.371
+     - -10.348
 
-Every tie of the reference and the amplifier is within 1.11 mV of its pin.
-The bleeder alone lifts the quiet ties by 0.10 mV, so the resistance that
+Every tie of the reference and the amplifier is within 1.14 mV of its pin.
+The bleeder alone lifts the quiet ties by 0.11 mV, so the resistance that
 they share with it is about 0.05 Ohm, in the pin's own metal4. The rest of
 their drop comes from their own currents in the quiet trunks. The MIM
-plates' vout moves by 0.11 mV, where the former layout gave a false droop
-of about 28 mV to the detector. The pull-down's drain sits 10.4 mV below the
+plates' vout moves by 0.12 mV, where the former layout gave a false droop
+of about 28 mV to the detector. The pull-down's drain sits 10.3 mV below the
 gate pin while it draws 1.07 mA, most of it in one resistor of 9.6 Ohm
 that extresist gives for its riser, rail, trunk and strap, and its source
-rises by 7.9 mV on its own vss path.
+rises by 8.1 mV on its own vss path.
 
 5. Limits
 ---------

@@ -535,3 +535,72 @@ bench/crossings.toml`` or ``bench/records.toml ... --samples 0``:
      - the same to the printed digit
 
 Every figure moved by less than 0.1 %, so the caps stay.
+
+6. Edges from the settled idle state
+------------------------------------
+
+load_step and load_mid apply their first edge, and quiescent takes its
+reading, 1 ms after the input ramp, so that the boost's hold node is back
+at idle (the note on the release edge from a long idle). Start-up and the
+idle carry no figure and run at a 250 ns cap. The 1 ns windows moved with
+the edges and keep their spans: 1058 to 1065, 1069 to 1076 and 1098 to
+1100 us in load_step, 1028 to 1035, 1048 to 1055, 1068 to 1075, 1088 to
+1095 and 1118 to 1120 us in load_mid, and 1098 to 1100 us in quiescent.
+
+Each deck was run at one corner as committed (the sign-off run ``make
+signoff`` on 713b8ee) and once with both caps halved (``--at grid=0.9n
+--at coarse=125n``), and load_step once more with the idle at the former
+20 ns cap (``--at coarse=20n``), each with ``signoff sim
+signoff/boglet.toml BENCH --corner CORNER --samples 0`` on 713b8ee with
+every leaf extracted. The figures are listed in the following table, with
+ngspice's analysis time of each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Bench, corner, figure
+     - Committed
+     - Halved
+     - Idle at 20 ns
+   * - load_step, ss_hot, undershoot
+     - 157.12 mV
+     - 157.24 mV
+     - 157.12 mV
+   * - load_step, ss_hot, settling
+     - 2.1075 us
+     - 2.1073 us
+     - 2.1075 us
+   * - load_step, ss_hot, peaks after the rise and the release
+     - 1.6465, 1.7244 V
+     - 1.6468, 1.7244 V
+     - 1.6465, 1.7244 V
+   * - load_step, ss_hot, analysis time
+     - 50 s
+     - 93 s
+     - 84 s
+   * - load_mid, ss_hot, undershoot
+     - 88.507 mV
+     - 88.518 mV
+     -
+   * - load_mid, ss_hot, settling and dip
+     - 2.6806 us, 1.1523 mV
+     - 2.6806 us, 1.1523 mV
+     -
+   * - load_mid, ss_hot, analysis time
+     - 87 s
+     - 166 s
+     -
+   * - quiescent, ff_hot, supply current
+     - 18.116 uA
+     - 18.116 uA
+     -
+   * - quiescent, ff_hot, analysis time
+     - 12 s
+     - 20 s
+     -
+
+Halving moved the undershoot by 0.12 mV and no other figure by more than
+0.02 %, and the idle at 20 ns moved no printed digit, so the caps stay.
+The committed times come from the sign-off run, which loaded all eight
+cores, and the others from runs of up to five at once.

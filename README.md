@@ -31,7 +31,7 @@ It is signed off by `signoff`, a tool that this project needs (see
  vss ─────────────────────────────────────────┴───────────────┘
 ```
 
-Boglet is drawn whole as the macro `boglet`, 601.7 x 411.5 um (0.248 mm²),
+Boglet is drawn whole as the macro `boglet`, 601.0 x 414.5 um (0.249 mm²),
 with pins for vin, vout and vref on its top edge and vss on its bottom edge.
 Its views are the GDS (`build/layout/boglet.gds`), the LEF written by Magic
 (`build/layout/boglet.lef`), the netlist `circuit/boglet_macro.sp` and the
@@ -49,41 +49,40 @@ are in the datasheet's layout section.
 
 The following table gives the worst figure of each row over the four
 corners (tt, ss_cold, ss_hot, ff_hot) and, where the row says so, over 30
-mismatch samples. Every figure is from `make signoff` on revision f618ca2,
+mismatch samples. Every figure is from `make signoff` on revision 713b8ee,
 with every leaf drawn and extracted, which ended in SIGNOFF PASS for all
-six configurations in 18 minutes on 8 cores (104 CPU-minutes).
-`bash .ci/run` on a fresh clone of 0b155ce with an empty HOME ran the same
-circuits, benches and measurements, ended in SIGNOFF PASS for all six in
-19 minutes (105 CPU-minutes) and printed the same figures.
+six configurations in 27 minutes on 8 cores (156 CPU-minutes).
 Every transient bench holds the time step under
-1 ns through each load edge and the start-up that its figures read.
+1 ns through each load edge and the start-up that its figures read. The
+load edges and the quiescent reading come 1 ms after start-up, from the
+settled idle state.
 
 | Row | Limit | Worst | Where |
 |-----|-------|-------|-------|
-| Output error, every input and load | ≤ 2 % | 0.45 % | ss_cold, 1.75 V |
-| Output error, mismatch | ≤ 2 % | 1.10 % | ss_cold, 1.75 V, sample 15 |
+| Output error, every input and load | ≤ 2 % | 0.44 % | ss_cold, 1.75 V |
+| Output error, mismatch | ≤ 2 % | 1.03 % | ss_cold, 1.75 V, sample 30 |
 | Dropout at 10 mA | ≤ 200 mV | 88.9 mV | ss_cold |
-| Phase margin, 10 uA to 10 mA | ≥ 45° | 54.4° | ff_hot, 10 uA, 1.95 V |
+| Phase margin, 10 uA to 10 mA | ≥ 45° | 59.3° | ff_hot, 10 uA, 1.95 V |
 | Supply rejection, 50 kHz, 10 mA | ≥ 26 dB (36 stretch) | 45.6 dB | ss_cold, 1.75 V |
-| Supply rejection, 50 kHz, 1 mA | ≥ 26 dB | 37.9 dB | ss_hot, 1.75 V |
-| Supply rejection, 50 kHz, 100 uA | ≥ 16 dB | 24.1 dB | ss_hot, 1.75 V |
-| Supply rejection, 50 kHz, 10 uA | ≥ 10 dB | 20.0 dB | ss_hot, 1.75 V |
-| Undershoot, 10 uA to 10 mA in 1 us | ≤ 200 mV | 156.2 mV | ss_hot |
-| Undershoot, mismatch | ≤ 200 mV | 162.4 mV | ss_hot, sample 22 |
-| Undershoot on the macro's flat extraction | ≤ 200 mV | 156.1 mV | ss_hot |
-| Settling to 1 % after either edge | ≤ 3 us | 2.00 us | ff_hot |
-| Settling, mismatch | ≤ 3 us | 2.35 us | ff_hot, sample 15 |
-| Peak after the rising edge, mismatch | none (aim 1.65 V) | 1.657 V | ss_hot, sample 3 |
-| Peak after the release, mismatch | none | 1.769 V | ff_hot, sample 7 |
-| Undershoot through 1 mA | ≤ 200 mV | 94.0 mV | ss_hot |
-| Settling through 1 mA | ≤ 3 us | 2.74 us | ff_hot |
+| Supply rejection, 50 kHz, 1 mA | ≥ 26 dB | 38.0 dB | ss_hot, 1.75 V |
+| Supply rejection, 50 kHz, 100 uA | ≥ 16 dB | 24.4 dB | ss_hot, 1.75 V |
+| Supply rejection, 50 kHz, 10 uA | ≥ 10 dB | 20.6 dB | ss_hot, 1.75 V |
+| Undershoot, 10 uA to 10 mA in 1 us | ≤ 200 mV | 157.1 mV | ss_hot |
+| Undershoot, mismatch | ≤ 200 mV | 168.8 mV | ss_hot, sample 27 |
+| Undershoot on the macro's flat extraction | ≤ 200 mV | 156.9 mV | ss_hot |
+| Settling to 1 % after either edge | ≤ 3 us | 2.11 us | ss_hot |
+| Settling, mismatch | ≤ 3 us | 2.54 us | ss_hot, sample 12 |
+| Peak after the rising edge, mismatch | none (aim 1.65 V) | 1.666 V | ss_hot, sample 11 |
+| Peak after the release, mismatch | none | 1.737 V | ff_hot, sample 19 |
+| Undershoot through 1 mA | ≤ 200 mV | 88.5 mV | ss_hot |
+| Settling through 1 mA | ≤ 3 us | 2.68 us | ss_hot |
 | Start-up time to 2 % | ≤ 50 us | 9.95 us | ss_hot |
-| Start-up peak | ≤ 1.65 V | 1.618 V | ss_hot |
-| Start-up peak, mismatch | ≤ 1.65 V | 1.638 V | ss_hot, sample 23 |
-| Quiescent current at 10 uA | ≤ 30 uA (15 stretch) | 10.9 uA | tt |
-| Supply current at idle, mismatch | ≤ 30 uA | 14.6 uA | ff_hot, sample 18 |
-| Model against transistors, rejection at 10 mA | ≤ 3 dB | 1.00 dB | ss_hot |
-| Model against transistors, rejection at 1 mA | aim 3 dB | 3.30 dB | ss_hot |
+| Start-up peak | ≤ 1.65 V | 1.619 V | ss_hot |
+| Start-up peak, mismatch | ≤ 1.65 V | 1.636 V | ss_hot, sample 21 |
+| Quiescent current at 10 uA | ≤ 30 uA (15 stretch) | 13.6 uA | tt |
+| Supply current at idle, mismatch | ≤ 30 uA | 21.6 uA | ff_hot, sample 21 |
+| Model against transistors, rejection at 10 mA | ≤ 3 dB | 0.98 dB | ss_hot |
+| Model against transistors, rejection at 1 mA | aim 3 dB | 3.25 dB | ss_hot |
 
 The rejection at 50 kHz below 10 mA and the start-up peak with mismatch
 are the project's own rows. The datasheet, `doc/datasheet.rst`, gives
@@ -92,8 +91,8 @@ rejection against load, the curves, the layout and the Verilog-A model.
 Four items stay in `signoff/pending`, which CI prints: no bench of the
 sign-off checks that the reference runs at the operating point of the
 rejection and stability benches, the model misses the 3 dB aimed at by
-0.30 dB at 1 mA and ss_hot, the peak after the rising load edge passes
-the aim of 1.65 V in 8 of 60 mismatch samples, which no row judges, and
+0.25 dB at 1 mA and ss_hot, the peak after the rising load edge passes
+the aim of 1.65 V in 13 of 60 mismatch samples, which no row judges, and
 the core's layout script is not the short script that it is meant to be.
 
 Run the measurement tests, the layout and the whole sign-off (the test
@@ -146,8 +145,8 @@ command that CI runs, through `.ci/run`):
 `boglet_cap.toml`: DRC, LVS, extraction and one row each), then the macro
 (`signoff/boglet_macro.toml`: DRC, LVS, LEF and the load step on its flat
 extraction), and then the whole regulator on the extracted leaves
-(`signoff/boglet.toml`). On revision f618ca2 this took 18 minutes on 8
-cores (104 CPU-minutes), and the datasheet's verification section gives
+(`signoff/boglet.toml`). On revision 713b8ee this took 27 minutes on 8
+cores (156 CPU-minutes), and the datasheet's verification section gives
 the CPU time of each row. Its last line is the verdict.
 Each bench's decks, logs and data stay in `build/signoff/NAME/spec/`.
 
