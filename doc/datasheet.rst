@@ -165,10 +165,16 @@ following table.
      - 1
      -
      - us
+   * - Load capacitance at vout, beyond the macro's own 198 pF
+     -
+     - 0
+     - pF
 
 Every bench of the whole regulator drives vref with 0.9 V through 10 kOhm,
 and no other source resistance and no load edge faster than 1 us was
-simulated. The sensor and model benches hold their blocks' pins with
+simulated. Every bench loads vout with no capacitance of its own. Added
+capacitance lowers the light-load phase margin and can take it below 45
+degrees. The sensor and model benches hold their blocks' pins with
 sources.
 
 The corners are tt (typical, 27 C, 1.85 V), ss_cold (slow, -20 C, 1.75 V,
@@ -1031,7 +1037,9 @@ parts judged against a twentieth of the largest in their row), which
 catches a sign slip in any coupling that matters. Last it runs the supply
 rejection bench of the sign-off on the model and on the transistors, and
 prints ``psr_model_db``, ``psr_transistor_db``, ``psr_error_db`` and
-``pin_error_pct``.
+``pin_error_pct``. The model's operating point needs a .nodeset on vout,
+gate and fb near the regulator's own, which the model bench takes from
+the transistors.
 
 .. include:: model_parameters.rst
 
