@@ -996,7 +996,7 @@ core as merged, and the sign-off run named with each row.
        net by name with its own width and cuts (named trunks at given
        positions, rails listed per level). The matching is kept, and xn50
        now sits beside xn53. Devices, units, trunks and pins are
-       tables. The script is 493 lines besides 67 that it shares with the
+       tables. The script is 497 lines besides 67 that it shares with the
        other leaves (``layout/kit_device.tcl``), against 618 before and an
        aim of about 350; this is listed as pending (core_script_length).
        Its last shortening left the GDS and each fault's patched GDS
