@@ -6,7 +6,7 @@ import os
 
 from meas import settle, wrdata
 from meas.errors import StimulusError
-from meas.regulation import NOMINAL
+from meas.regulation import NO_LOAD, NOMINAL
 from meas.waveform import largest_step, mean_over, plateaus, require_level
 
 LOAD = 10e-6          # A
@@ -14,7 +14,6 @@ LOAD_TOLERANCE = 0.1  # relative
 AVERAGE = 1e-6        # s, averaging window at the end of the record
 STEP_CAP = 1e-9       # s
 STEP_WINDOWS = ((1098e-6, 1100e-6),)   # s, read under STEP_CAP
-NO_LOAD = 0.1e-6      # A, start-up phase below it
 
 
 def measure(time, vout, supply, load):
