@@ -604,3 +604,39 @@ Halving moved the undershoot by 0.12 mV and no other figure by more than
 0.02 %, and the idle at 20 ns moved no printed digit, so the caps stay.
 The committed times come from the sign-off run, which loaded all eight
 cores, and the others from runs of up to five at once.
+
+The four decks outside the sign-off were halved once more on the circuits
+of 713b8ee, with the keep-alive. The block benches ran on the schematic,
+the records' regulation bench with every leaf extracted. Each ran at one
+corner as committed and once with its cap halved in a scratch copy,
+``signoff sim bench/crossings.toml`` or ``bench/records.toml ...
+--samples 0``. The figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - As committed
+     - Halved
+   * - boost (10 ns to 5 ns), slow_cold
+     - pull-down peak, bleeder peak, bleeder decay
+     - 8.7504 uA, 2136.8 uA, 4.3092 us
+     - 8.7527 uA, 2136.9 uA, 4.3114 us
+   * - startup (2 us to 1 us), slow_cold
+     - reference, start voltage, start time
+     - 0.42425 uA, 1.3477 V, 770.13 us
+     - the same to the printed digit
+   * - startup_off (2 us to 1 us), fast_hot_low
+     - reference, start voltage, start time
+     - 0.69378 uA, 1.1545 V, 659.72 us
+     - the same to the printed digit
+   * - regulation record (100 ns to 50 ns), ss_hot
+     - load regulation at 1.75 V, line regulation at 10 uA and 10 mA
+     - -4.6573 mV, 1.6719 and 2.7328 mV/V
+     - -4.6573 mV, 1.6722 and 2.7328 mV/V
+
+Every figure moved by less than 0.1 %, so the caps stay. The regulation
+record's load regulation at ss_hot reads -4.66 mV here, against -4.93 mV
+in the records of b874dbf that the datasheet quotes; the records were not
+rerun.
