@@ -67,7 +67,10 @@ the first edge. The results are listed in the following table.
 A wider charge path leaves the release peak at 1.711 V, because hold still
 starts from 0 V. The series stack needs seven inner nets, and xn45 at
 0.5/8 breaks the 15 uA stretch of the quiescent current. The adopted
-keep-alive was drawn in the gap left of the bleeder. With every leaf
+keep-alive was first drawn in the release side's own level, beside xp42
+and the replica, which made that level the widest and the core 16.5 um
+wider (181.3 um). It now sits in the gap left of the bleeder, with x_rrep
+linked down to it, and the core is 164.2 um wide. With every leaf
 extracted and the benches from the idle state (``make signoff`` on
 713b8ee), settling is 1.64, 1.92, 2.11 and 1.49 us at tt, ss_cold, ss_hot
 and ff_hot, at most 2.54 us over the 60 mismatch samples, and 2.68 us
